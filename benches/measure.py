@@ -1,0 +1,133 @@
+"""Figures of the modulator bench from its waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The waveform can't give the figure: missing, garbled or out of range."""
+
+
+# Waveform file
+
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds {len(lines)} lines")
+    header = lines[0].split()
+    wanted = ["time", *names]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path} has an unreadable line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows of unequal width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = rows[:, header.index("time")]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: rows[:, header.index(name)] for name in wanted}
+
+
+def sample(time, values, instants):
+    """Values at the given instants, interpolated; every instant must lie inside the waveform."""
+    instants = np.asarray(instants, dtype=float)
+    if len(time) < 2 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("a sampling instant lies outside the waveform")
+    return np.interp(instants, time, values)
+
+
+# Output code
+
+def decode(bits, high):
+    """Output codes from sampled bit voltages, most significant first. A level near mid-rail is garbled."""
+    bits = [np.asarray(bit, dtype=float) for bit in bits]
+    code = np.zeros(len(bits[0]), dtype=int)
+    for bit in bits:
+        if np.any((bit > 0.2 * high) & (bit < 0.8 * high)):
+            raise MeasureError(f"a code bit sits between 20% and 80% of {high:g} V when sampled")
+        code = 2 * code + (bit >= 0.5 * high)
+    return code
+
+
+def sinc2_weights(count):
+    """Triangular weights of a second-order sinc filter over count samples, summing to one."""
+    if count < 2 or count % 2:
+        raise MeasureError(f"a sinc2 average needs an even count of 2 or more, not {count}")
+    index = np.arange(count)
+    weights = np.minimum(index + 1, count - index).astype(float)
+    return weights / weights.sum()
+
+
+def average_code(codes, discard=32, count=128, levels=8):
+    """The sinc2-weighted mean of (code - levels/2)/(levels/2) over count cycles after discard, in full scale."""
+    codes = np.asarray(codes)
+    if len(codes) < discard + count:
+        raise MeasureError(f"{len(codes)} codes, and {discard} + {count} are needed")
+    window = codes[discard:discard + count]
+    if np.any(window < 0) or np.any(window > levels):
+        raise MeasureError(f"a code lies outside 0 to {levels}")
+    if np.all(window == window[0]):
+        raise MeasureError(f"the code stays at {window[0]} for all {count} cycles, so the loop is not converting")
+    half = levels / 2
+    return float(np.dot(sinc2_weights(count), (window - half) / half))
+
+
+def dc_error_pct(codes, vin_fs, discard=32, count=128):
+    """Distance of the averaged code from the input, in percent of full scale."""
+    return 100 * abs(average_code(codes, discard, count) - vin_fs)
+
+
+# Power
+
+def average_power(time, powers, start, period, cycles):
+    """Mean of the summed power waveforms over whole clock cycles from start, by trapezoids."""
+    if cycles < 1 or period <= 0:
+        raise MeasureError("power needs one whole cycle or more")
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the waveform")
+    total = np.sum([np.asarray(power, dtype=float) for power in powers], axis=0)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [min(stop, time[-1])]])
+    values = np.interp(grid, time, total)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (grid[-1] - grid[0]))
+
+
+# Start-up
+
+def startup_cycles(common_modes, target, tolerance=0.010):
+    """Cycles until every integrator's output common mode stays within tolerance of target, or nan if it never does.
+
+    common_modes holds one sequence per integrator, sampled once a cycle at the end of its amplifier's active phase.
+    """
+    samples = np.asarray(common_modes, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] == 0:
+        raise MeasureError("start-up needs one sample per cycle of each integrator")
+    outside = np.any(np.abs(samples - target) > tolerance, axis=0)
+    if outside[-1]:
+        return math.nan
+    late = np.nonzero(outside)[0]
+    return int(late[-1] + 1) if len(late) else 0
+
+
+# Clock edges
+
+def edges(time, values, threshold, rising=True):
+    """Instants where the waveform crosses the threshold in the given direction, interpolated."""
+    above = np.asarray(values) > threshold
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if len(index) == 0:
+        raise MeasureError(f"the waveform never crosses {threshold:g} V {'upward' if rising else 'downward'}")
+    low, high = values[index], values[index + 1]
+    return time[index] + (threshold - low) / (high - low) * (time[index + 1] - time[index])
