@@ -82,11 +82,15 @@ ccode2 code2 0 5f
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 
+* Relax the tolerances of the shared header: reltol=1e-4 triples the time points, and the
+* XSPICE default of trtol=1 halves the step again, which puts a typical run near 45 minutes.
+.option klu reltol=1e-3 xtrtol=7
+
 .control
 set wr_singlescale
 set wr_vecnames
 save {' '.join(nodes)}
-tran 0.5n {stop:g} 0 1n
+tran 1n {stop:g} 0 10n
 wrdata waves.txt {' '.join(nodes)}
 .endc
 .end
@@ -103,9 +107,9 @@ def run(corner, vin_fs, folder):
     text, start = deck(corner, vin_fs, DISCARD + COUNT)
     (folder / "mod.sp").write_text(text)
     print(f"mod: simulating {DISCARD + COUNT} cycles at {corner['name']}, vin {vin_fs:g} FS", flush=True)
-    done = subprocess.run(["ngspice", "-b", "mod.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "mod.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines() if FAILURE.search(line)]
+    with (folder / "mod.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "mod.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    failed = [line for line in (folder / "mod.log").read_text(errors="replace").splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or failed:
         sys.exit(f"mod: ngspice failed ({failed[0] if failed else f'exit {done.returncode}'}); see {folder / 'mod.log'}")
     return start

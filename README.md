@@ -1,0 +1,43 @@
+# nemsd
+
+nemsd is a second-order, 9-level, feedforward switched-capacitor delta-sigma modulator for SKY130. It converts a ±1.0 V differential input at 2.56 MS/s, and with an oversampling ratio of 128 it aims at 86 dB SNDR in a 10 kHz band. It runs from 1.7 to 1.9 V over −40 to 105 °C. Both integrator amplifiers are switched off in their idle phase, so no switch needs a bootstrapped gate, and the idle outputs are held at VCM. The IP is meant for the vibration and strain channels of an industrial sensor interface.
+
+```
+          VINP/VINN
+     ┌───────┬───────────────────────────────┐
+     │       │                               │ Cf0
+     │   ┌───▼───┐  x1  ┌───────┐  x2        │
+     │   │ int1  ├──┬──►│ int2  ├──┬─────► summer ──S──► quant (8 StrongARM, ladder)
+     │   │ OTA1  │  │   │ OTA2  │  │  Cf2    ▲                     │ D7..D0
+     │   └───▲───┘  │   └───────┘  │         │ Cf1 (crossed)       ▼
+     │       │ SEL  └──────────────┼─────────┘              buf_2 ─► DWA logic (d_cosim) ─► buf_2
+     │       └─────────────────────┼───────────────────────────────────── SEL7..SEL0 ◄─┘   CODE3..0
+     │   clkgen: P1 P1A P2 P2A P2D     bias: IBIAS ─► VBP1 VBP2
+```
+
+| Block | Cell | Contents |
+|---|---|---|
+| First integrator | `nemsd_int1` | OTA1 with SC CMFB, C1 as 16 units of 125 fF, Ci1 = 1 pF, switches, SEL drivers |
+| Second integrator | `nemsd_int2` | OTA2 with SC CMFB, Cs2 = Ci2, switches |
+| Summer | `nemsd_sum` | Cf0, Cf1 (cross-connected), Cf2, reset of S |
+| Comparator | `nemsd_cmp` | StrongARM with a signal and a reference pair, SR latch |
+| Ladder | `nemsd_ladder` | `res_high_po` ladder with 8 decoupled taps |
+| Clock generator | `nemsd_clkgen` | four non-overlapping phases and the delayed enable P2D |
+| Bias | `nemsd_bias` | mirrors of IBIAS |
+| DWA logic | `rtl/nemsd_dwa.sv` | ones count, DWA pointer, CODE register |
+
+The levels `nemsd_quant` (eight comparators and the ladder), `nemsd_digital` (the logic between `sky130_fd_sc_hd__buf_2` cells) and `nemsd_mod` (everything) are included by the benches.
+
+## Results
+
+RESULTS
+
+## Running it
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus library, Icarus Verilog and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+`make mod` runs the whole modulator on transistors at the typical corner with a DC input of −0.7 FS and prints the code of every cycle and the DC error. Set `CORNER` and `VIN` to choose others, for example `make mod CORNER=ss_1v7_m40 VIN=0.4`.
+
+`make check` is the test command. It builds the gm/ID tables, the device sizes and the logic, runs the Python tests, then `signoff run signoff/nemsd.toml`.
+
+Other targets are `make gmid`, `make size` (writes `cells/sizes.spice` from `sizing/*.csv`; in CI it writes only `build/size/sizes.spice`, which signoff compares with the committed copy), `make rtl`, and `make settle`, `make loop1`, `make loop2` and `make offset` for one bench at `CORNER`.
