@@ -106,16 +106,18 @@ def average_power(time, powers, start, period, cycles):
 
 # Start-up
 
-def startup_cycles(common_modes, target, tolerance=0.010):
-    """Cycles until every integrator's output common mode stays within tolerance of target, or nan if it never does.
+def startup_cycles(common_modes, settled=16, tolerance=0.010):
+    """Cycles until every integrator's output common mode holds within tolerance of its settled level, or nan.
 
     common_modes holds one sequence per integrator, sampled once a cycle at the end of its amplifier's active phase.
+    The settled level is the median of the last settled samples, which must themselves lie within the tolerance.
     """
     samples = np.asarray(common_modes, dtype=float)
-    if samples.ndim != 2 or samples.shape[1] == 0:
-        raise MeasureError("start-up needs one sample per cycle of each integrator")
-    outside = np.any(np.abs(samples - target) > tolerance, axis=0)
-    if outside[-1]:
+    if samples.ndim != 2 or samples.shape[1] < 2 * settled:
+        raise MeasureError(f"start-up needs {2 * settled} or more samples per cycle of each integrator")
+    levels = np.median(samples[:, -settled:], axis=1, keepdims=True)
+    outside = np.any(np.abs(samples - levels) > tolerance, axis=0)
+    if np.any(outside[-settled:]):
         return math.nan
     late = np.nonzero(outside)[0]
     return int(late[-1] + 1) if len(late) else 0

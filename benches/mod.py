@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,11 +151,14 @@ def figures(corner, vin_fs, folder, start):
 
     one = common_mode("v(xdut.x1p)", "v(xdut.x1n)", ends_one[:count] - 1e-9)
     two = common_mode("v(xdut.x2p)", "v(xdut.x2n)", ends_two[:count] - 1e-9)
-    startup = measure.startup_cycles([one, two], float(corner["vcm"]))
+    startup = measure.startup_cycles([one, two])
+    offsets = [1e3 * (float(np.median(wave[-16:])) - float(corner["vcm"])) for wave in (one, two)]
 
     print(f"mean_code_fs = {mean:.6f}")
     print(f"dc_error_pct = {error:.5f}")
     print(f"power_mw = {power * 1e3:.5f}")
+    print(f"int1_cm_offset_mv = {offsets[0]:.2f}")
+    print(f"int2_cm_offset_mv = {offsets[1]:.2f}")
     print(f"startup_cycles = {startup if not math.isnan(startup) else 'nan'}")
 
 

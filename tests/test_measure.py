@@ -101,19 +101,35 @@ def test_power_window_outside_fails():
 
 # Start-up
 
+def settling(early, level, count=40):
+    return list(early) + [level] * (count - len(early))
+
+
 def test_start_up_counts_the_last_cycle_outside():
-    first = [0.95, 0.93, 0.905, 0.901, 0.9, 0.9]
-    second = [0.9, 0.9, 0.9, 0.88, 0.905, 0.9]
-    assert measure.startup_cycles([first, second], 0.9) == 4
-    assert measure.startup_cycles([second, first], 0.9) == 4
+    first = settling([0.95, 0.93, 0.905, 0.901], 0.9)
+    second = settling([0.9, 0.9, 0.9, 0.86, 0.875, 0.88], 0.88)
+    assert measure.startup_cycles([first, second]) == 4
+    assert measure.startup_cycles([second, first]) == 4
 
 
-def test_start_up_that_never_ends_is_nan():
-    assert math.isnan(measure.startup_cycles([[0.9, 0.9, 0.95]], 0.9))
+def test_start_up_holds_to_the_settled_level_not_to_the_first():
+    # The common mode moves 30 mV and stays: the count ends where it reaches the new level.
+    wave = settling([0.9] * 10 + [0.91, 0.925], 0.93)
+    assert measure.startup_cycles([wave]) == 11
+
+
+def test_start_up_that_never_settles_is_nan():
+    wave = [0.9 + 0.02 * (n % 2) for n in range(40)]
+    assert math.isnan(measure.startup_cycles([wave]))
 
 
 def test_start_up_at_once_is_zero():
-    assert measure.startup_cycles([[0.9, 0.905], [0.895, 0.9]], 0.9) == 0
+    assert measure.startup_cycles([settling([], 0.9), settling([0.905], 0.9)]) == 0
+
+
+def test_start_up_needs_enough_samples():
+    with pytest.raises(MeasureError):
+        measure.startup_cycles([[0.9] * 10])
 
 
 # Waveform file
