@@ -1,0 +1,78 @@
+* Threshold ladder
+.subckt nemsd_ladder VREFP VREFN VSS T7 T6 T5 T4 T3 T2 T1 T0
+
+* upper end
+* Nineteen units at each end against two per step put T7 - T0 at 14/52 of VREFP - VREFN (269 mV).
+* The summer and the comparator loads attenuate y by 0.83 to 0.86 at S, and kickback moves the outer
+* thresholds a further 2 to 4 %, so this ratio places threshold 7 at y = 0.85 (tt) to 0.90 V (ss).
+XRupper1 VREFP upper1 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper2 upper1 upper2 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper3 upper2 upper3 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper4 upper3 upper4 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper5 upper4 upper5 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper6 upper5 upper6 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper7 upper6 upper7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper8 upper7 upper8 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper9 upper8 upper9 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper10 upper9 upper10 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper11 upper10 upper11 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper12 upper11 upper12 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper13 upper12 upper13 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper14 upper13 upper14 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper15 upper14 upper15 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper16 upper15 upper16 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper17 upper16 upper17 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper18 upper17 upper18 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper19 upper18 T7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+
+* threshold taps
+XRtap7a T7 middle7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap7b middle7 T6 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap6a T6 middle6 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap6b middle6 T5 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap5a T5 middle5 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap5b middle5 T4 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap4a T4 middle4 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap4b middle4 T3 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap3a T3 middle3 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap3b middle3 T2 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap2a T2 middle2 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap2b middle2 T1 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap1a T1 middle1 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRtap1b middle1 T0 VSS sky130_fd_pr__res_high_po_0p69 l=2
+
+* lower end
+XRlower1 T0 lower1 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower2 lower1 lower2 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower3 lower2 lower3 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower4 lower3 lower4 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower5 lower4 lower5 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower6 lower5 lower6 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower7 lower6 lower7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower8 lower7 lower8 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower9 lower8 lower9 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower10 lower9 lower10 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower11 lower10 lower11 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower12 lower11 lower12 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower13 lower12 lower13 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower14 lower13 lower14 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower15 lower14 lower15 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower16 lower15 lower16 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower17 lower16 lower17 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower18 lower17 lower18 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower19 lower18 VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
+
+* decouple the taps
+* Each tap carries two reference gates and S carries eight signal gates, so 350 fF here against about
+* 0.8 pF on S gives both sides nearly the same kickback per gate. A larger capacitor moves the outer
+* thresholds outward by tens of mV, a smaller one inward.
+XCdec7 T7 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCdec6 T6 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCdec5 T5 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCdec4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCdec3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCdec2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCdec1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCdec0 T0 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+
+.ends nemsd_ladder
