@@ -32,6 +32,18 @@ def setting(name, default=None):
     return value
 
 
+def strobe_marks(start, cycles):
+    """A source whose corners put time points every 0.5 ns while the comparators decide.
+
+    Without them the step runs to 1.5 ns straight across the strobe, and the latches resolve at random.
+    The window, 2.5 to 11 ns after the falling clock edge, holds the P1A fall at every corner.
+    """
+    corners = [start + cycle * PERIOD + PERIOD / 2 + 2.5e-9 + 0.5e-9 * mark for cycle in range(cycles + 1) for mark in range(18)]
+    pairs = [f"{time:.7e} {index % 2}" for index, time in enumerate(corners)]
+    rows = ["+ " + " ".join(pairs[row:row + 6]) for row in range(0, len(pairs), 6)]
+    return "* time points at the strobe\nvmarks marks 0 pwl(0 0\n" + "\n".join(rows) + ")\nrmarks marks 0 1meg"
+
+
 def deck(corner, vin_fs, cycles):
     vdd, vddd = float(corner["vdd"]), float(corner["vddd"])
     vrefp, vrefn, vcm = float(corner["vrefp"]), float(corner["vrefn"]), float(corner["vcm"])
@@ -77,6 +89,8 @@ vvrst rst_source 0 pwl(0 0 {start + PERIOD / 4:g} 0 {start + PERIOD / 4 + 1e-9:g
 rrst rst_source rst_n 100
 
 xdut vdda vddd 0 inp inn vrefp vrefn vcm ibias clk rst_n code3 code2 code1 code0 nemsd_mod
+
+{strobe_marks(start, cycles)}
 
 * decimator input load
 ccode3 code3 0 5f

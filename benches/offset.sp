@@ -1,14 +1,14 @@
 * Comparator offset at the outer threshold
 
 * bench timing and ramp
-.param period=50n strobe=20n steps=500 stepmv=0.2
+.param period=50n strobe=20n steps=350 stepmv=0.2
 .param attenuation=0.83
 .param threshold={14/52*(vrefp-vrefn)}
 
-* centre the ramp 30 mV below the outer tap
+* centre the ramp 25 mV below the outer tap
 * Only one comparator kicks S here against eight in the quantizer, which leaves this bench with a
 * systematic offset of about -30 mV at tt_1v8_27. Sigma is what is judged, so the ramp is moved to meet it.
-.param shift=-30m
+.param shift=-25m
 .param ustep={3*stepmv*1m/attenuation}
 .param ucenter={3*(threshold+shift)/attenuation}
 .param ustart={ucenter-steps/2*ustep}
@@ -65,7 +65,7 @@ Cout out 0 5f
 
 .control
 save v(sp) v(sn) v(t7) v(t0) v(out)
-tran 0.2n $&tstop
+tran 0.2n $&tstop 0 2n
 echo offset: ramp of $&steps comparisons simulated
 
 * find the first decision for the signal pair

@@ -2,6 +2,24 @@
 
 Each note gives what failed, its cause and the fix. Notes are in the order they were met.
 
+## Integrators
+
+**Slow wake-up of OTA1.** The PMOS power switches first sat on the VDDA side of the current sources, so closing them pulled VBP1 down by about 90 mV and swung the CMFB node by about 0.15 V between phases. In the wake-up state x1 had reached only 0.23 of 0.54 V when P2D rose. The switches moved to the drain side, and VBP1 and VBP2 got MIM decoupling, after which x1 returns to its held value within about 6 ns.
+
+**Loop benches broken at ff_1v9_105.** The first loop benches gave the summing nodes DC paths of 100 GΩ, which lost to a few nA of leakage at 105 °C. The operating point left the summing nodes at 0.04 V and the loop gain came out negative. The DC paths are now 1 GΩ, and the sweep starts at 10 kHz.
+
+**Loop-gain vectors not found.** Vectors of an earlier AC run are not in ngspice's current plot, so the loop-gain formulas failed. The benches read them back by plot name.
+
+## Quantizer
+
+**Hysteresis of about 8 mV.** A NAND latch loaded the StrongARM outputs with a gate capacitance that depended on the held state. Identical low-threshold inverters now feed a NOR latch, which brought the offset at the zero threshold to 0.4 mV.
+
+**Offset sigma near its limit.** Input pairs of W = 4 µm, L = 0.5 µm gave about 10 mV in 10 samples. Twice the gate area and a latch length of 0.3 µm give 5.3 mV over 30 samples at tt_1v8_27.
+
+**Outer thresholds moved by kickback.** Eight comparators kick the floating S node and the ladder taps at each strobe. With 1 pF on each tap the outer threshold sat 17 mV high at S, and with 200 fF it sat 24 to 32 mV low. The taps now carry 350 fF and the ladder ratio is set from measured positions. The outer thresholds still move by about 3 % between tt and ss, which the loop takes as a quantizer gain change. Dummy devices driven by the strobe to cancel the kick were mistimed against the tail and were not kept.
+
+**Offset bench missed the flip.** The bench alone shows a mean offset of about −30 mV, because one comparator kicks S instead of eight, and the first ramp of ±40 mV nearly missed it. The ramp is centred 25 mV below the outer threshold and spans ±35 mV.
+
 ## Clock generator
 
 **Non-overlap gap too long.** P1A fall to P1 fall came out at 8.6 ns at tt and 12.6 ns at ss, against about 5 ns. The receivers of the RC delay elements had 1 µm channels, which switch at 0.70 V, so the falling delay was about 0.94·RC plus 2 ns of weak inverter. Minimum-length receivers (switching near 0.88 V) now serve the short delays, with the resistors retuned. Only the P2D delay keeps a long-channel receiver, to limit its crowbar current.
@@ -15,3 +33,5 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 ## Modulator bench
 
 **Typical run over 20 minutes.** The first `mod` run at tt_1v8_27 was stopped after 20 minutes. A 10-cycle run showed about 32 ms of CPU for each time point of the 789-transistor netlist, and about 600 time points a cycle. The shared `reltol=1e-4` tripled the time points, and ngspice cuts `trtol` to 1 when XSPICE devices are present. The bench now sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and a maximum step of 10 ns, which brought the 10-cycle run from 330 s to 65 s.
+
+**Comparators resolved at random in the whole loop.** With those settings the loop overloaded within four cycles, although the quantizer gave the right code for every level in a bench of its own. The time step ran to 1.5 ns straight across each strobe, so the StrongARM latches resolved from numerical noise, and a tighter `chgtol` did not help. The bench now adds a source whose corners force time points every 0.5 ns from 2.5 to 11 ns after each falling clock edge, where P1A falls at every corner. The loop then holds x1 and x2 within their expected swing, at about 1.6 times the run time.
