@@ -139,8 +139,8 @@ def figures(corner, vin_fs, folder, start):
     time, vddd, vdd = waves["time"], float(corner["vddd"]), float(corner["vdd"])
     cycles = DISCARD + COUNT
 
-    # Read the code once a cycle, half a cycle after the clock's rising edge
-    instants = [start + PERIOD * (n + 0.5) for n in range(cycles)]
+    # Read the code once a cycle, in P2, away from its update at P2 fall
+    instants = [start + PERIOD * (n + 0.25) for n in range(cycles)]
     bits = [measure.sample(time, waves[f"v({bit})"], instants) for bit in CODE_BITS]
     codes = measure.decode(bits, vddd)
     print("mod: codes " + " ".join(map(str, codes)))
