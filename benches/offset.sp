@@ -1,14 +1,15 @@
 * Comparator offset at the outer threshold
 
 * bench timing and ramp
-.param period=50n strobe=20n steps=350 stepmv=0.2
+.param period=50n strobe=20n steps=600 stepmv=0.2
 .param attenuation=0.83
 .param threshold={14/52*(vrefp-vrefn)}
 
-* centre the ramp 25 mV below the outer tap
+* centre the ramp 5 mV below the outer tap
 * Only one comparator kicks S here against eight in the quantizer, which leaves this bench with a
-* systematic offset of about -30 mV at tt_1v8_27. Sigma is what is judged, so the ramp is moved to meet it.
-.param shift=-25m
+* systematic offset of about -30 mV. The input-to-S attenuation is also lower at ss_1v7_m40, which
+* moves the whole ramp about 35 mV down there, so the ramp spans 120 mV to catch the flip at every corner.
+.param shift=-5m
 .param ustep={3*stepmv*1m/attenuation}
 .param ucenter={3*(threshold+shift)/attenuation}
 .param ustart={ucenter-steps/2*ustep}
