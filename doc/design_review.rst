@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,13 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Medium
      - ``offset`` puts the reference pair at the outermost threshold (T7 and T0) and ramps the signal around that level.
      - ``offset`` at every corner, 30 samples
+   * - D1
+     - The DWA register was clocked at P1 rise, when the comparators begin their reset. Some comparator latches lost or glitched their decision at that edge, so CODE differed from the count that the DAC had used in about one cycle in ten, and the averaged code missed by about 2 % FS at tt_1v8_27.
+     - High
+     - The logic is clocked at P2 fall, 5 ns ahead of P1 rise, while every comparator still holds its decision. The comparator latch that loses its state at reset is listed as open.
+     - ``mod`` dc_error_pct; the comparator latch is in signoff/pending
+   * - D2
+     - In the whole loop the transient step ran to 1.5 ns across the strobe, so the StrongARM latches resolved from numerical noise and the loop overloaded within four cycles, although each block passed its own bench.
+     - High
+     - The ``mod`` bench forces time points every 0.5 ns from 2.5 to 11 ns after each falling clock edge, where P1A falls at every corner.
+     - ``mod`` at every corner

@@ -30,7 +30,15 @@ The levels `nemsd_quant` (eight comparators and the ladder), `nemsd_digital` (th
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic, with estimated wire loads, and none yet from an extracted layout or the model. Each comes from the whole run `signoff run signoff/nemsd.toml` of the commit that carries this table (`SIGNOFF_RUN`). The `spec/table.md` of that run lists every value.
+
+RESULTS_TABLE
+
+The behavioural model, the drawn and extracted first integrator, the DWA logic's own bench and flow, the planted faults and the datasheet are not built yet. `signoff/pending` lists them with every row that is not met.
+
+### Run times
+
+A `mod` run simulates 160 cycles after a 5 µs supply ramp. MOD_TIME The bench sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and forces time points every 0.5 ns while the comparators decide. Without those points the comparator latches resolve at random in the whole loop. A whole `.ci/run` took CI_TIME on 8 cores.
 
 ## Running it
 

@@ -35,3 +35,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 **Typical run over 20 minutes.** The first `mod` run at tt_1v8_27 was stopped after 20 minutes. A 10-cycle run showed about 32 ms of CPU for each time point of the 789-transistor netlist, and about 600 time points a cycle. The shared `reltol=1e-4` tripled the time points, and ngspice cuts `trtol` to 1 when XSPICE devices are present. The bench now sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and a maximum step of 10 ns, which brought the 10-cycle run from 330 s to 65 s.
 
 **Comparators resolved at random in the whole loop.** With those settings the loop overloaded within four cycles, although the quantizer gave the right code for every level in a bench of its own. The time step ran to 1.5 ns straight across each strobe, so the StrongARM latches resolved from numerical noise, and a tighter `chgtol` did not help. The bench now adds a source whose corners force time points every 0.5 ns from 2.5 to 11 ns after each falling clock edge, where P1A falls at every corner. The loop then holds x1 and x2 within their expected swing, at about 1.6 times the run time.
+
+**Averaged code 2 % FS off while the integrator followed its DAC.** The steps of x1 matched the count that the DAC applied in every cycle, but CODE showed other counts in about one cycle in ten. The DWA register was clocked at P1 rise, and some comparator latches lose or glitch their decision when the comparators begin their reset at P1A rise, in the same nanoseconds. The logic is now clocked at P2 fall, 5 ns ahead of P1 rise, and CODE matched the DAC count in every cycle of a 13-cycle check. The comparator latch that loses its state at reset is still open.
+
+**Offset bench missed the flip at the slow corner.** Narrowing the ramp to ±35 mV left 22 of 30 samples at ss_1v7_m40 without a flip, because the attenuation from the input to S is lower there and moves the ramp about 35 mV down. The ramp now spans ±60 mV around a centre 5 mV below the outer tap.
