@@ -77,8 +77,11 @@ def average_code(codes, discard=32, count=128, levels=8):
     window = codes[discard:discard + count]
     if np.any(window < 0) or np.any(window > levels):
         raise MeasureError(f"a code lies outside 0 to {levels}")
-    if np.all(window == window[0]):
-        raise MeasureError(f"the code stays at {window[0]} for all {count} cycles, so the loop is not converting")
+
+    # Refuse a code that never moves from reset, start-up included. An input near 0 FS may settle
+    # at one code for the whole window, which is what an ideal loop does there.
+    if np.all(codes == codes[0]):
+        raise MeasureError(f"the code stays at {codes[0]} for all {len(codes)} cycles, so the loop is not converting")
     half = levels / 2
     return float(np.dot(sinc2_weights(count), (window - half) / half))
 

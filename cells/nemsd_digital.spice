@@ -23,13 +23,14 @@ AIN [RST_B CLK_B D7_B D6_B D5_B D4_B D3_B D2_B D1_B D0_B]
 
 * Run the DWA logic in Icarus
 * The first node of each vector is the most significant bit of the Verilog port.
-* Keep the model's own delay at 1 ps. An output change that follows another within the delay
-* is lost, and with 3 ns SEL kept a stale count for a hundred cycles at ss_1v7_m40.
+* Keep the model's own delay at 1 ns. An output change that follows another within the delay is
+* lost (with 3 ns SEL kept a stale count for a hundred cycles at ss_1v7_m40), and with 1 ps the
+* Icarus shim stops on a time reversal when ngspice rejects a step.
 ADWA [RST_L CLK_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L]
 + [CODE3_L CODE2_L CODE1_L CODE0_L SEL7_L SEL6_L SEL5_L SEL4_L SEL3_L SEL2_L SEL1_L SEL0_L]
 + nemsd_digital_dwa
 .model nemsd_digital_dwa d_cosim simulation="ivlng" sim_args=["./nemsd_dwa_cosim.vvp"]
-+ delay=1p
++ delay=1n
 
 * Convert to levels
 AOUT [CODE3_L CODE2_L CODE1_L CODE0_L SEL7_L SEL6_L SEL5_L SEL4_L SEL3_L SEL2_L SEL1_L SEL0_L]

@@ -52,6 +52,11 @@ def test_short_or_stuck_code_fails():
         measure.average_code(np.array([3, 4] * 50))
     with pytest.raises(MeasureError):
         measure.average_code(np.array([4] * 160))
+
+
+def test_code_that_settles_after_start_up_is_read():
+    codes = np.array([0] + [4] * 159)
+    assert measure.average_code(codes) == pytest.approx(0)
     with pytest.raises(MeasureError):
         measure.average_code(np.array([9, 4] * 80))
 
