@@ -39,3 +39,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 **Averaged code 2 % FS off while the integrator followed its DAC.** The steps of x1 matched the count that the DAC applied in every cycle, but CODE showed other counts in about one cycle in ten. The DWA register was clocked at P1 rise, and some comparator latches lose or glitch their decision when the comparators begin their reset at P1A rise, in the same nanoseconds. The logic is now clocked at P2 fall, 5 ns ahead of P1 rise, and CODE matched the DAC count in every cycle of a 13-cycle check. The comparator latch that loses its state at reset is still open.
 
 **Offset bench missed the flip at the slow corner.** Narrowing the ramp to ±35 mV left 22 of 30 samples at ss_1v7_m40 without a flip, because the attenuation from the input to S is lower there and moves the ramp about 35 mV down. The ramp now spans ±60 mV around a centre 5 mV below the outer tap.
+
+**SEL held a stale count at the slow corner.** With the logic clocked at P2 fall, the whole loop at ss_1v7_m40 kept SEL at three units for about a hundred cycles while the comparators said zero, and overloaded. The `d_cosim` model carried a delay of 3 ns, and an output change that follows another within that delay was lost. A delay of 1 ps stopped the Icarus shim with a time reversal whenever ngspice rejected a step, so the model now carries 1 ns. Ten-cycle runs at tt_1v8_27 and ss_1v7_m40 then showed neither fault.
+
+**Loop disturbed at the slow corner (open).** In the run of `.ci/run` at ss_1v7_m40 a code of 4 at start-up and a code of 7 near cycle 83 threw the loop into runs of code 0, which took tens of cycles to clear. The averaged code missed by 5.9 % FS and the common mode held only after 90 cycles, while tt_1v8_27 and ff_1v9_105 stayed within 0.03 % FS. The wrong codes come either from a comparator decision or from a SEL update still lost in `d_cosim`, which is not found yet.
