@@ -20,7 +20,10 @@ COUNT = 128
 FULL_SCALE = 1.0
 SOURCE_RESISTANCE = 100
 SUPPLIES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vbias", "vclk", "vrst")
+SUPPLY_NODES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vbias", "clk_source", "rst_source")
 CODE_BITS = ("code3", "code2", "code1", "code0")
+WAVES = [*(f"v({node})" for node in SUPPLY_NODES), *(f"i(v{name})" for name in SUPPLIES), *(f"v({bit})" for bit in CODE_BITS),
+         "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.p1a)", "v(xdut.p2a)"]
 COSIM = "build/rtl/nemsd_dwa_cosim.vvp"
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname")
 
@@ -54,9 +57,6 @@ def deck(corner, vin_fs, cycles):
     def ramp(level):
         return f"pwl(0 0 {RAMP:g} {level:g})"
 
-    nodes = ["v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(vbias)", "v(clk_source)", "v(rst_source)",
-             *(f"i(v{name})" for name in SUPPLIES), *(f"v({bit})" for bit in CODE_BITS),
-             "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.p1a)", "v(xdut.p2a)"]
     return f"""* nemsd modulator at {corner['name']}, vin {vin_fs:g} FS
 .include {corner['header']}
 .include {corner['netlist']}
@@ -105,9 +105,9 @@ ccode0 code0 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save {' '.join(nodes)}
+save {' '.join(WAVES)}
 tran 1n {stop:g} 0 10n
-wrdata waves.txt {' '.join(nodes)}
+wrdata waves.txt {' '.join(WAVES)}
 .endc
 .end
 """, start
@@ -132,14 +132,11 @@ def run(corner, vin_fs, folder):
 
 
 def figures(corner, vin_fs, folder, start):
-    names = [f"v({node})" for node in ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vbias", "clk_source", "rst_source")]
-    names += [f"i(v{name})" for name in SUPPLIES] + [f"v({bit})" for bit in CODE_BITS]
-    names += ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.p1a)", "v(xdut.p2a)"]
-    waves = measure.read_waveforms(folder / "waves.txt", names)
+    waves = measure.read_waveforms(folder / "waves.txt", WAVES)
     time, vddd, vdd = waves["time"], float(corner["vddd"]), float(corner["vdd"])
     cycles = DISCARD + COUNT
 
-    # Read the code once a cycle, in P2, away from its update at P2 fall
+    # Read the code once a cycle, in P1, a quarter cycle after its update at P2 fall
     instants = [start + PERIOD * (n + 0.25) for n in range(cycles)]
     bits = [measure.sample(time, waves[f"v({bit})"], instants) for bit in CODE_BITS]
     codes = measure.decode(bits, vddd)
@@ -150,8 +147,7 @@ def figures(corner, vin_fs, folder, start):
     mean = measure.average_code(codes, DISCARD, COUNT)
 
     # Sum the power of every bench source but the input
-    powers = [-waves[f"v({node})"] * waves[f"i(v{name})"] for node, name in
-              zip(("vdda", "vddd", "vrefp", "vrefn", "vcm", "vbias", "clk_source", "rst_source"), SUPPLIES)]
+    powers = [-waves[f"v({node})"] * waves[f"i(v{name})"] for node, name in zip(SUPPLY_NODES, SUPPLIES)]
     power = measure.average_power(time, powers, start + DISCARD * PERIOD, PERIOD, COUNT)
 
     # Sample each integrator's output common mode at the end of its active phase
@@ -160,6 +156,7 @@ def figures(corner, vin_fs, folder, start):
     count = min(len(ends_one), len(ends_two))
     if count < cycles - 2:
         raise measure.MeasureError(f"only {count} phase edges in {cycles} cycles")
+
     def common_mode(positive, negative, instants):
         return (measure.sample(time, waves[positive], instants) + measure.sample(time, waves[negative], instants)) / 2
 

@@ -17,9 +17,7 @@ def waves(folder, code_of_cycle, supply_current=-1e-4, common_mode=0.9):
     phase = np.where(time >= START, ((time - START) / mod.PERIOD) % 1, 0.0)
     cycle = np.where(time >= START, np.floor((time - START) / mod.PERIOD), -1).astype(int)
     code = np.array([code_of_cycle(n) if n >= 0 else 0 for n in cycle])
-    columns = {name: np.zeros_like(time) for name in (
-        [f"v({node})" for node in ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vbias", "clk_source", "rst_source")]
-        + [f"i(v{name})" for name in mod.SUPPLIES])}
+    columns = {name: np.zeros_like(time) for name in mod.WAVES}
     columns["v(vdda)"] = np.full_like(time, 1.8)
     columns["i(vvdda)"] = np.full_like(time, supply_current)
     for bit, name in zip((8, 4, 2, 1), mod.CODE_BITS):
@@ -90,3 +88,12 @@ def test_bench_exits_non_zero_without_waveforms(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         mod.main()
     assert stop.value.code not in (0, None)
+
+
+def test_deck_saves_every_waveform_that_is_read():
+    text, start = mod.deck({**CORNER, "header": "header.spice", "netlist": "cells.spice"}, -0.7, mod.DISCARD + mod.COUNT)
+    saved = next(line for line in text.splitlines() if line.startswith("save ")).split()[1:]
+    written = next(line for line in text.splitlines() if line.startswith("wrdata ")).split()[2:]
+    assert saved == written == mod.WAVES
+    assert start == mod.RAMP
+    assert "vmarks marks 0 pwl(" in text
