@@ -46,7 +46,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - The CI estimate counted only the modulator runs, and one typical run may take 9 to 43 minutes on one thread.
      - High
      - The first typical ``mod`` run is timed and each must stay within 15 minutes; the bench is mended if not, never the design.
-     - Wall times of ``mod`` and of ``.ci/run`` in the README
+     - Wall times of ``mod`` and of ``.ci/run`` in the README; a ``mod`` run took 20 to 22 minutes in ``.ci/run``, so this stays open in signoff/pending
    * - R8
      - The power row claimed the logic, which draws nothing in ``d_cosim``.
      - Low

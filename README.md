@@ -38,10 +38,10 @@ Every figure below is from the schematic, with estimated wire loads, and none ye
 | DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.355 and 0.018 | | | met |
 | Start-up (`mod`) | ≤ 32 cycles | 7 | 90 | 6 | missed at ss |
 | Power (`mod`, 0 FS) | ≤ 0.6 mW | 0.192 | | | met |
-| Settling error after turn-on (`settle`) | ≤ 0.05 % | 0.0045 | 0.038, and SETTLE_HOT at 105 °C | 0.016 | met |
+| Settling error after turn-on (`settle`) | ≤ 0.05 % | 0.0045 | 0.038, and 0.016 at 105 °C | 0.016 | met |
 | OTA1 phase margin, differential and common mode (`loop1`) | ≥ 60 and ≥ 45° | 93.3 and 89.7 | 94.2 and 89.2 | 89.0 and 89.3 | met |
 | OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 88.0 and 88.2 | 92.2 and 89.8 | 85.7 and 88.5 | met |
-| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | OFF_TT | OFF_SS | OFF_FF | met |
+| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 5.30 | 5.98 | 5.16 | met |
 | Model against transistors, SNDR, supply rejection, DWA bench and flow | | | | | no bench yet |
 
 The output common mode of OTA1 holds about 15 mV below VCM at tt_1v8_27 and 20 mV below it at ss_1v7_m40, and `settle` sees it 51 to 62 mV below VCM at P2D rise. At 0 FS the code settles at 4 in every cycle after start-up, which is what an ideal loop does there.
@@ -50,7 +50,7 @@ The behavioural model, the drawn and extracted first integrator, the DWA logic's
 
 ### Run times
 
-A `mod` run simulates 160 cycles after a 5 µs supply ramp. In the run above each took 20 to 22 minutes on one thread, with eight runs sharing the machine, which is over the 15 minutes set for it in the design review (row R7). The bench sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and forces time points every 0.5 ns while the comparators decide. Without those points the comparator latches resolve at random in the whole loop. A whole `.ci/run` took CI_TIME on 8 cores.
+A `mod` run simulates 160 cycles after a 5 µs supply ramp. In the run above each took 20 to 22 minutes on one thread, with eight runs sharing the machine, which is over the 15 minutes set for it in the design review (row R7). The bench sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and forces time points every 0.5 ns while the comparators decide. Without those points the comparator latches resolve at random in the whole loop. A whole `.ci/run` took 54 minutes on 8 cores (333 CPU minutes), of which the five `mod` runs and the `settle` run at 105 °C are the longest.
 
 ## Running it
 
