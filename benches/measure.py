@@ -136,3 +136,106 @@ def edges(time, values, threshold, rising=True):
         raise MeasureError(f"the waveform never crosses {threshold:g} V {'upward' if rising else 'downward'}")
     low, high = values[index], values[index + 1]
     return time[index] + (threshold - low) / (high - low) * (time[index + 1] - time[index])
+
+
+# DAC and logic
+
+def dac_code_mismatches(sel_levels, codes, high):
+    """Cycles whose count of SEL lines above high/2 at the DAC enable differs from that cycle's CODE."""
+    levels = np.asarray(sel_levels, dtype=float)
+    codes = np.asarray(codes)
+    if levels.ndim != 2 or levels.shape[0] != 8:
+        raise MeasureError(f"SEL levels need 8 rows, one per line, not the shape {levels.shape}")
+    if levels.shape[1] == 0 or codes.shape != (levels.shape[1],):
+        raise MeasureError(f"{levels.shape[1]} cycles of SEL levels and {codes.size} codes")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a SEL level is not finite")
+    if np.any((levels > 0.2 * high) & (levels < 0.8 * high)):
+        raise MeasureError(f"a SEL line sits between 20% and 80% of {high:g} V at the DAC enable")
+    units = np.count_nonzero(levels > high / 2, axis=0)
+    return int(np.count_nonzero(units != codes))
+
+
+REISSUE_HEADER = "time_ns bit level"
+REISSUE_BITS = {*(f"SEL{bit}" for bit in range(8)), *(f"CODE{bit}" for bit in range(4))}
+
+
+def reissued_bits(path):
+    """Number of output bits that the d_cosim wrapper of the DWA logic re-issued, from its list."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no re-issue list {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0].split() != REISSUE_HEADER.split():
+        raise MeasureError(f"{path} does not begin with the line '{REISSUE_HEADER}'")
+    previous = -math.inf
+    for line in lines[1:]:
+        words = line.split()
+        try:
+            when, level = float(words[0]), int(words[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path} has an unreadable line '{line}'") from None
+        if len(words) != 3 or words[1].upper() not in REISSUE_BITS or level not in (0, 1) or not when >= previous:
+            raise MeasureError(f"{path} has an unreadable line '{line}'")
+        previous = when
+    return len(lines) - 1
+
+
+# Quantizer
+
+def quantizer_thresholds(taps):
+    """Differential threshold of each comparator per cycle: comparator k sees Tk - T(7-k)."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim != 2 or taps.shape[0] != 8 or taps.shape[1] == 0:
+        raise MeasureError(f"taps need 8 rows, T0 to T7, and one column a cycle, not the shape {taps.shape}")
+    if not np.all(np.isfinite(taps)):
+        raise MeasureError("a tap voltage is not finite")
+    return taps - taps[::-1]
+
+
+def quantizer_codes(s_diff, thresholds):
+    """Per cycle, the number of comparators whose threshold lies below the differential S."""
+    s_diff = np.asarray(s_diff, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if s_diff.ndim != 1 or len(s_diff) == 0:
+        raise MeasureError("S needs one value a cycle")
+    if thresholds.shape != (8, len(s_diff)):
+        raise MeasureError(f"{len(s_diff)} cycles of S and thresholds of the shape {thresholds.shape}")
+    if not (np.all(np.isfinite(s_diff)) and np.all(np.isfinite(thresholds))):
+        raise MeasureError("S or a threshold is not finite")
+    return np.count_nonzero(thresholds < s_diff, axis=0)
+
+
+def quantizer_misses(expected, codes):
+    """Cycles whose code differs from the expected one by more than one step."""
+    expected, codes = np.asarray(expected), np.asarray(codes)
+    if expected.ndim != 1 or len(expected) == 0 or codes.shape != expected.shape:
+        raise MeasureError(f"{expected.size} expected codes and {codes.size} codes")
+    return int(np.count_nonzero(np.abs(codes.astype(int) - expected.astype(int)) > 1))
+
+
+def common_mode_offset_mv(sp, sn, vcm, first=2):
+    """The largest distance of (SP + SN)/2 from VCM over the strobes from index first on, in mV."""
+    sp, sn = np.asarray(sp, dtype=float), np.asarray(sn, dtype=float)
+    if sp.ndim != 1 or sp.shape != sn.shape or len(sp) <= first:
+        raise MeasureError(f"{sp.size} and {sn.size} strobes of S, and more than {first} are needed")
+    if not (np.all(np.isfinite(sp)) and np.all(np.isfinite(sn))):
+        raise MeasureError("a strobe of S is not finite")
+    return float(1e3 * np.max(np.abs((sp[first:] + sn[first:]) / 2 - vcm)))
+
+
+# Reset recovery
+
+def recovery_cycles(x1, step):
+    """Cycles from RST_N release until |x1| stays within step to the end, or nan if it never does."""
+    x1 = np.asarray(x1, dtype=float)
+    if x1.ndim != 1 or len(x1) == 0 or not step > 0:
+        raise MeasureError(f"recovery needs x1 once a cycle and a positive step, not {x1.size} samples and {step}")
+    if not np.all(np.isfinite(x1)):
+        raise MeasureError("an x1 sample is not finite")
+    outside = np.nonzero(np.abs(x1) > step)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(x1) - 1:
+        return math.nan
+    return int(outside[-1] + 1)

@@ -22,8 +22,14 @@ SOURCE_RESISTANCE = 100
 SUPPLIES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vbias", "vclk", "vrst")
 SUPPLY_NODES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vbias", "clk_source", "rst_source")
 CODE_BITS = ("code3", "code2", "code1", "code0")
+SEL_NODES = tuple(f"v(xdut.sel{bit})" for bit in range(8))
+TAP_NODES = tuple(f"v(xdut.xquant.t{tap})" for tap in range(8))
 WAVES = [*(f"v({node})" for node in SUPPLY_NODES), *(f"i(v{name})" for name in SUPPLIES), *(f"v({bit})" for bit in CODE_BITS),
-         "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.p1a)", "v(xdut.p2a)"]
+         "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.p1a)", "v(xdut.p2a)", "v(xdut.p2d)", "v(xdut.strobe)",
+         *SEL_NODES, "v(xdut.sp)", "v(xdut.sn)", *TAP_NODES, "v(xdut.xint1.sump)", "v(xdut.xint1.sumn)"]
+STEP = 0.25
+DAC_DELAY = 2e-9
+REISSUE_FILE = "dwa_reissue.txt"
 COSIM = "build/rtl/nemsd_dwa_cosim.vvp"
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname")
 
@@ -47,7 +53,7 @@ def strobe_marks(start, cycles):
     return "* time points at the strobe\nvmarks marks 0 pwl(0 0\n" + "\n".join(rows) + ")\nrmarks marks 0 1meg"
 
 
-def deck(corner, vin_fs, cycles):
+def deck(corner, vin_fs, cycles, reset=0.25):
     vdd, vddd = float(corner["vdd"]), float(corner["vddd"])
     vrefp, vrefn, vcm = float(corner["vrefp"]), float(corner["vrefn"]), float(corner["vcm"])
     start = RAMP
@@ -82,10 +88,10 @@ rinp inp_source inp {SOURCE_RESISTANCE}
 vinn inn_source 0 pwl(0 0 {RAMP:g} {vcm - half:g})
 rinn inn_source inn {SOURCE_RESISTANCE}
 
-* clock from the end of the ramp, reset held for the first quarter cycle
+* clock from the end of the ramp, reset held for {reset:g} cycles
 vvclk clk_source 0 pulse(0 {vdd:g} {start:g} 1n 1n {PERIOD / 2 - 1e-9:g} {PERIOD:g})
 rclk clk_source clk 100
-vvrst rst_source 0 pwl(0 0 {start + PERIOD / 4:g} 0 {start + PERIOD / 4 + 1e-9:g} {vddd:g})
+vvrst rst_source 0 pwl(0 0 {start + reset * PERIOD:g} 0 {start + reset * PERIOD + 1e-9:g} {vddd:g})
 rrst rst_source rst_n 100
 
 xdut vdda vddd 0 inp inn vrefp vrefn vcm ibias clk rst_n code3 code2 code1 code0 nemsd_mod
@@ -113,16 +119,22 @@ wrdata waves.txt {' '.join(WAVES)}
 """, start
 
 
-def run(corner, vin_fs, folder):
+def held_cycles(reset):
+    """Whole cycles spent in reset ahead of the start-up and DC windows."""
+    return int(math.floor(reset))
+
+
+def run(corner, vin_fs, folder, reset=0.25):
     cosim = ROOT / COSIM
     if not cosim.is_file():
         sys.exit(f"mod: {cosim} is missing; run make rtl")
     link = folder / "nemsd_dwa_cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(cosim)
-    text, start = deck(corner, vin_fs, DISCARD + COUNT)
+    cycles = held_cycles(reset) + DISCARD + COUNT
+    text, start = deck(corner, vin_fs, cycles, reset)
     (folder / "mod.sp").write_text(text)
-    print(f"mod: simulating {DISCARD + COUNT} cycles at {corner['name']}, vin {vin_fs:g} FS", flush=True)
+    print(f"mod: simulating {cycles} cycles at {corner['name']}, vin {vin_fs:g} FS, reset held {reset:g} cycles", flush=True)
     with (folder / "mod.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "mod.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     failed = [line for line in (folder / "mod.log").read_text(errors="replace").splitlines() if FAILURE.search(line)]
@@ -131,39 +143,77 @@ def run(corner, vin_fs, folder):
     return start
 
 
-def figures(corner, vin_fs, folder, start):
-    waves = measure.read_waveforms(folder / "waves.txt", WAVES)
-    time, vddd, vdd = waves["time"], float(corner["vddd"]), float(corner["vdd"])
-    cycles = DISCARD + COUNT
+def cycle_edges(time, wave, threshold, start, cycles, rising, name):
+    """The first edge of a phase in each cycle after start; every cycle must have one."""
+    found = measure.edges(time, wave, threshold, rising=rising)
+    found = found[found > start]
+    if len(found) < cycles:
+        raise measure.MeasureError(f"{name} has {len(found)} edges in {cycles} cycles")
+    return found[:cycles]
 
-    # Read the code once a cycle, in P1, a quarter cycle after its update at P2 fall
-    instants = [start + PERIOD * (n + 0.25) for n in range(cycles)]
-    bits = [measure.sample(time, waves[f"v({bit})"], instants) for bit in CODE_BITS]
-    codes = measure.decode(bits, vddd)
+
+def figures(corner, vin_fs, folder, start, reset=0.25):
+    waves = measure.read_waveforms(folder / "waves.txt", WAVES)
+    time, vddd, vdd, vcm = waves["time"], float(corner["vddd"]), float(corner["vdd"]), float(corner["vcm"])
+    held = held_cycles(reset)
+    cycles = held + DISCARD + COUNT
+
+    def at(name, instants):
+        return measure.sample(time, waves[name], instants)
+
+    # Find each cycle's DAC enable, strobe and first-integrator sampling edge
+    enables = cycle_edges(time, waves["v(xdut.p2d)"], vdd / 2, start, cycles, True, "P2D")
+    strobes = measure.edges(time, waves["v(xdut.strobe)"], vdd / 2, rising=True)
+    strobes = np.array([strobes[strobes < enable][-1] if np.any(strobes < enable) else np.nan for enable in enables])
+    if np.any(np.isnan(strobes)) or np.any(np.diff(strobes) <= 0):
+        raise measure.MeasureError("a cycle has no comparator strobe ahead of its DAC enable")
+    samples_one = cycle_edges(time, waves["v(xdut.p2a)"], vdd / 2, start, cycles, False, "P2A")
+    samples_two = cycle_edges(time, waves["v(xdut.p1a)"], vdd / 2, start, cycles, False, "P1A")
+
+    # Read CODE and the SEL lines at each DAC enable
+    dac_instants = enables + DAC_DELAY
+    codes = measure.decode([at(f"v({bit})", dac_instants) for bit in CODE_BITS], vddd)
+    sel_levels = np.array([at(node, dac_instants) for node in SEL_NODES])
+    dac_counts = np.sum(sel_levels > vddd / 2, axis=0)
+    mismatches = measure.dac_code_mismatches(sel_levels, codes, vddd)
+
+    # Read S and the thresholds at each strobe
+    s_plus, s_minus = at("v(xdut.sp)", strobes), at("v(xdut.sn)", strobes)
+    thresholds = measure.quantizer_thresholds(np.array([at(node, strobes) for node in TAP_NODES]))
+    expected = measure.quantizer_codes(s_plus - s_minus, thresholds)
+    misses = measure.quantizer_misses(expected, codes)
+    s_offset = measure.common_mode_offset_mv(s_plus, s_minus, vcm)
+
+    # Read x1 and OTA1's summing nodes where x1 is sampled
+    x1 = at("v(xdut.x1p)", samples_one - 1e-9) - at("v(xdut.x1n)", samples_one - 1e-9)
+    summing = at("v(xdut.xint1.sump)", samples_one - 1e-9) - at("v(xdut.xint1.sumn)", samples_one - 1e-9)
+    recovery = measure.recovery_cycles(x1[held:], STEP)
+
+    # Print every cycle so that a run can be read before its figures are trusted
+    print("mod: cycle code dac_count quantizer s_diff_mv s_cm_mv x1_mv")
+    for n in range(cycles):
+        print(f"mod: {n:5d} {codes[n]:4d} {dac_counts[n]:9d} {expected[n]:9d} {1e3 * (s_plus[n] - s_minus[n]):9.2f}"
+              f" {1e3 * ((s_plus[n] + s_minus[n]) / 2 - vcm):7.2f} {1e3 * x1[n]:7.2f}")
     print("mod: codes " + " ".join(map(str, codes)))
 
-    # Average the code and compare it with the input
-    error = measure.dc_error_pct(codes, vin_fs, DISCARD, COUNT)
-    mean = measure.average_code(codes, DISCARD, COUNT)
+    # Average the code after reset and start-up, and compare it with the input
+    window = codes[held:]
+    error = measure.dc_error_pct(window, vin_fs, DISCARD, COUNT)
+    mean = measure.average_code(window, DISCARD, COUNT)
 
     # Sum the power of every bench source but the input
     powers = [-waves[f"v({node})"] * waves[f"i(v{name})"] for node, name in zip(SUPPLY_NODES, SUPPLIES)]
-    power = measure.average_power(time, powers, start + DISCARD * PERIOD, PERIOD, COUNT)
+    power = measure.average_power(time, powers, start + (held + DISCARD) * PERIOD, PERIOD, COUNT)
 
     # Sample each integrator's output common mode at the end of its active phase
-    ends_one = measure.edges(time, waves["v(xdut.p2a)"], vdd / 2, rising=False)
-    ends_two = measure.edges(time, waves["v(xdut.p1a)"], vdd / 2, rising=False)
-    count = min(len(ends_one), len(ends_two))
-    if count < cycles - 2:
-        raise measure.MeasureError(f"only {count} phase edges in {cycles} cycles")
-
     def common_mode(positive, negative, instants):
         return (measure.sample(time, waves[positive], instants) + measure.sample(time, waves[negative], instants)) / 2
 
-    one = common_mode("v(xdut.x1p)", "v(xdut.x1n)", ends_one[:count] - 1e-9)
-    two = common_mode("v(xdut.x2p)", "v(xdut.x2n)", ends_two[:count] - 1e-9)
-    startup = measure.startup_cycles([one, two])
-    offsets = [1e3 * (float(np.median(wave[-16:])) - float(corner["vcm"])) for wave in (one, two)]
+    one = common_mode("v(xdut.x1p)", "v(xdut.x1n)", samples_one - 1e-9)
+    two = common_mode("v(xdut.x2p)", "v(xdut.x2n)", samples_two - 1e-9)
+    startup = measure.startup_cycles([one[held:], two[held:]])
+    offsets = [1e3 * (float(np.median(wave[-16:])) - vcm) for wave in (one, two)]
+    reissued = measure.reissued_bits(folder / REISSUE_FILE)
 
     print(f"mean_code_fs = {mean:.6f}")
     print(f"dc_error_pct = {error:.5f}")
@@ -171,6 +221,12 @@ def figures(corner, vin_fs, folder, start):
     print(f"int1_cm_offset_mv = {offsets[0]:.2f}")
     print(f"int2_cm_offset_mv = {offsets[1]:.2f}")
     print(f"startup_cycles = {startup if not math.isnan(startup) else 'nan'}")
+    print(f"dac_code_mismatches = {mismatches}")
+    print(f"reissued_bits = {reissued}")
+    print(f"quantizer_misses = {misses}")
+    print(f"s_cm_offset_mv = {s_offset:.2f}")
+    print(f"recovery_cycles = {recovery if not math.isnan(recovery) else 'nan'}")
+    print(f"int1_summing_offset_mv = {1e3 * float(np.mean(summing[held + DISCARD:])):.3f}")
 
 
 def main():
@@ -178,9 +234,12 @@ def main():
     corner = {"name": setting("CORNER"), "header": setting("HEADER"), "netlist": setting("NETLIST"), "vdd": setting("VDD"),
               "vddd": setting("VDDD"), "vrefp": setting("VREFP"), "vrefn": setting("VREFN"), "vcm": setting("VCM")}
     vin_fs = float(setting("VIN_FS"))
-    start = run(corner, vin_fs, folder)
+    reset = float(setting("RESET_CYCLES", "0.25"))
+    if reset < 0.25:
+        sys.exit(f"mod: RESET_CYCLES of {reset:g} ends reset before the first decision")
+    start = run(corner, vin_fs, folder, reset)
     try:
-        figures(corner, vin_fs, folder, start)
+        figures(corner, vin_fs, folder, start, reset)
     except measure.MeasureError as error:
         sys.exit(f"mod: {error}")
 

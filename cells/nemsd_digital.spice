@@ -21,12 +21,27 @@ AIN [RST_B CLK_B D7_B D6_B D5_B D4_B D3_B D2_B D1_B D0_B]
 .model nemsd_digital_adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 + rise_delay=50p fall_delay=50p
 
+* Read the buffered outputs back
+* The wrapper compares these levels with what the logic drives and re-issues a change that
+* d_cosim lost in a rejected time step.
+AREAD [CODE3 CODE2 CODE1 CODE0 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0]
++ [CODE3_R CODE2_R CODE1_R CODE0_R SEL7_R SEL6_R SEL5_R SEL4_R SEL3_R SEL2_R SEL1_R SEL0_R]
++ nemsd_digital_adc
+
+* Tell the wrapper when VDDD is up
+* The read-back bridges switch at half the nominal VDDD, so during the supply ramp they would
+* read right levels as stale.
+ASUPPLY [VDDD] [VDDD_L] nemsd_digital_supply
+.model nemsd_digital_supply adc_bridge in_low={0.95*vddd} in_high={0.95*vddd}
++ rise_delay=50p fall_delay=50p
+
 * Run the DWA logic in Icarus
 * The first node of each vector is the most significant bit of the Verilog port.
 * Keep the model's own delay at 1 ns. An output change that follows another within the delay is
 * lost (with 3 ns SEL kept a stale count for a hundred cycles at ss_1v7_m40), and with 1 ps the
 * Icarus shim stops on a time reversal when ngspice rejects a step.
-ADWA [RST_L CLK_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L]
+ADWA [VDDD_L RST_L CLK_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L
++ CODE3_R CODE2_R CODE1_R CODE0_R SEL7_R SEL6_R SEL5_R SEL4_R SEL3_R SEL2_R SEL1_R SEL0_R]
 + [CODE3_L CODE2_L CODE1_L CODE0_L SEL7_L SEL6_L SEL5_L SEL4_L SEL3_L SEL2_L SEL1_L SEL0_L]
 + nemsd_digital_dwa
 .model nemsd_digital_dwa d_cosim simulation="ivlng" sim_args=["./nemsd_dwa_cosim.vvp"]

@@ -1,4 +1,4 @@
-// DWA pointer and code register
+// DWA pointer and decision register
 `timescale 1ns/1ps
 
 module nemsd_dwa (
@@ -9,30 +9,46 @@ module nemsd_dwa (
     output logic [3:0] code
 );
 
-    logic [3:0] count;
-    logic [2:0] pointer;
+    logic [7:0]  decision;
+    logic        running;
+    logic [2:0]  pointer;
+    logic [3:0]  count;
+    logic [3:0]  therm_count;
     logic [15:0] window;
 
     // Count ones, which absorbs bubbles
-    always_comb begin
-        count = '0;
+    function automatic logic [3:0] ones(input logic [7:0] bits);
+        ones = '0;
         for (int i = 0; i < 8; i++)
-            count = count + 4'(therm[i]);
-    end
+            ones = ones + 4'(bits[i]);
+    endfunction
+
+    // Capture the comparator decisions
+    // These flops have no reset. While RST_N is low the decisions bypass them.
+    always_ff @(posedge clk)
+        decision <= therm;
+
+    // Mark the first capture after reset
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            running <= 1'b0;
+        else
+            running <= 1'b1;
+
+    // Advance pointer by the count of the previous cycle
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            pointer <= '0;
+        else if (running)
+            pointer <= pointer + count[2:0];
 
     // Select count units from the pointer, wrapping at 8
+    assign count = ones(decision);
     assign window = (16'h00ff >> (4'd8 - count)) << pointer;
-    assign sel = window[7:0] | window[15:8];
 
-    // Advance pointer and register code
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            pointer <= '0;
-            code <= '0;
-        end else begin
-            pointer <= pointer + count[2:0];
-            code <= count;
-        end
-    end
+    // Pass the comparators through until the first capture
+    assign therm_count = ones(therm);
+    assign sel = (rst_n && running) ? window[7:0] | window[15:8] : therm;
+    assign code = (rst_n && running) ? count : therm_count;
 
 endmodule

@@ -172,3 +172,176 @@ def test_edges_find_rising_and_falling_crossings():
 def test_a_flat_clock_has_no_edge():
     with pytest.raises(MeasureError):
         measure.edges(np.arange(5.0), np.zeros(5), 0.9)
+
+
+# DAC against CODE
+
+def sel_lines(units, high=1.8, low=0.0):
+    """SEL levels of one cycle with the given lines high."""
+    return [high if line in units else low for line in range(8)]
+
+
+def test_dac_mismatch_counts_cycles_whose_units_differ():
+    # Cycles with 3, 5 and 0 units high against codes 3, 4 and 0: only the second disagrees.
+    cycles = [sel_lines({0, 1, 2}, 1.7, 0.1), sel_lines({7, 0, 1, 2, 3}, 1.7, 0.1), sel_lines(set(), 1.7, 0.1)]
+    levels = np.array(cycles).T
+    assert measure.dac_code_mismatches(levels, [3, 4, 0], 1.8) == 1
+    assert measure.dac_code_mismatches(levels, [3, 5, 0], 1.8) == 0
+    assert measure.dac_code_mismatches(levels, [5, 3, 8], 1.8) == 3
+
+
+def test_dac_mismatch_splits_levels_at_half_the_supply():
+    # 1.5 V is high and 0.3 V low on a 1.8 V supply.
+    levels = np.array([sel_lines({0, 1}, 1.5, 0.3)]).T
+    assert measure.dac_code_mismatches(levels, [2], 1.8) == 0
+    assert measure.dac_code_mismatches(levels, [0], 1.8) == 1
+    assert measure.dac_code_mismatches(levels, [8], 1.8) == 1
+
+
+@pytest.mark.parametrize("levels, codes", [
+    (np.array([sel_lines({0}, 0.9)]).T, [1]),
+    (np.array([sel_lines({0})] * 2).T, [1]),
+    (np.zeros((8, 0)), []),
+    (np.zeros((7, 2)), [0, 0]),
+    (np.array([sel_lines({0}, math.nan)]).T, [1]),
+])
+def test_dac_mismatch_refuses_garbled_levels(levels, codes):
+    with pytest.raises(MeasureError):
+        measure.dac_code_mismatches(levels, codes, 1.8)
+
+
+# Quantizer
+
+LADDER = 0.4 + 0.125 * (np.arange(8) + 0.5)
+
+
+def test_thresholds_pair_each_tap_with_its_mirror():
+    taps = np.array([LADDER, LADDER + 0.01 * np.arange(8)]).T
+    thresholds = measure.quantizer_thresholds(taps)
+    assert thresholds.shape == (8, 2)
+    assert thresholds[:, 0] == pytest.approx(0.125 * (2 * np.arange(8) - 7))
+    assert thresholds[7, 1] == pytest.approx(0.875 + 0.07)
+    assert thresholds[0, 1] == pytest.approx(-0.875 - 0.07)
+    assert thresholds[4, 1] == pytest.approx(0.125 + 0.01)
+
+
+def test_thresholds_refuse_a_missing_tap():
+    with pytest.raises(MeasureError):
+        measure.quantizer_thresholds(np.ones((7, 3)))
+    with pytest.raises(MeasureError):
+        measure.quantizer_thresholds(np.ones((8, 0)))
+
+
+def test_codes_count_thresholds_below_s():
+    thresholds = np.repeat(measure.quantizer_thresholds(LADDER[:, None]), 6, axis=1)
+    codes = measure.quantizer_codes([-1.0, 0.0, 0.4, 0.13, -0.4, 1.0], thresholds)
+    assert list(codes) == [0, 4, 6, 5, 2, 8]
+
+
+def test_codes_follow_each_cycle_threshold():
+    thresholds = np.array([0.125 * (2 * np.arange(8) - 7), 0.25 * (2 * np.arange(8) - 7)]).T
+    assert list(measure.quantizer_codes([0.5, 0.5], thresholds)) == [6, 5]
+
+
+def test_codes_refuse_unequal_lengths():
+    with pytest.raises(MeasureError):
+        measure.quantizer_codes([0.1, 0.2], np.zeros((8, 3)))
+    with pytest.raises(MeasureError):
+        measure.quantizer_codes([], np.zeros((8, 0)))
+
+
+def test_misses_allow_one_step():
+    assert measure.quantizer_misses([4, 4, 4, 4, 0], [4, 5, 6, 2, 8]) == 3
+    assert measure.quantizer_misses([4, 3], [3, 4]) == 0
+
+
+def test_misses_refuse_unequal_or_empty_input():
+    with pytest.raises(MeasureError):
+        measure.quantizer_misses([4, 4], [4])
+    with pytest.raises(MeasureError):
+        measure.quantizer_misses([], [])
+
+
+# Common mode of S
+
+def s_pair(offsets_mv, vcm=0.9, diff=0.3):
+    """S at each strobe with the given common-mode offsets and a differential signal."""
+    offsets = np.array(offsets_mv) * 1e-3
+    return vcm + diff / 2 + offsets, vcm - diff / 2 + offsets
+
+
+@pytest.mark.parametrize("offsets", [[50, 40, 5, -8, 3], [50, 40, -8, 5, 3], [50, 40, 3, 8, -5]])
+def test_s_offset_is_the_worst_after_the_first_strobes(offsets):
+    sp, sn = s_pair(offsets)
+    assert measure.common_mode_offset_mv(sp, sn, 0.9) == pytest.approx(8.0, abs=1e-6)
+    assert measure.common_mode_offset_mv(sp, sn, 0.9, first=0) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_s_offset_is_taken_from_vcm():
+    sp, sn = s_pair([0, 0, -20, -20], vcm=0.85)
+    assert measure.common_mode_offset_mv(sp, sn, 0.9) == pytest.approx(70.0, abs=1e-6)
+
+
+def test_s_offset_refuses_short_or_unequal_input():
+    sp, sn = s_pair([1, 2, 3])
+    with pytest.raises(MeasureError):
+        measure.common_mode_offset_mv(sp[:2], sn[:2], 0.9)
+    with pytest.raises(MeasureError):
+        measure.common_mode_offset_mv(sp, sn[:2], 0.9)
+    with pytest.raises(MeasureError):
+        measure.common_mode_offset_mv(sp, [0.9, math.nan, 0.9], 0.9)
+
+
+# Reset recovery
+
+def test_recovery_counts_to_the_last_cycle_outside():
+    assert measure.recovery_cycles([0.9, 0.5, 0.3, 0.1, -0.2, 0.1, 0.0, 0.1], 0.25) == 3
+    assert measure.recovery_cycles([0.1, 0.2, -0.3, 0.1, -0.26, 0.1, 0.0, 0.1], 0.25) == 5
+    assert measure.recovery_cycles([0.1, 0.2, 0.1], 0.25) == 0
+
+
+def test_recovery_scales_with_the_step():
+    x1 = [0.4, 0.3, 0.2, 0.1, 0.05, 0.0]
+    assert measure.recovery_cycles(x1, 0.25) == 2
+    assert measure.recovery_cycles(x1, 0.125) == 3
+    assert measure.recovery_cycles(x1, 0.5) == 0
+
+
+def test_recovery_that_never_holds_is_nan():
+    assert math.isnan(measure.recovery_cycles([0.1, 0.1, 0.3], 0.25))
+    assert math.isnan(measure.recovery_cycles([0.1, 0.1, -0.3], 0.25))
+
+
+def test_recovery_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.recovery_cycles([], 0.25)
+    with pytest.raises(MeasureError):
+        measure.recovery_cycles([0.1, math.nan], 0.25)
+    with pytest.raises(MeasureError):
+        measure.recovery_cycles([0.1, 0.1], 0)
+
+
+# Re-issued bits
+
+def test_reissued_bits_are_counted(tmp_path):
+    path = tmp_path / "dwa_reissue.txt"
+    path.write_text("time_ns bit level\n201.250 SEL0 0\n207.250 SEL0 0\n982.499 CODE3 1\n990.0 sel3 1\n")
+    assert measure.reissued_bits(path) == 4
+    path.write_text("time_ns bit level\n")
+    assert measure.reissued_bits(path) == 0
+
+
+@pytest.mark.parametrize("text", ["", "201.250 SEL0 0\n", "time_ns bit level\n201.250 SEL8 0\n",
+                                  "time_ns bit level\n201.250 SEL0 x\n", "time_ns bit level\n201.250 SEL0\n",
+                                  "time_ns bit level\n201.250 CODE1 2\n", "time_ns bit level\n207.0 SEL1 1\n201.0 SEL1 1\n",
+                                  "time_ns bit level\n201.250 SEL0 1 extra\n"])
+def test_garbled_reissue_list_fails(tmp_path, text):
+    path = tmp_path / "dwa_reissue.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.reissued_bits(path)
+
+
+def test_missing_reissue_list_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.reissued_bits(tmp_path / "dwa_reissue.txt")

@@ -8,27 +8,57 @@ import mod
 
 CORNER = {"name": "tt_1v8_27", "vdd": "1.8", "vddd": "1.8", "vrefp": "1.4", "vrefn": "0.4", "vcm": "0.9"}
 START = 5e-6
+TAP_STEP = 0.0385
 
 
-def waves(folder, code_of_cycle, supply_current=-1e-4, common_mode=0.9):
-    """A waveform file like the bench's, with codes, phases and one supply current of known value."""
+def reissues(folder, entries):
+    """The wrapper's list of re-issued bits, one (time in ns, bit, level) a line."""
+    lines = ["time_ns bit level", *(f"{time:.3f} {bit.upper()} {level}" for time, bit, level in entries)]
+    (folder / mod.REISSUE_FILE).write_text("\n".join(lines) + "\n")
+
+
+def thermometer(count):
+    return [1 if bit < count else 0 for bit in range(8)]
+
+
+def waves(folder, code_of_cycle, supply_current=-1e-4, common_mode=0.9, sel_of_cycle=None, s_of_cycle=None,
+          s_common_mode=0.9, x1=0.05, summing=1e-3):
+    """A waveform file like the bench's, with codes, SEL, S, phases and one supply current of known value."""
     cycles = mod.DISCARD + mod.COUNT
     time = np.arange(0, START + (cycles + 1) * mod.PERIOD, 2e-9)
     phase = np.where(time >= START, ((time - START) / mod.PERIOD) % 1, 0.0)
     cycle = np.where(time >= START, np.floor((time - START) / mod.PERIOD), -1).astype(int)
     code = np.array([code_of_cycle(n) if n >= 0 else 0 for n in cycle])
+    sel_of_cycle = sel_of_cycle or (lambda n: thermometer(code_of_cycle(n)))
+    s_of_cycle = s_of_cycle or (lambda n: (2 * code_of_cycle(n) - 8) * TAP_STEP)
     columns = {name: np.zeros_like(time) for name in mod.WAVES}
     columns["v(vdda)"] = np.full_like(time, 1.8)
     columns["i(vvdda)"] = np.full_like(time, supply_current)
     for bit, name in zip((8, 4, 2, 1), mod.CODE_BITS):
         columns[f"v({name})"] = np.where(code & bit, 1.8, 0.0)
+    levels = np.array([sel_of_cycle(n) if n >= 0 else [0] * 8 for n in cycle])
+    for bit, name in enumerate(mod.SEL_NODES):
+        columns[name] = 1.8 * levels[:, bit]
+    s_diff = np.array([s_of_cycle(n) if n >= 0 else 0.0 for n in cycle])
+    columns["v(xdut.sp)"] = s_common_mode + s_diff / 2
+    columns["v(xdut.sn)"] = s_common_mode - s_diff / 2
+    for tap, name in enumerate(mod.TAP_NODES):
+        columns[name] = np.full_like(time, 0.9 + (tap - 3.5) * TAP_STEP)
     for name in ("x1p", "x1n", "x2p", "x2n"):
         columns[f"v(xdut.{name})"] = np.full_like(time, common_mode)
-    columns["v(xdut.p1a)"] = np.where((time >= START) & (phase < 0.47), 1.8, 0.0)
-    columns["v(xdut.p2a)"] = np.where((time >= START) & (phase > 0.5) & (phase < 0.97), 1.8, 0.0)
+    columns["v(xdut.x1p)"] = columns["v(xdut.x1p)"] + x1 / 2
+    columns["v(xdut.x1n)"] = columns["v(xdut.x1n)"] - x1 / 2
+    columns["v(xdut.xint1.sump)"] = np.full_like(time, 0.4 + summing / 2)
+    columns["v(xdut.xint1.sumn)"] = np.full_like(time, 0.4 - summing / 2)
+    running = time >= START
+    columns["v(xdut.p1a)"] = np.where(running & (phase < 0.47), 1.8, 0.0)
+    columns["v(xdut.strobe)"] = np.where(running & (phase > 0.48) & (phase < 0.57), 1.8, 0.0)
+    columns["v(xdut.p2a)"] = np.where(running & (phase > 0.5) & (phase < 0.97), 1.8, 0.0)
+    columns["v(xdut.p2d)"] = np.where(running & (phase > 0.57) & (phase < 0.98), 1.8, 0.0)
     names = list(columns)
     table = np.column_stack([time] + [columns[name] for name in names])
     np.savetxt(folder / "waves.txt", table, header=" ".join(["time"] + names), comments="")
+    reissues(folder, [])
 
 
 def figures(capsys, folder, vin_fs):
@@ -84,7 +114,7 @@ def test_bench_exits_non_zero_without_waveforms(tmp_path, monkeypatch):
     for name, value in {"DIR": tmp_path, "CORNER": "tt_1v8_27", "HEADER": "h", "NETLIST": "n", "VDD": "1.8", "VDDD": "1.8",
                         "VREFP": "1.4", "VREFN": "0.4", "VCM": "0.9", "VIN_FS": "-0.7"}.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    monkeypatch.setattr(mod, "run", lambda corner, vin_fs, folder: START)
+    monkeypatch.setattr(mod, "run", lambda corner, vin_fs, folder, reset: START)
     with pytest.raises(SystemExit) as stop:
         mod.main()
     assert stop.value.code not in (0, None)
@@ -97,3 +127,55 @@ def test_deck_saves_every_waveform_that_is_read():
     assert saved == written == mod.WAVES
     assert start == mod.RAMP
     assert "vmarks marks 0 pwl(" in text
+
+
+def test_every_cycle_checked_figures_are_zero_on_a_clean_run(tmp_path, capsys):
+    waves(tmp_path, lambda n: 1 if n % 2 else 2)
+    found = figures(capsys, tmp_path, -0.625)
+    assert found["dac_code_mismatches"] == 0
+    assert found["quantizer_misses"] == 0
+    assert found["reissued_bits"] == 0
+    assert found["s_cm_offset_mv"] == pytest.approx(0, abs=0.01)
+    assert found["recovery_cycles"] == 0
+    assert found["int1_summing_offset_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_a_sel_line_that_disagrees_with_code_is_counted(tmp_path, capsys):
+    def sel(n):
+        levels = thermometer(1 if n % 2 else 2)
+        if n in (40, 41, 90):
+            levels[7] = 1
+        return levels
+    waves(tmp_path, lambda n: 1 if n % 2 else 2, sel_of_cycle=sel)
+    assert figures(capsys, tmp_path, -0.625)["dac_code_mismatches"] == 3
+
+
+def test_a_code_far_from_what_s_gives_is_a_quantizer_miss(tmp_path, capsys):
+    waves(tmp_path, lambda n: 1 if n % 2 else 2, s_of_cycle=lambda n: 6 * TAP_STEP if n in (50, 51) else (2 * (1 if n % 2 else 2) - 8) * TAP_STEP)
+    assert figures(capsys, tmp_path, -0.625)["quantizer_misses"] == 2
+
+
+def test_common_mode_of_s_and_reissues_are_reported(tmp_path, capsys):
+    waves(tmp_path, lambda n: 1 if n % 2 else 2, s_common_mode=0.93)
+    reissues(tmp_path, [(2000.5, "sel3", 1), (2390.1, "code0", 0)])
+    found = figures(capsys, tmp_path, -0.625)
+    assert found["s_cm_offset_mv"] == pytest.approx(30, abs=0.01)
+    assert found["reissued_bits"] == 2
+
+
+def test_x1_outside_one_step_delays_recovery(tmp_path, capsys):
+    waves(tmp_path, lambda n: 1 if n % 2 else 2, x1=0.3)
+    assert np.isnan(figures(capsys, tmp_path, -0.625)["recovery_cycles"])
+
+
+def test_missing_reissue_file_fails(tmp_path):
+    waves(tmp_path, lambda n: 1 if n % 2 else 2)
+    (tmp_path / mod.REISSUE_FILE).unlink()
+    with pytest.raises(measure.MeasureError):
+        mod.figures(CORNER, -0.625, tmp_path, START)
+
+
+def test_reset_hold_lengthens_the_deck_and_moves_the_release():
+    text, _ = mod.deck({**CORNER, "header": "h", "netlist": "n"}, 0.0, 16 + mod.DISCARD + mod.COUNT, 16)
+    release = next(line for line in text.splitlines() if line.startswith("vvrst")).split()
+    assert float(release[5]) == pytest.approx(mod.RAMP + 16 * mod.PERIOD)
