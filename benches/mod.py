@@ -45,9 +45,10 @@ def strobe_marks(start, cycles):
     """A source whose corners put time points every 0.5 ns while the comparators decide.
 
     Without them the step runs to 1.5 ns straight across the strobe, and the latches resolve at random.
-    The window, 2.5 to 11 ns after the falling clock edge, holds the P1A fall at every corner.
+    The window, 2.5 to 14 ns after the falling clock edge, holds the P1A fall and the strobe that
+    follows it by up to 1 ns at every corner and crossing, with the regeneration after it.
     """
-    corners = [start + cycle * PERIOD + PERIOD / 2 + 2.5e-9 + 0.5e-9 * mark for cycle in range(cycles + 1) for mark in range(18)]
+    corners = [start + cycle * PERIOD + PERIOD / 2 + 2.5e-9 + 0.5e-9 * mark for cycle in range(cycles + 1) for mark in range(24)]
     pairs = [f"{time:.7e} {index % 2}" for index, time in enumerate(corners)]
     rows = ["+ " + " ".join(pairs[row:row + 6]) for row in range(0, len(pairs), 6)]
     return "* time points at the strobe\nvmarks marks 0 pwl(0 0\n" + "\n".join(rows) + ")\nrmarks marks 0 1meg"
@@ -185,6 +186,8 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     s_offset = measure.common_mode_offset_mv(s_plus, s_minus, vcm)
 
     # Read x1 and OTA1's summing nodes where x1 is sampled
+    # The summing nodes differ by OTA1's input-referred offset plus x1 over the loop gain, which
+    # is tens of microvolts, so their mean over the DC window gives the offset of this sample.
     x1 = at("v(xdut.x1p)", samples_one - 1e-9) - at("v(xdut.x1n)", samples_one - 1e-9)
     summing = at("v(xdut.xint1.sump)", samples_one - 1e-9) - at("v(xdut.xint1.sumn)", samples_one - 1e-9)
     recovery = measure.recovery_cycles(x1[held:], STEP)
@@ -226,7 +229,7 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     print(f"quantizer_misses = {misses}")
     print(f"s_cm_offset_mv = {s_offset:.2f}")
     print(f"recovery_cycles = {recovery if not math.isnan(recovery) else 'nan'}")
-    print(f"int1_summing_offset_mv = {1e3 * float(np.mean(summing[held + DISCARD:])):.3f}")
+    print(f"int1_offset_mv = {1e3 * float(np.mean(summing[held + DISCARD:])):.3f}")
 
 
 def main():

@@ -1,20 +1,17 @@
 * Comparator offset at the outer threshold
 
-* bench timing and ramp
-.param period=50n strobe=20n steps=600 stepmv=0.2
-.param attenuation=0.83
-.param threshold={14/52*(vrefp-vrefn)}
+* bench timing
+* The comparator clock follows STROBE: high from the P1A fall equivalent (25 ns) to the P2D rise
+* equivalent (45 ns), so the reset kick lands while the P2A switch holds S at VCM.
+.param period=80n strobe=25n reset=45n tstep=40n
+.param attenuation=0.865
+.param threshold={14/55.5*(vrefp-vrefn)}
 
-* centre the ramp 5 mV below the outer tap
-* Only one comparator kicks S here against eight in the quantizer, which leaves this bench with a
-* systematic offset of about -30 mV. The input-to-S attenuation is also lower at ss_1v7_m40, which
-* moves the whole ramp about 35 mV down there, so the ramp spans 120 mV to catch the flip at every corner.
-.param shift=-5m
-.param ustep={3*stepmv*1m/attenuation}
-.param ucenter={3*(threshold+shift)/attenuation}
-.param ustart={ucenter-steps/2*ustep}
+* staircase of one comparison per cycle, set by each search stage
+.param pedestal=0.875
+.param ustart={3*(threshold-0.45)/attenuation-pedestal} ustep={3*0.025/attenuation} steps=37
 .param tstop={(steps+1)*period}
-.param uend={ustart+ustep*(tstop-31n)/period}
+.param uend={ustart+ustep*(tstop-tstep)/period}
 
 * supplies and references
 Vdda vdda 0 {vdd}
@@ -23,30 +20,34 @@ Vrefn vrefn 0 {vrefn}
 Vcm vcmsource 0 {vcm}
 Rcm vcmsource vcm 10
 
-* phases, comparator clock high from P1A fall to the next P1 rise
-Vp1 p1source 0 PULSE(0 {vdd} 0 1n 1n 21n {period})
+* phases
+Vp1 p1source 0 PULSE(0 {vdd} 0 1n 1n 29n {period})
 Rp1 p1source p1 100
-Vp2 p2source 0 PULSE(0 {vdd} 25n 1n 1n 22n {period})
+Vp2 p2source 0 PULSE(0 {vdd} 35n 1n 1n 41n {period})
 Rp2 p2source p2 100
-Vp2a p2asource 0 PULSE(0 {vdd} 25n 1n 1n 20n {period})
+Vp2a p2asource 0 PULSE(0 {vdd} 35n 1n 1n 39n {period})
 Rp2a p2asource p2a 100
-Vclk clksource 0 PULSE(0 {vdd} {strobe} 1n 1n {period-strobe-1n} {period})
+Vclk clksource 0 PULSE(0 {vdd} {strobe} 1n 1n {reset-strobe-1n} {period})
 Rclk clksource clk 100
 
-* input staircase, one step of stepmv at S per cycle
-* A ramp less a sawtooth gives the staircase. Each step falls at 31 ns, in P2, while Cf0 is held at VCM.
-Vinpramp inpramp 0 PWL(0 {vcm+ustart/2} 31n {vcm+ustart/2} {tstop} {vcm+uend/2})
-Vinpsaw inpstair inpramp PULSE(0 {-ustep/2} 31n {period-1n} 1n 0 {period})
+* input staircase
+* A ramp less a sawtooth gives the staircase. Each step falls in P2, while Cf0 is held at VCM.
+Vinpramp inpramp 0 PWL(0 {vcm+ustart/2} {tstep} {vcm+ustart/2} {tstop} {vcm+uend/2})
+Vinpsaw inpstair inpramp PULSE(0 {-ustep/2} {tstep} {period-1n} 1n 0 {period})
 Rinp inpstair vinp 100
-Vinnramp innramp 0 PWL(0 {vcm-ustart/2} 31n {vcm-ustart/2} {tstop} {vcm-uend/2})
-Vinnsaw innstair innramp PULSE(0 {ustep/2} 31n {period-1n} 1n 0 {period})
+Vinnramp innramp 0 PWL(0 {vcm-ustart/2} {tstep} {vcm-ustart/2} {tstop} {vcm-uend/2})
+Vinnsaw innstair innramp PULSE(0 {ustep/2} {tstep} {period-1n} 1n 0 {period})
 Rinn innstair vinn 100
 
-* idle integrator outputs
+* idle first integrator, and the second integrator at a pedestal of y = 0.875 V in P1
+* The pedestal centres the input on the outer threshold, so the search reaches 450 mV on either side
+* with VINP and VINN inside the supply at ss_1v7_m40.
 Rx1p vcm x1p 100
 Rx1n vcm x1n 100
-Rx2p vcm x2p 100
-Rx2n vcm x2n 100
+Vx2p x2psource 0 PULSE({vcm} {vcm+pedestal/2} 3n 1n 1n 36n {period})
+Rx2p x2psource x2p 100
+Vx2n x2nsource 0 PULSE({vcm} {vcm-pedestal/2} 3n 1n 1n 36n {period})
+Rx2n x2nsource x2n 100
 
 * summer, ladder and one comparator at the outer threshold
 Xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
@@ -54,37 +55,90 @@ Xladder vrefp vrefn 0 t7 t6 t5 t4 t3 t2 t1 t0 nemsd_ladder
 Xcmp vdda 0 sp sn t7 t0 clk out nemsd_cmp
 
 * load of the other seven comparators and the quantizer wiring on S
-Cloadp sp 0 125f
-Cloadn sn 0 125f
+* 95 fF gives this bench the attenuation that the summer shows with the whole quantizer.
+Cloadp sp 0 95f
+Cloadn sn 0 95f
 Cout out 0 5f
 
 .csparam period={period}
 .csparam strobe={strobe}
-.csparam tstop={tstop}
 .csparam half={vdd/2}
-.csparam steps={steps}
+.csparam attenuation={attenuation}
+.csparam threshold={threshold}
+.csparam pedestal={pedestal}
 
 .control
-save v(sp) v(sn) v(t7) v(t0) v(out)
-tran 0.2n $&tstop 0 2n
-echo offset: ramp of $&steps comparisons simulated
+set num_threads=1
+save v(sp) v(sn) v(t7) v(t0) v(out) v(inpstair) v(innstair)
 
-* find the first decision for the signal pair
-let tflip = 0
-meas tran tflip when v(out)=$&half rise=1 td=$&period
-if tflip < period
-  echo offset: the output never rose, so the ramp missed the threshold
-  quit
+* search in three stages of 25, 2.5 and 0.2 mV at S
+* The first stage spans -450 to +450 mV about the tap, which also holds a sample of a faulty pair.
+* The offsets of this bench centre near -50 mV, because only one comparator kicks S at the strobe
+* while the tap decoupling is sized for eight. Each later stage ramps upward through the previous
+* stage's last two comparisons with three steps of margin below and two above.
+let sstep = vector(3)
+let sstep[0] = 25e-3
+let sstep[1] = 2.5e-3
+let sstep[2] = 0.2e-3
+let ustart = 3*(threshold - 0.45)/attenuation - pedestal
+let steps = 37
+let comparisons = 0
+let stage = 0
+while stage lt 3
+  let ustep = 3*sstep[stage]/attenuation
+  let tstop = (steps + 1)*period
+  alterparam ustart = $&ustart
+  alterparam ustep = $&ustep
+  alterparam steps = $&steps
+  reset
+  tran 0.2n $&tstop 0 2n
+  let comparisons = comparisons + steps
+
+  * first decision for the signal pair after the first cycle
+  let tflip = 0
+  meas tran tflip when v(out)=$&half rise=1 td=$&period
+  if tflip lt period
+    echo offset: stage $&stage output never rose, so the ramp missed the threshold
+    quit 1
+  end
+  let decide = floor((tflip - strobe)/period)
+  if decide lt 2
+    echo offset: stage $&stage flipped at the start of its ramp
+    quit 1
+  end
+
+  * applied input and S at this strobe and the one before
+  let tdecide = strobe + decide*period - 0.1e-9
+  let tprevious = tdecide - period
+  meas tran inpflip find v(inpstair) at=$&tdecide
+  meas tran innflip find v(innstair) at=$&tdecide
+  meas tran inpprevious find v(inpstair) at=$&tprevious
+  meas tran innprevious find v(innstair) at=$&tprevious
+  meas tran spflip find v(sp) at=$&tdecide
+  meas tran snflip find v(sn) at=$&tdecide
+  meas tran spprevious find v(sp) at=$&tprevious
+  meas tran snprevious find v(sn) at=$&tprevious
+  let uflip = inpflip - innflip
+  let uprevious = inpprevious - innprevious
+  let sflip = spflip - snflip
+  let sprevious = spprevious - snprevious
+  let gain = 3*(sflip - sprevious)/(uflip - uprevious)
+  echo offset: stage $&stage flipped at $&uflip V of input, S step $&sflip - $&sprevious, attenuation $&gain
+
+  * next stage
+  if stage lt 2
+    let unext = 3*sstep[stage+1]/attenuation
+    let ustart = uprevious - 3*unext
+    let steps = ceil((uflip - uprevious)/unext) + 6
+  end
+  let stage = stage + 1
 end
+echo offset: $&comparisons comparisons simulated
 
-* read S and the reference at that strobe
-let tdecide = strobe + floor((tflip - strobe)/period)*period
-let tsample = tdecide - 0.1e-9
-meas tran spflip find v(sp) at=$&tsample
-meas tran snflip find v(sn) at=$&tsample
-meas tran t7flip find v(t7) at=$&tsample
-meas tran t0flip find v(t0) at=$&tsample
-let flip_mv = 1000*(spflip - snflip)
+* read the reference at the deciding strobe
+meas tran t7flip find v(t7) at=$&tdecide
+meas tran t0flip find v(t0) at=$&tdecide
+let flip_mv = 1000*sflip
 let threshold_mv = 1000*(t7flip - t0flip)
 let offset_mv = flip_mv - threshold_mv
 print threshold_mv flip_mv offset_mv

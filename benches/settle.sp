@@ -1,7 +1,12 @@
 * First-integrator settling after amplifier turn-on
 .include $ROOT/cells/nemsd_quant.spice
 
-.param per=390.625n
+* The reference run doubles only the P2 half of the clock, where OTA1 works. At the real clock x1
+* moves less than 20 uV over the last 100 ns of P2 at ff_1v9_105, so twice the window is settled. A
+* tenfold period let OTA1 integrate the leakage of its floating nodes at 105 C for 2 us, which
+* moved the reference by up to 0.6 mV from one cycle to the next.
+.param per=390.625n stretch=1
+.param high={per/2} low={stretch*per/2} cycle={high+low}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -10,8 +15,8 @@ vrefn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
 ibias vdda ibias 5u
 
-* clock, 2.56 MHz with 1 ns edges
-vclk clk0 0 pulse(0 {vdd} {per/2} 1n 1n {per/2-1n} {per})
+* clock, 2.56 MHz with 1 ns edges, high in P1
+vclk clk0 0 pulse(0 {vdd} {low} 1n 1n {high-1n} {cycle})
 rclk clk0 clk 100
 
 * input at mid-scale
@@ -21,9 +26,9 @@ rinn vin0 vinn 100
 
 * SEL sequence, changed while P1 is high: code 4 for seven cycles, code 2 for one,
 * then all ones and all zeros in turn, so x1 steps between about +0.5 V and -0.5 V
-vsa sela 0 pwl(0 {vdd} {7.9*per} {vdd} {7.9*per+1n} {vdd} {8.9*per} {vdd} {8.9*per+1n} 0 {9.9*per} 0 {9.9*per+1n} {vdd})
-vsb selb 0 pwl(0 {vdd} {6.9*per} {vdd} {6.9*per+1n} 0 {7.9*per} 0 {7.9*per+1n} {vdd} {8.9*per} {vdd} {8.9*per+1n} 0 {9.9*per} 0 {9.9*per+1n} {vdd})
-vsc selc 0 pwl(0 0 {7.9*per} 0 {7.9*per+1n} {vdd} {8.9*per} {vdd} {8.9*per+1n} 0 {9.9*per} 0 {9.9*per+1n} {vdd})
+vsa sela 0 pwl(0 {vdd} {low+7*cycle+0.8*high} {vdd} {low+7*cycle+0.8*high+1n} {vdd} {low+8*cycle+0.8*high} {vdd} {low+8*cycle+0.8*high+1n} 0 {low+9*cycle+0.8*high} 0 {low+9*cycle+0.8*high+1n} {vdd})
+vsb selb 0 pwl(0 {vdd} {low+6*cycle+0.8*high} {vdd} {low+6*cycle+0.8*high+1n} 0 {low+7*cycle+0.8*high} 0 {low+7*cycle+0.8*high+1n} {vdd} {low+8*cycle+0.8*high} {vdd} {low+8*cycle+0.8*high+1n} 0 {low+9*cycle+0.8*high} 0 {low+9*cycle+0.8*high+1n} {vdd})
+vsc selc 0 pwl(0 0 {low+7*cycle+0.8*high} 0 {low+7*cycle+0.8*high+1n} {vdd} {low+8*cycle+0.8*high} {vdd} {low+8*cycle+0.8*high+1n} 0 {low+9*cycle+0.8*high} 0 {low+9*cycle+0.8*high+1n} {vdd})
 rs7 sela sel7 100
 rs6 sela sel6 100
 rs5 selb sel5 100
@@ -34,14 +39,14 @@ rs1 selc sel1 100
 rs0 selc sel0 100
 
 * clocks, bias and the first integrator
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db nemsd_clkgen
+xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
 xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d vbp1 x1p x1n nemsd_int1
 
 * next stages
 xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vbp2 x2p x2n nemsd_int2
 xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
-xquant vdda 0 sp sn vrefp vrefn p1ab d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
+xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
 .control
 save x1p x1n p2 p2a p2d vdda vcm
@@ -51,13 +56,13 @@ let slow = vector(4)
 let p2d_delay_ns = 1000
 let out_cm_mv = 1000
 
-* fast run at the real clock, then the same sequence with a tenfold period
+* fast run at the real clock, then the same sequence with P2 twice as long
 let run = 0
 while run < 2
   if run = 1
-    alterparam per=3906.25n
+    alterparam stretch=2
     reset
-    tran 2n 43u
+    tran 0.2n 6.5u
   else
     tran 0.2n 4.3u
   end
@@ -81,6 +86,7 @@ while run < 2
       let fast[k] = xk
     else
       let slow[k] = xk
+
     end
     let k = k + 1
   end
@@ -105,7 +111,7 @@ end
 
 * settling error of the last two full-scale steps, in percent of the settled step
 echo x1 at P2A fall, real clock: $&fast
-echo x1 at P2A fall, tenfold period: $&slow
+echo x1 at P2A fall, P2 twice as long: $&slow
 let error_pct = 0
 let k = 2
 while k < 4

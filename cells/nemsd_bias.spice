@@ -6,8 +6,9 @@
 * IBIAS input diode
 XMin IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_n_w} l={bias_n_l} ad={bias_n_ad} as={bias_n_ad} pd={bias_n_pd} ps={bias_n_pd}
 
-* VBP1, 5 uA
-XMn1 VBP1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_n_w} l={bias_n_l} ad={bias_n_ad} as={bias_n_ad} pd={bias_n_pd} ps={bias_n_pd}
+* VBP1, 7 uA
+* OTA1 units of 7 uA settle a full-scale step to 0.025 % at ss_1v7_m40, where 5 uA left 0.038 %.
+XMn1 VBP1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w={1.4*bias_n_w} l={bias_n_l} ad={1.4*bias_n_ad} as={1.4*bias_n_ad} pd={2*(1.4*bias_n_w+0.29)} ps={2*(1.4*bias_n_w+0.29)}
 XMp1 VBP1 VBP1 VDDA VDDA sky130_fd_pr__pfet_01v8 w={bias_p1_w} l={bias_p1_l} ad={bias_p1_ad} as={bias_p1_ad} pd={bias_p1_pd} ps={bias_p1_pd}
 
 * VBP2, 3 uA

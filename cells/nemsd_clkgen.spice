@@ -26,6 +26,15 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends nemsd_clkgen_nor3
 
+* Two-input NAND
+* NMOS doubled for the series stack
+.subckt nemsd_clkgen_nand2 A B Y VDDA VSS wn=0.84 wp=0.84
+XPA Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XNA Y A X VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends nemsd_clkgen_nand2
+
 * OR-AND-invert, Y = not((A1 or A2) and B)
 * The A1-A2 pull-up stack matches nemsd_clkgen_nor2, so P2D falls with P2.
 * NMOS doubled for the series stack
@@ -62,7 +71,14 @@ XI3 K OUT VDDA VSS nemsd_clkgen_inv wn=4 wp=8
 XI4 M OUTB VDDA VSS nemsd_clkgen_inv wn={wnb} wp={wpb}
 .ends nemsd_clkgen_driver
 
-.subckt nemsd_clkgen VDDA VSS CLK P1 P1A P2 P2A P2D P1B P1AB P2B P2AB P2DB
+* Strobe driver, inverting, taper of about 3 for 0.1 pF
+.subckt nemsd_clkgen_strobe IN OUT VDDA VSS
+XI1 IN M VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+XI2 M K VDDA VSS nemsd_clkgen_inv wn=2 wp=4
+XI3 K OUT VDDA VSS nemsd_clkgen_inv wn=4 wp=8
+.ends nemsd_clkgen_strobe
+
+.subckt nemsd_clkgen VDDA VSS CLK P1 P1A P2 P2A P2D P1B P1AB P2B P2AB P2DB STROBE
 
 * Buffer input
 * minimum first stage keeps the load on CLK small
@@ -97,11 +113,31 @@ XG2 E2 D2 H2 VDDA VSS nemsd_clkgen_nor2
 XG2D E2 D2 W2 H2D VDDA VSS nemsd_clkgen_oai21
 
 * Drive lines
-* P1AB clocks the eight comparators (about 0.1 pF), so its complement stage is larger.
+* P1AB keeps a larger complement stage, sized for 0.1 pF.
 XD1A H1A P1A P1AB VDDA VSS nemsd_clkgen_driver wnb=1.5 wpb=3
 XD1 H1 P1 P1B VDDA VSS nemsd_clkgen_driver
 XD2A H2A P2A P2AB VDDA VSS nemsd_clkgen_driver
 XD2 H2 P2 P2B VDDA VSS nemsd_clkgen_driver
 XD2D H2D P2D P2DB VDDA VSS nemsd_clkgen_driver
+
+* Delay the clear
+* The 2 um middle stage holds STROBE rise 0.5 to 1 ns behind the driven P1A fall. Without
+* it STROBE rose only 0.1 ns after P1A fell at tt_1v8_27.
+XR1A E1 E1X VDDA VSS nemsd_clkgen_inv
+XR1B E1X E1Y VDDA VSS nemsd_clkgen_inv l=2
+XR1C E1Y E1B VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+
+* Latch the comparator reset
+* The latch is set by the internal P2D (H2D low) and cleared by D1 and not E1, which holds only
+* from P1A fall to P1 fall. The driven P1 and P1A lines are not used, because they can race at P1
+* rise. While CLK is low the generator rests in P2 with P2D high, so the latch leaves the supply
+* ramp in reset with STROBE low. With CLK running through the ramp, the first P2D rise or P1A fall
+* sets its state.
+XR2 D1 E1B CLRB VDDA VSS nemsd_clkgen_nand2
+XR3 H2D RESETB RESET VDDA VSS nemsd_clkgen_nand2
+XR4 CLRB RESET RESETB VDDA VSS nemsd_clkgen_nand2
+
+* Drive the comparator clock
+XDS RESET STROBE VDDA VSS nemsd_clkgen_strobe
 
 .ends nemsd_clkgen

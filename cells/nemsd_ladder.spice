@@ -2,9 +2,13 @@
 .subckt nemsd_ladder VREFP VREFN VSS T7 T6 T5 T4 T3 T2 T1 T0
 
 * upper end
-* Nineteen units at each end against two per step put T7 - T0 at 14/52 of VREFP - VREFN (269 mV).
-* The summer and the comparator loads attenuate y by 0.83 to 0.86 at S, and kickback moves the outer
-* thresholds a further 2 to 4 %, so this ratio places threshold 7 at y = 0.85 (tt) to 0.90 V (ss).
+* Twenty and three quarter units at each end against two per step put T7 - T0 at 14/55.5 of
+* VREFP - VREFN (252 mV). The ratio comes from the attenuation 3 S / y from y = u + x1 + x2 to S,
+* read 0.2 ns before STROBE rises in a transient of nemsd_sum loaded by nemsd_quant and clocked by
+* nemsd_clkgen, at y = +-0.875 V: 0.864 at tt_1v8_27, 0.878 at ss_1v7_m40 and 0.848 at ff_1v9_105.
+* Threshold 7 then sits at y = 0.876 V at tt, 0.862 V at ss and 0.893 V at ff, before the kick
+* of the comparators at the strobe, which the tap decoupling below balances.
+* The fraction is a parallel pair and a parallel quad of units, so every piece matches the taps.
 XRupper1 VREFP upper1 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRupper2 upper1 upper2 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRupper3 upper2 upper3 VSS sky130_fd_pr__res_high_po_0p69 l=2
@@ -23,7 +27,14 @@ XRupper15 upper14 upper15 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRupper16 upper15 upper16 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRupper17 upper16 upper17 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRupper18 upper17 upper18 VSS sky130_fd_pr__res_high_po_0p69 l=2
-XRupper19 upper18 T7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper19 upper18 upper19 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupper20 upper19 upper20 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupperhalf1 upper20 upperhalf VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupperhalf2 upper20 upperhalf VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupperquarter1 upperhalf T7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupperquarter2 upperhalf T7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupperquarter3 upperhalf T7 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRupperquarter4 upperhalf T7 VSS sky130_fd_pr__res_high_po_0p69 l=2
 
 * threshold taps
 XRtap7a T7 middle7 VSS sky130_fd_pr__res_high_po_0p69 l=2
@@ -60,19 +71,27 @@ XRlower15 lower14 lower15 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRlower16 lower15 lower16 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRlower17 lower16 lower17 VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRlower18 lower17 lower18 VSS sky130_fd_pr__res_high_po_0p69 l=2
-XRlower19 lower18 VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower19 lower18 lower19 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlower20 lower19 lower20 VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlowerhalf1 lower20 lowerhalf VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlowerhalf2 lower20 lowerhalf VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlowerquarter1 lowerhalf VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlowerquarter2 lowerhalf VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlowerquarter3 lowerhalf VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
+XRlowerquarter4 lowerhalf VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
 
 * decouple the taps
-* Each tap carries two reference gates and S carries eight signal gates, so 350 fF here against about
-* 0.8 pF on S gives both sides nearly the same kickback per gate. A larger capacitor moves the outer
-* thresholds outward by tens of mV, a smaller one inward.
-XCdec7 T7 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-XCdec6 T6 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-XCdec5 T5 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-XCdec4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-XCdec3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-XCdec2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-XCdec1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-XCdec0 T0 VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+* About 127 fF on each tap lets the taps fall with S when the eight comparators kick both at the
+* strobe, so the signal and reference pairs keep equal overdrive. A scan of the quantizer at
+* tt_1v8_27 put the thresholds at 1.5 times their tap differences with 350 fF, 1.05 to 1.18 times
+* with 150 fF and 0.82 to 0.88 times with 100 fF.
+XCdec7 T7 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCdec6 T6 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCdec5 T5 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCdec4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCdec3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCdec2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCdec1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCdec0 T0 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 
 .ends nemsd_ladder

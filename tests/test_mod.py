@@ -137,7 +137,7 @@ def test_every_cycle_checked_figures_are_zero_on_a_clean_run(tmp_path, capsys):
     assert found["reissued_bits"] == 0
     assert found["s_cm_offset_mv"] == pytest.approx(0, abs=0.01)
     assert found["recovery_cycles"] == 0
-    assert found["int1_summing_offset_mv"] == pytest.approx(1.0, abs=0.01)
+    assert found["int1_offset_mv"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_a_sel_line_that_disagrees_with_code_is_counted(tmp_path, capsys):

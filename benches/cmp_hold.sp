@@ -1,0 +1,114 @@
+* Comparator decision held through the reset
+.include $ROOT/cells/nemsd_quant.spice
+
+.param per=390.625n start=200n cycles=40 centre=0 span=50m attenuation=0.865
+.param tstop={start+(cycles+1.6)*per}
+
+* supplies and references
+vdda vdda 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+vcm vcm 0 {vcm}
+
+* clock, 2.56 MHz with 1 ns edges
+vclk clk0 0 pulse(0 {vdd} {start} 1n 1n {per/2-1n} {per})
+rclk clk0 clk 100
+
+* input ramp through the threshold of comparator 4
+* A copy of the ladder gives the tap difference, and the input is scaled by the summer's attenuation,
+* so comparator 4 sees a ramp of span at S centred on its threshold. The other seven comparators sit
+* one to seven steps above or below theirs.
+xcopy vrefp vrefn 0 c7 c6 c5 c4 c3 c2 c1 c0 nemsd_ladder
+vramp ramp 0 pwl(0 {centre-span/2} {tstop} {centre+span/2})
+einp inpsource vcm vol='1.5*(v(c4) - v(c3) + v(ramp))/attenuation'
+einn innsource vcm vol='-1.5*(v(c4) - v(c3) + v(ramp))/attenuation'
+rinp inpsource vinp 100
+rinn innsource vinn 100
+
+* idle integrator outputs
+rx1p vcm x1p 100
+rx1n vcm x1n 100
+rx2p vcm x2p 100
+rx2n vcm x2n 100
+
+* clock generator, summer and quantizer
+xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
+xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
+
+* loads of both integrators and the logic
+cp1 p1 0 45f
+cp1a p1a 0 40f
+cp2 p2 0 40f
+cp2a p2a 0 35f
+cp2d p2d 0 35f
+cd7 d7 0 5f
+cd6 d6 0 5f
+cd5 d5 0 5f
+cd4 d4 0 5f
+cd3 d3 0 5f
+cd2 d2 0 5f
+cd1 d1 0 5f
+cd0 d0 0 5f
+
+.csparam tstop={tstop}
+.csparam start={start}
+.csparam cycles={cycles}
+.csparam half={vdd/2}
+.csparam swing={0.2*vdd}
+
+.control
+set num_threads=1
+save p2 strobe d7 d6 d5 d4 d3 d2 d1 d0
+tran 0.1n $&tstop 0 0.5n
+
+* window from P2 rise, where the logic captures, to the next strobe
+let changes = 0
+let ones = 0
+let k = 1
+while k le cycles
+  let tcapture = -1
+  let tnext = -1
+  meas tran tcapture when v(p2)=$&half rise=$&k td=$&start
+  if tcapture gt 0
+    meas tran tnext when v(strobe)=$&half rise=1 td=$&tcapture
+  end
+  if tcapture lt 0 | tnext lt tcapture
+    echo cmp_hold: cycle $&k has no capture or no next strobe
+    let changes = changes + 100
+    let k = k + 1
+    continue
+  end
+  let window = (time ge tcapture) & (time lt tnext)
+
+  * compare each output with its level at capture
+  let code = 0
+  foreach node d7 d6 d5 d4 d3 d2 d1 d0
+    let held = -10
+    meas tran held find v($node) at=$&tcapture
+    let drift = vecmax(abs(v($node) - held)*window)
+    if held lt -1 | drift gt swing
+      echo cmp_hold: cycle $&k, $node moved $&drift V from $&held V after capture
+      let changes = changes + 1
+    end
+    let code = 2*code + (held gt half)
+  end
+  let decision = 0
+  meas tran decision find v(d4) at=$&tcapture
+  if decision gt half
+    let ones = ones + 1
+  end
+  echo cmp_hold: cycle $&k, decisions $&code
+  let k = k + 1
+end
+
+* the ramp must cross the threshold of comparator 4
+if ones lt 1 | ones gt cycles - 1
+  echo cmp_hold: comparator 4 said 1 in $&ones of $&cycles cycles, so the ramp missed its threshold
+  let changes = changes + 1000
+end
+let held_changes = changes
+print held_changes
+quit
+.endc
+.end

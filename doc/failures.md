@@ -8,6 +8,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Loop benches broken at ff_1v9_105.** The first loop benches gave the summing nodes DC paths of 100 GΩ, which lost to a few nA of leakage at 105 °C. The operating point left the summing nodes at 0.04 V and the loop gain came out negative. The DC paths are now 1 GΩ, and the sweep starts at 10 kHz.
 
+**Settling margin at the slow corner.** With units of 5 µA, `settle` gave 0.038 % at ss_1v7_m40, which left the extracted integrator little room under 0.05 %. At the real clock x1 still crept by 0.4 mV through the last 60 ns of P2, while OTA1's output common mode rose from 53 mV below VCM toward its settled level and raised the amplifier's gain at the low output. OTA1's unit current went to 7 µA (tail 56 µA and 56 µA at each output while on), which brought the schematic to 0.010 % at ss_1v7_m40 and 0.003 % at ss, 1.7 V, 105 °C. The power at tt_1v8_27 rose from 0.19 to 0.25 mW.
+
 **Loop-gain vectors not found.** Vectors of an earlier AC run are not in ngspice's current plot, so the loop-gain formulas failed. The benches read them back by plot name.
 
 ## Quantizer
@@ -30,6 +32,10 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Icarus warning on constant selects.** Icarus warned of constant selects in `always_*` processes in the SEL logic. Those lines became continuous assignments.
 
+## Benches
+
+**Settling reference moved by leakage.** At ff_1v9_105 `settle` gave 0.044 to 0.051 %, although x1 at the real clock moved by less than 20 µV over the last 100 ns of P2. The reference run had a tenfold clock period, so at 105 °C OTA1 integrated the leakage of its summing nodes for 2 µs in each P2 and the floating nodes of the idle amplifier leaked for 2 µs in each P1. Its x1 moved by up to 0.6 mV from one cycle to the next. A reference with only P2 stretched tenfold still drifted by 0.4 mV, and a linear correction of that drift did not hold, because the drift was not linear. The reference run now doubles only P2, which the real-clock waveform shows to be settled. Its values agree within 70 µV from cycle to cycle, and the figure is 0.003 % at ff_1v9_105.
+
 ## Modulator bench
 
 **Typical run over 20 minutes.** The first `mod` run at tt_1v8_27 was stopped after 20 minutes. A 10-cycle run showed about 32 ms of CPU for each time point of the 789-transistor netlist, and about 600 time points a cycle. The shared `reltol=1e-4` tripled the time points, and ngspice cuts `trtol` to 1 when XSPICE devices are present. The bench now sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and a maximum step of 10 ns, which brought the 10-cycle run from 330 s to 65 s.
@@ -42,4 +48,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **SEL held a stale count at the slow corner.** With the logic clocked at P2 fall, the whole loop at ss_1v7_m40 kept SEL at three units for about a hundred cycles while the comparators said zero, and overloaded. The `d_cosim` model carried a delay of 3 ns, and an output change that follows another within that delay was lost. A delay of 1 ps stopped the Icarus shim with a time reversal whenever ngspice rejected a step, so the model now carries 1 ns. Ten-cycle runs at tt_1v8_27 and ss_1v7_m40 then showed neither fault.
 
-**Loop disturbed at the slow corner (open).** In the run of `.ci/run` at ss_1v7_m40 a code of 4 at start-up and a code of 7 near cycle 83 threw the loop into runs of code 0, which took tens of cycles to clear. The averaged code missed by 5.9 % FS and the common mode held only after 90 cycles, while tt_1v8_27 and ff_1v9_105 stayed within 0.03 % FS. The wrong codes come either from a comparator decision or from a SEL update still lost in `d_cosim`, which is not found yet.
+**Loop disturbed at the slow corner.** In the run of `.ci/run` at ss_1v7_m40 a code of 4 at start-up and a code of 7 near cycle 83 threw the loop into runs of code 0, which took tens of cycles to clear. The averaged code missed by 5.9 % FS and the common mode held only after 90 cycles. Checking each cycle's x1 step against the input less CODE found 26 cycles at ss_1v7_m40 and 7 at tt_1v8_27 (−0.7 FS) in which the DAC applied a count other than CODE, because `d_cosim` had lost a SEL or CODE change in a rejected time step. The single such cycle of the 0 FS run at tt_1v8_27 alone made its 0.355 % FS. The decisions are now captured at P2 rise, the `d_cosim` wrapper reads SEL and CODE back after the buffers and re-issues any stale bit before P2D rises, and `mod` counts the cycles whose SEL count at the DAC enable differs from CODE (`dac_code_mismatches`, which must be 0).
+
+**Lost changes while SEL follows the comparators.** With RST_N low, SEL follows the comparator outputs, so its changes come at the strobe. In one run at tt_1v8_27, SEL5 to SEL7 and CODE3 kept their high level after a strobe while the logic drove them low. The wrapper re-issued them 6 ns after the next P2 rise, they were right before P2D rose, and the DAC count matched CODE in every cycle.
+
+**False re-issues during the supply ramp.** In the same run the wrapper re-issued 17 bits while VDDD was near 0.9 V, because the read-back bridges switch at half the nominal VDDD, above the buffers' high level during the ramp. A bridge on VDDD at 95 % of its nominal level now enables the checks only once the supply is up.
