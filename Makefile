@@ -1,6 +1,8 @@
 # nemsd make targets
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SYSTEM_PYTHON ?= python3
 CONFIG := signoff/nemsd.toml
 CORNER ?= tt_1v8_27
 VIN ?= -0.7
@@ -8,18 +10,30 @@ FIN ?= 1k
 AMP ?= -3
 JOBS ?= 8
 
+VENV_STAMP := $(VENV)/.done
 GMID_STAMP := build/gmid/.done
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZES := build/size/sizes.spice
 DWA_VVP := build/rtl/nemsd_dwa_cosim.vvp
 
-.PHONY: all gmid size rtl mod settle loop1 loop2 offset test check model core pex datasheet clean
+-include layout/layout.mk
+
+.PHONY: all venv gmid size rtl mod settle loop1 loop2 offset test check model core pex datasheet clean
 
 all: gmid size rtl
+
+# Python environment from requirements.txt
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # gm/ID tables
 gmid: $(GMID_STAMP)
 
-$(GMID_STAMP): tools/gmid.py
+$(GMID_STAMP): tools/gmid.py $(VENV_STAMP)
 	$(PYTHON) tools/gmid.py --out build/gmid
 	touch $@
 
@@ -29,7 +43,7 @@ ifneq ($(CI),true)
 	cp $(SIZES) cells/sizes.spice
 endif
 
-$(SIZES): $(GMID_STAMP) tools/size.py $(wildcard sizing/*.csv)
+$(SIZES): $(GMID_STAMP) $(VENV_STAMP) tools/size.py $(wildcard sizing/*.csv)
 	$(PYTHON) tools/size.py --tables build/gmid --targets sizing --out $@
 
 # DWA logic for d_cosim
@@ -40,17 +54,18 @@ $(DWA_VVP): $(wildcard rtl/*.sv)
 	iverilog -g2012 -o $@ rtl/nemsd_dwa.sv rtl/nemsd_dwa_cosim.sv
 
 # Whole modulator on transistors at one corner and DC input
-mod: rtl
+mod: venv rtl
 	signoff sim $(CONFIG) mod --corner $(CORNER) --at vin_fs=$(VIN) --out build/signoff/mod-$(CORNER)
 
-settle loop1 loop2 offset:
+settle loop1 loop2 offset clkgen cmp_hold: venv rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
-test:
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-check: all test
-	signoff run $(CONFIG) -j $(JOBS)
+# Sign off every configuration, layout first; a failed one fails the target after the rest have run
+check: all core test
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,10 @@
 * OTA1 loop gain, differential and common mode
 .include $ROOT/cells/nemsd_quant.spice
 
+* The loop is opened inside nemsd_int1_core, which a flat extracted netlist does not have, so
+* the core comes from the schematic even where the integrator is drawn.
+.include $ROOT/cells/nemsd_int1.spice
+
 * supplies and references
 vdda vdda 0 {vdd}
 vrefp vrefp 0 {vrefp}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 and E8 while mending them.
 
 .. list-table::
    :header-rows: 1
@@ -78,12 +78,52 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - ``offset`` puts the reference pair at the outermost threshold (T7 and T0) and ramps the signal around that level.
      - ``offset`` at every corner, 30 samples
    * - D1
-     - The DWA register was clocked at P1 rise, when the comparators begin their reset. Some comparator latches lost or glitched their decision at that edge, so CODE differed from the count that the DAC had used in about one cycle in ten, and the averaged code missed by about 2 % FS at tt_1v8_27.
+     - The DWA register was clocked at P1 rise, when the comparators began their reset, and CODE differed from the count that the DAC had used in about one cycle in ten, so the averaged code missed by about 2 % FS at tt_1v8_27. This was first put down to comparator latches that lose their decision at reset.
      - High
-     - The logic is clocked at P2 fall, 5 ns ahead of P1 rise, while every comparator still holds its decision. The comparator latch that loses its state at reset is listed as open.
-     - ``mod`` dc_error_pct; the comparator latch is in signoff/pending
+     - A comparator bench without ``d_cosim`` shows that no held decision changes when the reset begins, so the latch was not mended. The lost counts were ``d_cosim`` losing output changes, which row E1 mends.
+     - ``cmp_hold`` held_changes (own row comparator_hold) at every corner; ``mod`` dac_code_mismatches
    * - D2
      - In the whole loop the transient step ran to 1.5 ns across the strobe, so the StrongARM latches resolved from numerical noise and the loop overloaded within four cycles, although each block passed its own bench.
      - High
-     - The ``mod`` bench forces time points every 0.5 ns from 2.5 to 11 ns after each falling clock edge, where P1A falls at every corner.
+     - The ``mod`` bench forces time points every 0.5 ns from 2.5 to 14 ns after each falling clock edge, which holds the P1A fall, the strobe that follows it by up to 1 ns and the regeneration at every corner.
      - ``mod`` at every corner
+   * - E1
+     - ``d_cosim`` cannot abandon a time step, so an output change that it posts in a rejected step is lost and the analog node keeps its old level. At ss_1v7_m40, -0.7 FS, SEL0 stayed high for nine cycles while CODE read 0, and 26 cycles applied a DAC count other than CODE. At tt_1v8_27, 0 FS, one such cycle alone made the 0.355 % FS of that run. The 5.90 % FS miss at ss_1v7_m40 was this loss, not a circuit fault.
+     - High
+     - The logic captures the comparator outputs in flops at P2 rise. The ``d_cosim`` wrapper, not the product RTL, reads SEL and CODE back after the buffer cells 6 ns after P2 rise, again at 12 ns if a bit was stale, and re-issues any stale bit before the earliest P2D rise. ``mod`` counts the cycles whose SEL count at the DAC enable differs from CODE and prints the re-issued bits.
+     - ``mod`` dac_code_mismatches (own rows dac_code_mismatches and dac_code_mismatches_typical, max 0, every corner and input) and reissued_bits; ``tests/test_cosim.py``
+   * - E2
+     - The comparators began their reset at P1A rise, after S was released at P2A fall, so their precharge kicked the floating S. At ss_1v7_m40 the common mode of S sat at 1.00 V at the strobe, and at 1.48 V and 0.67 V in the first two cycles, where code 4 came out for S = -0.207 V.
+     - Medium-high
+     - The clock generator makes a comparator clock (STROBE) with a latch set by its internal P2D and cleared by its own early and delayed P1 signals, so the comparators strobe just after P1A fall and reset from P2D rise while S is held at VCM. The decision flops carry no reset, and while RST_N is low the comparator outputs pass to SEL, so the loop stays closed. The ladder ratio comes from the summer's attenuation.
+     - ``clkgen`` strobe_misses (own row strobe_timing) at every corner and crossing; ``mod`` quantizer_misses (own row) and s_cm_offset_mv; ``mod`` with RST_N held for 16 cycles (recovery_cycles)
+   * - E3
+     - ``settle`` gave 0.038 % at ss_1v7_m40 on the schematic, which left the extracted integrator little room under 0.05 %.
+     - Medium
+     - OTA1's unit current went from 5 to 7 µA. The schematic gives 0.010 % at ss_1v7_m40 and 0.003 % at ss, 1.7 V, 105 °C.
+     - ``settle`` at every corner and the own row settling_ss_hot; the same deck on the extracted integrator in ``signoff/nemsd_int1.toml``
+   * - E4
+     - The README gave 54 minutes for ``.ci/run`` and 20 to 22 minutes a ``mod`` run, while an idle machine took 22.5 minutes and 7.3 to 8.5 minutes.
+     - Low
+     - The README carries a table of CPU minutes per bench and the wall time of one whole ``.ci/run``.
+     - The README's run-time table
+   * - E5
+     - The thirteen lines of a DAC unit were repeated eight times in ``nemsd_int1.spice``, so the schematic did not show the drawn unit.
+     - Low
+     - The unit (C1 pair, input and reference switches, SEL gating) is one subcircuit instanced eight times, with no ``m=``.
+     - LVS of ``nemsd_int1`` in ``signoff/nemsd_int1.toml``
+   * - E6
+     - ``make check`` called ``python3 -m pytest``, which a new machine lacks, so only ``.ci/run`` could run the checks.
+     - Low
+     - The Makefile makes ``build/venv`` from requirements.txt and runs every Python step in it, and ``.ci/run`` calls ``make check``.
+     - ``.ci/run`` in a clean clone with an empty HOME
+   * - E7
+     - With the reset moved to P2D rise, S started each strobe at VCM, and the kick of the eight comparators pulled its common mode down about 110 mV against 40 mV on taps decoupled by 350 fF. A quantizer sweep put every threshold at 1.5 times its tap difference.
+     - Medium
+     - The taps carry about 127 fF, chosen from sweeps at 100 and 150 fF.
+     - ``mod`` quantizer_misses at every corner
+   * - E8
+     - The ``settle`` reference with a tenfold clock period let OTA1 integrate the leakage of its floating summing nodes for 2 µs at 105 °C, which moved the reference by up to 0.6 mV from cycle to cycle and reported 0.044 to 0.051 % at ff_1v9_105 for an x1 that was flat within 20 µV.
+     - Medium
+     - The reference run doubles only P2, where OTA1 works, and keeps P1 at its length.
+     - ``settle`` at every corner
