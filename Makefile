@@ -6,6 +6,7 @@ SYSTEM_PYTHON ?= python3
 CONFIG := signoff/nemsd.toml
 CORNER ?= tt_1v8_27
 VIN ?= -0.7
+RESET ?= 0.25
 FIN ?= 1k
 AMP ?= -3
 JOBS ?= 8
@@ -18,7 +19,7 @@ DWA_VVP := build/rtl/nemsd_dwa_cosim.vvp
 
 -include layout/layout.mk
 
-.PHONY: all venv gmid size rtl mod settle loop1 loop2 offset test check model core pex datasheet clean
+.PHONY: all venv gmid size rtl mod settle loop1 loop2 offset clkgen cmp_hold test check model core pex datasheet clean
 
 all: gmid size rtl
 
@@ -55,10 +56,10 @@ $(DWA_VVP): $(wildcard rtl/*.sv)
 
 # Whole modulator on transistors at one corner and DC input
 mod: venv rtl
-	signoff sim $(CONFIG) mod --corner $(CORNER) --at vin_fs=$(VIN) --out build/signoff/mod-$(CORNER)
+	signoff sim $(CONFIG) mod --samples 0 -j 1 --corner $(CORNER) --at vin_fs=$(VIN) --at reset_cycles=$(RESET) --out build/signoff/mod-$(CORNER)
 
 settle loop1 loop2 offset clkgen cmp_hold: venv rtl
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	signoff sim $(CONFIG) $@ -j 2 --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests

@@ -156,6 +156,32 @@ def dac_code_mismatches(sel_levels, codes, high):
     return int(np.count_nonzero(units != codes))
 
 
+def dwa_sequence_errors(sel_levels, codes, high, units=8):
+    """Cycles whose selected units are not the DWA window that the earlier codes give.
+
+    The pointer starts at unit 0 in the first cycle and advances by each cycle's code, wrapping at
+    units, and a cycle selects code units from the pointer up. sel_levels has one row per unit.
+    """
+    levels = np.asarray(sel_levels, dtype=float)
+    codes = np.asarray(codes)
+    if levels.ndim != 2 or levels.shape[0] != units:
+        raise MeasureError(f"SEL levels need {units} rows, one per unit, not the shape {levels.shape}")
+    if levels.shape[1] == 0 or codes.shape != (levels.shape[1],):
+        raise MeasureError(f"{levels.shape[1]} cycles of SEL levels and {codes.size} codes")
+    if np.any((codes < 0) | (codes > units)):
+        raise MeasureError(f"a code lies outside 0 to {units}")
+    if np.any((levels > 0.2 * high) & (levels < 0.8 * high)):
+        raise MeasureError(f"a SEL line sits between 20% and 80% of {high:g} V at the DAC enable")
+    selected = levels > high / 2
+    pointer, errors = 0, 0
+    for cycle, code in enumerate(codes):
+        expected = np.zeros(units, dtype=bool)
+        expected[(pointer + np.arange(code)) % units] = True
+        errors += int(np.any(selected[:, cycle] != expected))
+        pointer = (pointer + int(code)) % units
+    return errors
+
+
 REISSUE_HEADER = "time_ns bit level"
 REISSUE_BITS = {*(f"SEL{bit}" for bit in range(8)), *(f"CODE{bit}" for bit in range(4))}
 

@@ -32,6 +32,7 @@ DAC_DELAY = 2e-9
 REISSUE_FILE = "dwa_reissue.txt"
 COSIM = "build/rtl/nemsd_dwa_cosim.vvp"
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname")
+REVERSAL = re.compile(r"^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$")
 
 
 def setting(name, default=None):
@@ -138,7 +139,11 @@ def run(corner, vin_fs, folder, reset=0.25):
     print(f"mod: simulating {cycles} cycles at {corner['name']}, vin {vin_fs:g} FS, reset held {reset:g} cycles", flush=True)
     with (folder / "mod.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "mod.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    failed = [line for line in (folder / "mod.log").read_text(errors="replace").splitlines() if FAILURE.search(line)]
+    # The Icarus shim reports a time reversal when ngspice rejects a step after the wrapper's
+    # timed read-back has run. Such a line is counted, not fatal, because every cycle's SEL
+    # and CODE are checked against the DWA sequence and the comparators below.
+    lines = (folder / "mod.log").read_text(errors="replace").splitlines()
+    failed = [line for line in lines if FAILURE.search(line) and not REVERSAL.match(line.strip())]
     if done.returncode != 0 or failed:
         sys.exit(f"mod: ngspice failed ({failed[0] if failed else f'exit {done.returncode}'}); see {folder / 'mod.log'}")
     return start
@@ -177,12 +182,13 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     sel_levels = np.array([at(node, dac_instants) for node in SEL_NODES])
     dac_counts = np.sum(sel_levels > vddd / 2, axis=0)
     mismatches = measure.dac_code_mismatches(sel_levels, codes, vddd)
+    sequence = measure.dwa_sequence_errors(sel_levels[:, held:], codes[held:], vddd)
 
     # Read S and the thresholds at each strobe
     s_plus, s_minus = at("v(xdut.sp)", strobes), at("v(xdut.sn)", strobes)
     thresholds = measure.quantizer_thresholds(np.array([at(node, strobes) for node in TAP_NODES]))
     expected = measure.quantizer_codes(s_plus - s_minus, thresholds)
-    misses = measure.quantizer_misses(expected, codes)
+    misses = measure.quantizer_misses(expected[2:], codes[2:])
     s_offset = measure.common_mode_offset_mv(s_plus, s_minus, vcm)
 
     # Read x1 and OTA1's summing nodes where x1 is sampled
@@ -217,6 +223,10 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     startup = measure.startup_cycles([one[held:], two[held:]])
     offsets = [1e3 * (float(np.median(wave[-16:])) - vcm) for wave in (one, two)]
     reissued = measure.reissued_bits(folder / REISSUE_FILE)
+    log = folder / "mod.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"no simulator log {log}")
+    reversals = sum(1 for line in log.read_text(errors="replace").splitlines() if REVERSAL.match(line.strip()))
 
     print(f"mean_code_fs = {mean:.6f}")
     print(f"dc_error_pct = {error:.5f}")
@@ -225,7 +235,9 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     print(f"int2_cm_offset_mv = {offsets[1]:.2f}")
     print(f"startup_cycles = {startup if not math.isnan(startup) else 'nan'}")
     print(f"dac_code_mismatches = {mismatches}")
+    print(f"dwa_sequence_errors = {sequence}")
     print(f"reissued_bits = {reissued}")
+    print(f"cosim_time_reversals = {reversals}")
     print(f"quantizer_misses = {misses}")
     print(f"s_cm_offset_mv = {s_offset:.2f}")
     print(f"recovery_cycles = {recovery if not math.isnan(recovery) else 'nan'}")

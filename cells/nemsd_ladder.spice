@@ -81,17 +81,24 @@ XRlowerquarter3 lowerhalf VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
 XRlowerquarter4 lowerhalf VREFN VSS sky130_fd_pr__res_high_po_0p69 l=2
 
 * decouple the taps
-* About 127 fF on each tap lets the taps fall with S when the eight comparators kick both at the
-* strobe, so the signal and reference pairs keep equal overdrive. A scan of the quantizer at
-* tt_1v8_27 put the thresholds at 1.5 times their tap differences with 350 fF, 1.05 to 1.18 times
-* with 150 fF and 0.82 to 0.88 times with 100 fF.
-XCdec7 T7 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XCdec6 T6 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XCdec5 T5 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XCdec4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XCdec3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XCdec2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XCdec1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XCdec0 T0 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+* About 70 fF on each tap lets the taps fall with S when the eight comparators kick both at the
+* strobe, so the signal and reference pairs decide at nearly the same common mode. A pair that
+* decides lower has less gain, which scales every threshold by the ratio of the two gains.
+* S is softer in the modulator than with the integrator outputs driven by sources, because x2
+* follows the kick through Cf2 once Cs2 has left OTA2's summing node, so the value was set with
+* a live OTA2 (bench quant_loop). There the thresholds sat at 1.56 to 1.58 times their tap
+* differences with 127 fF and at 0.94 to 1.07 times with 70 fF at tt_1v8_27, at 1.08 to 1.20
+* times at ss_1v7_m40 and at 0.87 to 0.95 times at ff_1v9_105, where 127 fF gave 1.38 to 1.41.
+* The spread over the corners follows the speed of OTA2. In the modulator at -0.7 FS the two
+* thresholds it crosses sat at 1.03 and 0.95 times at tt_1v8_27 and at 1.17 and 1.13 times at
+* ss_1v7_m40.
+XCdec7 T7 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+XCdec6 T6 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+XCdec5 T5 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+XCdec4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+XCdec3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+XCdec2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+XCdec1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+XCdec0 T0 VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
 
 .ends nemsd_ladder

@@ -91,7 +91,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - ``d_cosim`` cannot abandon a time step, so an output change that it posts in a rejected step is lost and the analog node keeps its old level. At ss_1v7_m40, -0.7 FS, SEL0 stayed high for nine cycles while CODE read 0, and 26 cycles applied a DAC count other than CODE. At tt_1v8_27, 0 FS, one such cycle alone made the 0.355 % FS of that run. The 5.90 % FS miss at ss_1v7_m40 was this loss, not a circuit fault.
      - High
      - The logic captures the comparator outputs in flops at P2 rise. The ``d_cosim`` wrapper, not the product RTL, reads SEL and CODE back after the buffer cells 6 ns after P2 rise, again at 12 ns if a bit was stale, and re-issues any stale bit before the earliest P2D rise. ``mod`` counts the cycles whose SEL count at the DAC enable differs from CODE and prints the re-issued bits.
-     - ``mod`` dac_code_mismatches (own rows dac_code_mismatches and dac_code_mismatches_typical, max 0, every corner and input) and reissued_bits; ``tests/test_cosim.py``
+     - ``mod`` dac_code_mismatches (own rows dac_code_mismatches and dac_code_mismatches_typical, max 0, every corner and input), dwa_sequence_errors (own row dwa_sequence, the SEL window of every cycle against the pointer that the earlier codes give) and reissued_bits; ``tests/test_cosim.py``
    * - E2
      - The comparators began their reset at P1A rise, after S was released at P2A fall, so their precharge kicked the floating S. At ss_1v7_m40 the common mode of S sat at 1.00 V at the strobe, and at 1.48 V and 0.67 V in the first two cycles, where code 4 came out for S = -0.207 V.
      - Medium-high
@@ -118,10 +118,10 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - The Makefile makes ``build/venv`` from requirements.txt and runs every Python step in it, and ``.ci/run`` calls ``make check``.
      - ``.ci/run`` in a clean clone with an empty HOME
    * - E7
-     - With the reset moved to P2D rise, S started each strobe at VCM, and the kick of the eight comparators pulled its common mode down about 110 mV against 40 mV on taps decoupled by 350 fF. A quantizer sweep put every threshold at 1.5 times its tap difference.
+     - With the reset moved to P2D rise, S started each strobe at VCM, and the channel charge of the eight comparators pulled its common mode further down than the taps, so the signal pairs decided with less gain than the reference pairs. A quantizer sweep with 350 fF on each tap put every threshold at 1.5 times its tap difference, and in the modulator, with 127 fF, the thresholds still sat at 1.55 times, because x2 follows the kick through Cf2 where the sweep had driven it from sources.
      - Medium
-     - The taps carry about 127 fF, chosen from sweeps at 100 and 150 fF.
-     - ``mod`` quantizer_misses at every corner
+     - The taps carry about 70 fF, set with the real second integrator driving x2 (bench ``quant_loop``). The thresholds sit at 0.95 to 1.03 times their taps at tt_1v8_27 and 1.13 to 1.17 at ss_1v7_m40 in the modulator, and at 0.87 to 0.95 at ff_1v9_105 in ``quant_loop``. No single capacitor meets 10 % at every corner, so the spread of about 20 % stays and the loop takes it as a quantizer gain change.
+     - ``mod`` quantizer_misses (own row, from cycle 2, because the common mode of S is still hundreds of millivolts off in the first cycles after power-up) at every corner
    * - E8
      - The ``settle`` reference with a tenfold clock period let OTA1 integrate the leakage of its floating summing nodes for 2 µs at 105 °C, which moved the reference by up to 0.6 mV from cycle to cycle and reported 0.044 to 0.051 % at ff_1v9_105 for an x1 that was flat within 20 µV.
      - Medium

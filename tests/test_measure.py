@@ -345,3 +345,40 @@ def test_garbled_reissue_list_fails(tmp_path, text):
 def test_missing_reissue_list_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.reissued_bits(tmp_path / "dwa_reissue.txt")
+
+
+# DWA sequence
+
+def dwa_levels(windows, high=1.8):
+    levels = np.zeros((8, len(windows)))
+    for cycle, units in enumerate(windows):
+        for unit in units:
+            levels[unit, cycle] = high
+    return levels
+
+
+def test_dwa_sequence_follows_the_pointer_and_wraps():
+    codes = [3, 4, 2, 7, 0, 8]
+    windows = [[0, 1, 2], [3, 4, 5, 6], [7, 0], [1, 2, 3, 4, 5, 6, 7], [], list(range(8))]
+    assert measure.dwa_sequence_errors(dwa_levels(windows), np.array(codes), 1.8) == 0
+
+
+def test_dwa_sequence_counts_a_window_that_starts_in_the_wrong_place():
+    codes = [3, 4, 2, 1]
+    right = [[0, 1, 2], [3, 4, 5, 6], [7, 0], [1]]
+    shifted = [[0, 1, 2], [4, 5, 6, 7], [7, 0], [1]]
+    thermometer = [[0, 1, 2], [0, 1, 2, 3], [0, 1], [0]]
+    assert measure.dwa_sequence_errors(dwa_levels(right), np.array(codes), 1.8) == 0
+    assert measure.dwa_sequence_errors(dwa_levels(shifted), np.array(codes), 1.8) == 1
+    assert measure.dwa_sequence_errors(dwa_levels(thermometer), np.array(codes), 1.8) == 3
+
+
+def test_dwa_sequence_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.dwa_sequence_errors(np.zeros((7, 3)), np.array([0, 0, 0]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.dwa_sequence_errors(np.zeros((8, 3)), np.array([0, 0]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.dwa_sequence_errors(np.full((8, 1), 0.9), np.array([0]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.dwa_sequence_errors(np.zeros((8, 1)), np.array([9]), 1.8)

@@ -21,6 +21,17 @@ def thermometer(count):
     return [1 if bit < count else 0 for bit in range(8)]
 
 
+def dwa(code_of_cycle):
+    """The SEL levels of each cycle that DWA gives for the codes, from pointer 0 in cycle 0."""
+    pointers = [0]
+    for cycle in range(mod.DISCARD + mod.COUNT + 2):
+        pointers.append((pointers[-1] + code_of_cycle(cycle)) % 8)
+
+    def levels(cycle):
+        return [1 if (unit - pointers[cycle]) % 8 < code_of_cycle(cycle) else 0 for unit in range(8)]
+    return levels
+
+
 def waves(folder, code_of_cycle, supply_current=-1e-4, common_mode=0.9, sel_of_cycle=None, s_of_cycle=None,
           s_common_mode=0.9, x1=0.05, summing=1e-3):
     """A waveform file like the bench's, with codes, SEL, S, phases and one supply current of known value."""
@@ -29,7 +40,7 @@ def waves(folder, code_of_cycle, supply_current=-1e-4, common_mode=0.9, sel_of_c
     phase = np.where(time >= START, ((time - START) / mod.PERIOD) % 1, 0.0)
     cycle = np.where(time >= START, np.floor((time - START) / mod.PERIOD), -1).astype(int)
     code = np.array([code_of_cycle(n) if n >= 0 else 0 for n in cycle])
-    sel_of_cycle = sel_of_cycle or (lambda n: thermometer(code_of_cycle(n)))
+    sel_of_cycle = sel_of_cycle or dwa(code_of_cycle)
     s_of_cycle = s_of_cycle or (lambda n: (2 * code_of_cycle(n) - 8) * TAP_STEP)
     columns = {name: np.zeros_like(time) for name in mod.WAVES}
     columns["v(vdda)"] = np.full_like(time, 1.8)
@@ -59,6 +70,7 @@ def waves(folder, code_of_cycle, supply_current=-1e-4, common_mode=0.9, sel_of_c
     table = np.column_stack([time] + [columns[name] for name in names])
     np.savetxt(folder / "waves.txt", table, header=" ".join(["time"] + names), comments="")
     reissues(folder, [])
+    (folder / "mod.log").write_text("ngspice log\n")
 
 
 def figures(capsys, folder, vin_fs):
@@ -141,17 +153,39 @@ def test_every_cycle_checked_figures_are_zero_on_a_clean_run(tmp_path, capsys):
 
 
 def test_a_sel_line_that_disagrees_with_code_is_counted(tmp_path, capsys):
+    def code(n):
+        return 1 if n % 2 else 2
+    right = dwa(code)
+
     def sel(n):
-        levels = thermometer(1 if n % 2 else 2)
+        levels = right(n)
         if n in (40, 41, 90):
-            levels[7] = 1
+            levels[levels.index(0)] = 1
         return levels
-    waves(tmp_path, lambda n: 1 if n % 2 else 2, sel_of_cycle=sel)
-    assert figures(capsys, tmp_path, -0.625)["dac_code_mismatches"] == 3
+    waves(tmp_path, code, sel_of_cycle=sel)
+    found = figures(capsys, tmp_path, -0.625)
+    assert found["dac_code_mismatches"] == 3
+    assert found["dwa_sequence_errors"] == 3
+
+
+def test_a_thermometer_sel_is_a_dwa_sequence_error(tmp_path, capsys):
+    waves(tmp_path, lambda n: 1 if n % 2 else 2, sel_of_cycle=lambda n: thermometer(1 if n % 2 else 2))
+    found = figures(capsys, tmp_path, -0.625)
+    assert found["dac_code_mismatches"] == 0
+    assert found["dwa_sequence_errors"] > 100
+
+
+def test_time_reversals_are_counted_and_other_errors_are_not(tmp_path, capsys):
+    waves(tmp_path, lambda n: 1 if n % 2 else 2)
+    line = "Error: time reversal (8.731728e-06->8.731718525e-06) in Icarus Shim VPI!"
+    (tmp_path / "mod.log").write_text(f"{line}\nsomething else\n{line}\n")
+    assert figures(capsys, tmp_path, -0.625)["cosim_time_reversals"] == 2
+    assert mod.REVERSAL.match(line)
+    assert not mod.REVERSAL.match("Error: unknown subckt nemsd_int1_core")
 
 
 def test_a_code_far_from_what_s_gives_is_a_quantizer_miss(tmp_path, capsys):
-    waves(tmp_path, lambda n: 1 if n % 2 else 2, s_of_cycle=lambda n: 6 * TAP_STEP if n in (50, 51) else (2 * (1 if n % 2 else 2) - 8) * TAP_STEP)
+    waves(tmp_path, lambda n: 1 if n % 2 else 2, s_of_cycle=lambda n: 6 * TAP_STEP if n in (1, 50, 51) else (2 * (1 if n % 2 else 2) - 8) * TAP_STEP)
     assert figures(capsys, tmp_path, -0.625)["quantizer_misses"] == 2
 
 

@@ -12,21 +12,34 @@ nemsd is a second-order, 9-level, feedforward switched-capacitor delta-sigma mod
      │   └───▲───┘  │   └───────┘  │         │ Cf1 (crossed)       ▼
      │       │ SEL  └──────────────┼─────────┘              buf_2 ─► DWA logic (d_cosim) ─► buf_2
      │       └─────────────────────┼───────────────────────────────────── SEL7..SEL0 ◄─┘   CODE3..0
-     │   clkgen: P1 P1A P2 P2A P2D     bias: IBIAS ─► VBP1 VBP2
+     │   clkgen: P1 P1A P2 P2A P2D STROBE     bias: IBIAS ─► VBP1 VBP2
 ```
 
 | Block | Cell | Contents |
 |---|---|---|
-| First integrator | `nemsd_int1` | OTA1 with SC CMFB, C1 as 16 units of 125 fF, Ci1 = 1 pF, switches, SEL drivers |
+| First integrator | `nemsd_int1` | OTA1 with SC CMFB, C1 as 16 units of 125 fF in eight DAC unit subcircuits, Ci1 = 1 pF, switches, SEL gating in kit cells; drawn and extracted |
 | Second integrator | `nemsd_int2` | OTA2 with SC CMFB, Cs2 = Ci2, switches |
 | Summer | `nemsd_sum` | Cf0, Cf1 (cross-connected), Cf2, reset of S |
 | Comparator | `nemsd_cmp` | StrongARM with a signal and a reference pair, SR latch |
 | Ladder | `nemsd_ladder` | `res_high_po` ladder with 8 decoupled taps |
-| Clock generator | `nemsd_clkgen` | four non-overlapping phases and the delayed enable P2D |
+| Clock generator | `nemsd_clkgen` | four non-overlapping phases, the delayed enable P2D, and the comparator clock STROBE from a set-reset latch |
 | Bias | `nemsd_bias` | mirrors of IBIAS |
-| DWA logic | `rtl/nemsd_dwa.sv` | ones count, DWA pointer, CODE register |
+| DWA logic | `rtl/nemsd_dwa.sv` | decision flops at P2 rise, ones count, DWA pointer, CODE |
 
 The levels `nemsd_quant` (eight comparators and the ladder), `nemsd_digital` (the logic between `sky130_fd_sc_hd__buf_2` cells) and `nemsd_mod` (everything) are included by the benches.
+
+The comparators strobe just after P1A fall and reset from P2D rise to the next strobe, while the summer holds S at VCM. The logic captures their outputs at P2 rise and computes the count, SEL, CODE and the next pointer from those flops, so SEL and CODE change once a cycle, ahead of P2D. While RST_N is low the comparator outputs pass straight to SEL and CODE shows their count, so the loop stays closed and no output is unknown.
+
+| Port | Direction | Level or use |
+|---|---|---|
+| VDDA, VDDD | supply | 1.7 to 1.9 V |
+| VSS | supply | ground |
+| VINP, VINN | input | 0.4 to 1.4 V, ±1.0 V differential full scale |
+| VREFP, VREFN, VCM | reference | 1.4, 0.4 and 0.9 V from the reference of the chip |
+| IBIAS | bias | 5 µA into the pin |
+| CLK | input | 2.56 MHz, 50 % duty |
+| RST_N | input | active low |
+| CODE[3:0] | output | 0 to 8, held for one cycle from P2 rise |
 
 ## Results
 

@@ -22,11 +22,29 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Offset bench missed the flip.** The bench alone shows a mean offset of about −30 mV, because one comparator kicks S instead of eight, and the first ramp of ±40 mV nearly missed it. The ramp is centred 25 mV below the outer threshold and spans ±35 mV.
 
+**Quantizer thresholds at 1.5 times their taps.** With the comparator reset moved to P2D rise, S starts each strobe at VCM instead of about 1.0 V. The kick of the eight comparators at the strobe then pulled the common mode of S down about 110 mV, against 40 mV on taps decoupled by 350 fF, so the signal pairs lost overdrive against the reference pairs. A quantizer sweep at tt_1v8_27 put every threshold at 1.48 to 1.54 times its tap difference. The taps now carry about 127 fF, chosen from sweeps at 150 fF (1.05 to 1.18 times) and 100 fF (0.82 to 0.88 times).
+
+**Hold bench with a resistive S.** Driven through 1 kΩ with no summer, S fell 0.2 V at the strobe and comparator 4 said 0 up to 50 mV above its tap. The bench now feeds S through `nemsd_sum`.
+
+**Offset search lost fault samples.** A first search stage of ±160 mV left 7 of 30 samples of the minimum-size comparator without a figure, which the row reports as not measured. The second-integrator inputs of the bench now carry y = 0.875 V during P1, so the search reaches ±450 mV at S with the inputs inside the supply.
+
 ## Clock generator
+
+**Strobe 0.1 ns after P1A fall.** The first clear of the comparator-reset latch used a single inverter of the early P1 signal, so STROBE rose only 0.1 ns after P1A fell at tt_1v8_27. A chain of three inverters with a 2 µm channel in the middle now puts it 0.49 to 1.00 ns after P1A fall over every corner and crossing.
 
 **Non-overlap gap too long.** P1A fall to P1 fall came out at 8.6 ns at tt and 12.6 ns at ss, against about 5 ns. The receivers of the RC delay elements had 1 µm channels, which switch at 0.70 V, so the falling delay was about 0.94·RC plus 2 ns of weak inverter. Minimum-length receivers (switching near 0.88 V) now serve the short delays, with the resistors retuned. Only the P2D delay keeps a long-channel receiver, to limit its crowbar current.
 
 **P2D too early at fast and cold.** P2D rose 19.9 ns after P2 at ff, 1.9 V, −40 °C with low passives, just under the 20 ns floor, because the RC spread is about 1.8 to 1 across corners and the resistor's temperature coefficient does not help there. The P2D resistor was lengthened from 220 to 228 µm, which gives 20.5 ns at that crossing and 36.8 ns at ss, 1.7 V, 105 °C with high passives.
+
+## First-integrator layout
+
+**Broken standard-cell rails.** The kit cells were first stepped by their GDS bounding box, which includes the n-well overhang. The gaps broke the rails and wells, LVS failed on 64 PMOS bodies and the implant spacing rules failed. The cells are now stepped by their LEF width.
+
+**Short met3 tracks.** Single-pin nets got met3 tracks below the minimum area (met3.6). Every track now has at least 0.4 µm more length.
+
+**Alternating gate contacts.** Narrow multi-finger transistors from Magic's generator alternate their gate contacts top and bottom, which the script first missed. A second met1 bar now joins the lower contacts.
+
+**Coupling in the wiring channel.** The first layout packed the summing nodes and the C1 top plates among the other met3 tracks. The N side picked up about 4.5 fF from each unit's gate drive and 24 fF from VINN, and the P side 23 fF from VREFP. x1 then drifted by about 15 mV a cycle in `settle`, and the extracted settling at ff_1v9_105 read 0.070 %. Those four nets now run on the top tracks between VSS shields, the P and N coupling differs by less than 2 fF, the drift is about 1 mV a cycle and the settling 0.0013 %. The shields put about 86 fF to ground on each summing node.
 
 ## DWA logic
 
