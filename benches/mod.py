@@ -139,9 +139,9 @@ def run(corner, vin_fs, folder, reset=0.25):
     print(f"mod: simulating {cycles} cycles at {corner['name']}, vin {vin_fs:g} FS, reset held {reset:g} cycles", flush=True)
     with (folder / "mod.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "mod.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    # The Icarus shim reports a time reversal when ngspice rejects a step after the wrapper's
-    # timed read-back has run. Such a line is counted, not fatal, because every cycle's SEL
-    # and CODE are checked against the DWA sequence and the comparators below.
+    # The Icarus shim reports a time reversal when ngspice rejects a step in which the logic's
+    # outputs changed. Such a line is counted, not fatal, because the wrapper re-issues what the
+    # step lost and every cycle's SEL and CODE are checked against the DWA sequence below.
     lines = (folder / "mod.log").read_text(errors="replace").splitlines()
     failed = [line for line in lines if FAILURE.search(line) and not REVERSAL.match(line.strip())]
     if done.returncode != 0 or failed:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 and E8 while mending them.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - The CI estimate counted only the modulator runs, and one typical run may take 9 to 43 minutes on one thread.
      - High
      - The first typical ``mod`` run is timed and each must stay within 15 minutes; the bench is mended if not, never the design.
-     - Wall times of ``mod`` and of ``.ci/run`` in the README; a ``mod`` run took 20 to 22 minutes in ``.ci/run``, so this stays open in signoff/pending
+     - The README's run-time table. In one ``.ci/run`` on 8 cores the nominal ``mod`` runs took 13.6 to 15.8 minutes and the mismatch samples 29 to 31.5 minutes, so this stays open in signoff/pending
    * - R8
      - The power row claimed the logic, which draws nothing in ``d_cosim``.
      - Low
@@ -127,3 +127,13 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Medium
      - The reference run doubles only P2, where OTA1 works, and keeps P1 at its length.
      - ``settle`` at every corner
+   * - E9
+     - After power-up at ss_1v7_m40 the common mode of S sat 258 mV below and then 100 mV above VCM at the strobes of cycles 1 and 2, because the integrators' common-mode loops had not settled. From cycle 6 on it held within 3.4 mV.
+     - Medium
+     - Not mended yet. The own row s_cm_offset bounds the largest offset from cycle 2 on at 90 mV, under the 100 mV that the reset kick gave at every strobe of the earlier timing, and stays open in signoff/pending at ss_1v7_m40. Faster start-up of the common-mode feedback at slow and cold is the fix to try.
+     - ``mod`` s_cm_offset_mv at every corner
+   * - E10
+     - With mismatch, OTA1's input-referred offset, read from its summing nodes, spread from -5.8 to +4.6 mV over 4 samples at tt_1v8_27 and moved the averaged code by about 1.1 times its value in % FS, so one sample missed the DC limit at 0.745 % FS. This is the failing case of row C3, now seen on transistors with the extracted integrator.
+     - High
+     - Not mended yet. The offset must come down to about 1.3 mV sigma. A hand estimate puts most of it in OTA1's NMOS mirror and sink devices of L = 0.5 µm, so longer mirror devices, or an offset-cancelling scheme in the first integrator, are the fixes to try. The row stays open in signoff/pending.
+     - ``mod`` dc_error_pct and int1_offset_mv, 4 samples at tt_1v8_27 (own row dc_error_mismatch)

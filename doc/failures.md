@@ -24,6 +24,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Quantizer thresholds at 1.5 times their taps.** With the comparator reset moved to P2D rise, S starts each strobe at VCM instead of about 1.0 V. The kick of the eight comparators at the strobe then pulled the common mode of S down about 110 mV, against 40 mV on taps decoupled by 350 fF, so the signal pairs lost overdrive against the reference pairs. A quantizer sweep at tt_1v8_27 put every threshold at 1.48 to 1.54 times its tap difference. The taps now carry about 127 fF, chosen from sweeps at 150 fF (1.05 to 1.18 times) and 100 fF (0.82 to 0.88 times).
 
+**Quantizer thresholds still 1.55 times their taps in the loop.** With 127 fF on each tap the thresholds held in the sweep but not in the modulator. There x2 follows the comparators' kick through Cf2, so S fell about 155 mV in common mode at the strobe against 106 mV on the taps. A bench with the real second integrator (`quant_loop`) reproduced the 1.55, and the same bench with x2 from a stiff source gave 1.15 to 1.20. The taps now carry about 70 fF, which puts the thresholds at 0.95 to 1.03 times their taps at tt_1v8_27 and 1.13 to 1.17 at ss_1v7_m40 in the modulator. About 20 % of spread over the corners is left, because the kick that the taps must match depends on how fast OTA2 is.
+
 **Hold bench with a resistive S.** Driven through 1 kΩ with no summer, S fell 0.2 V at the strobe and comparator 4 said 0 up to 50 mV above its tap. The bench now feeds S through `nemsd_sum`.
 
 **Offset search lost fault samples.** A first search stage of ±160 mV left 7 of 30 samples of the minimum-size comparator without a figure, which the row reports as not measured. The second-integrator inputs of the bench now carry y = 0.875 V during P1, so the search reaches ±450 mV at S with the inputs inside the supply.
@@ -69,5 +71,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 **Loop disturbed at the slow corner.** In the run of `.ci/run` at ss_1v7_m40 a code of 4 at start-up and a code of 7 near cycle 83 threw the loop into runs of code 0, which took tens of cycles to clear. The averaged code missed by 5.9 % FS and the common mode held only after 90 cycles. Checking each cycle's x1 step against the input less CODE found 26 cycles at ss_1v7_m40 and 7 at tt_1v8_27 (−0.7 FS) in which the DAC applied a count other than CODE, because `d_cosim` had lost a SEL or CODE change in a rejected time step. The single such cycle of the 0 FS run at tt_1v8_27 alone made its 0.355 % FS. The decisions are now captured at P2 rise, the `d_cosim` wrapper reads SEL and CODE back after the buffers and re-issues any stale bit before P2D rises, and `mod` counts the cycles whose SEL count at the DAC enable differs from CODE (`dac_code_mismatches`, which must be 0).
 
 **Lost changes while SEL follows the comparators.** With RST_N low, SEL follows the comparator outputs, so its changes come at the strobe. In one run at tt_1v8_27, SEL5 to SEL7 and CODE3 kept their high level after a strobe while the logic drove them low. The wrapper re-issued them 6 ns after the next P2 rise, they were right before P2D rose, and the DAC count matched CODE in every cycle.
+
+**Time reversals of the Icarus shim at the slow corner.** Two `mod` runs at ss_1v7_m40 logged 16 and 18 lines of "time reversal ... in Icarus Shim VPI", each about 10 ps and all about 1.4 ns after P2 rise, where the logic's outputs change, and the bench stopped on them although the waveforms were whole. A change lost there is what the wrapper's read-back re-issues 6 ns after P2 rise, so such a line is now counted (`cosim_time_reversals`) and not fatal, and a new per-cycle check compares the SEL lines of every cycle with the DWA window that the earlier codes give (`dwa_sequence_errors`, which must be 0).
 
 **False re-issues during the supply ramp.** In the same run the wrapper re-issued 17 bits while VDDD was near 0.9 V, because the read-back bridges switch at half the nominal VDDD, above the buffers' high level during the ramp. A bridge on VDDD at 95 % of its nominal level now enables the checks only once the supply is up.
