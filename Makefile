@@ -55,10 +55,10 @@ $(DWA_VVP): $(wildcard rtl/*.sv)
 	iverilog -g2012 -o $@ rtl/nemsd_dwa.sv rtl/nemsd_dwa_cosim.sv
 
 # Whole modulator on transistors at one corner and DC input
-mod: venv rtl
+mod: venv rtl core
 	signoff sim $(CONFIG) mod --samples 0 -j 1 --corner $(CORNER) --at vin_fs=$(VIN) --at reset_cycles=$(RESET) --out build/signoff/mod-$(CORNER)
 
-settle loop1 loop2 offset clkgen cmp_hold: venv rtl
+settle loop1 loop2 offset clkgen cmp_hold: venv rtl core
 	signoff sim $(CONFIG) $@ -j 2 --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 test: venv rtl

@@ -70,8 +70,8 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - C3
      - The offset of OTA1 adds straight to the DC error, and ``mod`` runs without mismatch, so one chip in 20 could miss 0.5 % FS unseen.
      - Medium
-     - The model is to measure int1's input-referred offset in each mismatch sample and hold nominal DC error plus three sigma within 0.5 % FS.
-     - ``model`` (not built yet; listed in signoff/pending)
+     - The model is to measure int1's input-referred offset in each mismatch sample and hold nominal DC error plus three sigma within 0.5 % FS. ``mod`` now also runs 4 mismatch samples at tt_1v8_27 and prints the offset of each, which showed the case on transistors (row E10).
+     - ``mod`` dc_error_pct and int1_offset_mv with mismatch (own row dc_error_mismatch, missed, listed in signoff/pending); ``model`` (not built yet)
    * - C4
      - An offset bench at an inner tap sees the smallest offset. At the outer threshold each pair is nearly fully steered, and latch mismatch refers to the input about five times larger.
      - Medium

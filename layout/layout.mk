@@ -3,11 +3,14 @@
 INT1_GDS := build/layout/nemsd_int1.gds
 INT1_CONFIG := signoff/nemsd_int1.toml
 
-.PHONY: core pex
+.PHONY: core pex layout-png
 
-# draw the cell and its picture
+# draw the cell, every time, so that a patched script always shows in the GDS
 core: $(VENV_STAMP)
 	$(PYTHON) layout/nemsd_int1.py --out $(INT1_GDS)
+
+# draw its picture for the README
+layout-png: core
 	klayout -zz -r layout/png.py -rd gds=$(INT1_GDS) -rd png=doc/nemsd_int1_layout.png
 
 # extract it and settle the extracted integrator
