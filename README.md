@@ -43,34 +43,63 @@ The comparators strobe just after P1A fall and reset from P2D rise to the next s
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and none yet from an extracted layout or the model. Each comes from the whole `signoff run signoff/nemsd.toml` that `.ci/run` made on 8 cores for commit 08bc56a, whose circuits and benches are those of this commit. Its `spec/table.md` lists every value.
+The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit 78bc710, whose circuits and benches are those of this commit. The first integrator is the drawn and extracted layout (capacitance only) and every other block is its schematic. The run's `spec/table.md` lists every value. The model, the DWA logic's own bench and flow, and the datasheet are not built yet, so SNDR, supply rejection, model agreement and the logic's rows have no figure.
 
 | Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Status |
 |---|---|---|---|---|---|
-| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.030 | 5.90 | 0.024 | missed at ss |
-| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.355 and 0.018 | | | met |
-| Start-up (`mod`) | ≤ 32 cycles | 7 | 90 | 6 | missed at ss |
-| Power (`mod`, 0 FS) | ≤ 0.6 mW | 0.192 | | | met |
-| Settling error after turn-on (`settle`) | ≤ 0.05 % | 0.0045 | 0.038, and 0.016 at 105 °C | 0.016 | met |
-| OTA1 phase margin, differential and common mode (`loop1`) | ≥ 60 and ≥ 45° | 93.3 and 89.7 | 94.2 and 89.2 | 89.0 and 89.3 | met |
-| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 88.0 and 88.2 | 92.2 and 89.8 | 85.7 and 88.5 | met |
-| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 5.30 | 5.98 | 5.16 | met |
-| Model against transistors, SNDR, supply rejection, DWA bench and flow | | | | | no bench yet |
+| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.108 | 0.096 | 0.138 | met |
+| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.096 and 0.090 | | | met |
+| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | 0.288 to 0.745 | | | missed in 1 sample |
+| Start-up (`mod`) | ≤ 32 cycles | 7 | 10 | 8 | met |
+| Power (`mod`, 0 FS) | ≤ 0.6 mW | 0.286 | | | met |
+| Settling error after turn-on (`settle`, extracted integrator) | ≤ 0.05 % | 0.0013 | 0.013, and 0.0049 at 105 °C | 0.0014 | met |
+| OTA1 phase margin, differential and common mode (`loop1`, schematic core) | ≥ 60 and ≥ 45° | 92.6 and 89.8 | 84.1 and 89.1 | 87.8 and 89.2 | met |
+| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.9 and 88.2 | 91.7 and 89.8 | 85.7 and 88.5 | met |
+| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 4.93 | 5.50 | 4.55 | met |
+| Strobe outside its window (`clkgen`, own row) | 0 cycles | 0 | 0 | 0 | met |
+| Held decision changed by the reset (`cmp_hold`, own row) | 0 | 0 | 0 | 0 | met |
+| SEL count at the DAC enable against CODE (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | met |
+| SEL window against the DWA pointer (`mod`, own row) | 0 cycles | 0 | 0 | 0 | met |
+| Code more than one step from what S and the taps give (`mod`, own row) | 0 cycles | 0 | 0 | 0 | met |
+| Common mode of S at the strobe from cycle 2 (`mod`, own row) | ≤ 90 mV | 73.2 | 100.1 | 64.7 | missed at ss |
 
-The output common mode of OTA1 holds about 15 mV below VCM at tt_1v8_27 and 20 mV below it at ss_1v7_m40, and `settle` sees it 51 to 62 mV below VCM at P2D rise. At 0 FS the code settles at 4 in every cycle after start-up, which is what an ideal loop does there.
+The DC error with mismatch follows OTA1's input-referred offset, which `mod` reads from the integrator's summing nodes (`int1_offset_mv`): −5.8 to +4.6 mV over the four samples, moving the averaged code by about 1.1 times that in % FS. That is the case that review row C3 foresaw, and it needs the offset near 1.3 mV sigma. At ss_1v7_m40 the common mode of S is 258 mV below and then 100 mV above VCM in the first two cycles after power-up, while the integrators' common-mode loops settle, and within 3.4 mV of VCM from cycle 6 on. Both rows stay open in `signoff/pending`.
 
-The behavioural model, the drawn and extracted first integrator, the DWA logic's own bench and flow, the planted faults and the datasheet are not built yet. `signoff/pending` lists them with every row that is not met.
+`loop1` opens OTA1's loop inside `nemsd_int1_core`, which the flat extracted netlist does not have, so its margins are those of the schematic core with the extracted cell beside it. The settling row of `signoff/nemsd_int1.toml` runs the same `settle` deck on the extracted integrator with the next stages as schematics. In the same `.ci/run` it gave 0.0013 % at tt_1v8_27, 0.013 % at ss_1v7_m40 and 0.0014 % at ff_1v9_105, and that configuration ended in SIGNOFF PASS, its planted fault (an open C1 top plate) caught by LVS. The modulator configuration ended in SIGNOFF FAIL on the common mode of S at ss_1v7_m40, which was then added to `signoff/pending`, so the rows left unmet are those two and the rows whose benches come later.
+
+### Reading a modulator run
+
+`mod` prints one line a cycle with CODE, the count of SEL lines high at the DAC enable, the code that the tap voltages at the strobe give for S, S itself, its common mode and x1, and then its figures. The figures that show the run can be trusted are `dac_code_mismatches` and `dwa_sequence_errors` (both 0 in every run above), `reissued_bits` (the SEL and CODE bits that the `d_cosim` wrapper had to drive again, 0 in every run above) and `cosim_time_reversals` (the Icarus shim's reports of a rejected step, 106 at ss_1v7_m40 and none elsewhere, all about 1.4 ns after P2 rise, with no bit lost). `int1_cm_offset_mv` and `int2_cm_offset_mv` give each integrator's output common mode against VCM at the end of its phase, −23 to −42 mV for OTA1 and −14 to +23 mV for OTA2.
+
+With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`), the loop stays closed through reset because the comparator outputs pass straight to SEL. In that run, made at commit 62e5285, x1 stayed within one step (0.25 V) from the first cycle after release (`recovery_cycles = 0`), and the DC error was 0.090 % FS. During the hold, which starts at the end of the supply ramp, x1 swung up to 0.83 V while both integrators came out of power-up, and one cycle of the hold gave a code more than one step from what the taps gave. `make mod` exits non-zero there and in every run, because `signoff sim` counts the model-agreement row, whose figure does not exist yet.
+
+### First-integrator layout
+
+`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 509.8 µm × 61.1 µm. In the same `.ci/run`, `signoff/nemsd_int1.toml` found no DRC error in KLayout's deck or Magic, LVS matched, and extraction gave 3081 fF of wiring capacitance.
+
+![nemsd_int1 layout](doc/nemsd_int1_layout.png)
+
+The picture is written by `make layout-png` (`layout/png.py`).
 
 ### Run times
 
-A `mod` run simulates 160 cycles after a 5 µs supply ramp. In the run above each took 20 to 22 minutes on one thread, with eight runs sharing the machine, which is over the 15 minutes set for it in the design review (row R7). The bench sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and forces time points every 0.5 ns while the comparators decide. Without those points the comparator latches resolve at random in the whole loop. A whole `.ci/run` took 54 minutes on 8 cores (333 CPU minutes), of which the five `mod` runs and the `settle` run at 105 °C are the longest.
+| Bench | Runs in `.ci/run` | CPU minutes | Longest run (minutes) |
+|---|---|---|---|
+| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 195 | 31.5 |
+| `settle` | 4 | 44 | 11.6 |
+| `offset` | 90 | 16 | 0.2 |
+| `cmp_hold` | 3 | 11 | 3.9 |
+| `clkgen` | 3 | 6 | 2.1 |
+| `loop1`, `loop2` | 6 | 2 | 0.4 |
+
+Each run uses one thread, and the CPU minutes are the runs' wall times with eight running at once. The nominal `mod` runs took 13.6 to 15.8 minutes and the mismatch samples 29 to 31.5 minutes, so row R7 of the design review (15 minutes a `mod` run) is not met and stays listed. The whole `.ci/run` took 50 minutes on 8 cores, with about 326 CPU minutes of simulation, the planted comparator fault's 90 `offset` reruns included.
 
 ## Running it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus library, Icarus Verilog and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus library, Icarus Verilog, Magic, Netgen, KLayout and `signoff`, the project's sign-off command, and Python 3 with `venv`. The Makefile makes `build/venv` from `requirements.txt` (numpy, scipy, pytest, gdstk) on first use, so the two commands below need nothing else. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-`make mod` runs the whole modulator on transistors at the typical corner with a DC input of −0.7 FS and prints the code of every cycle and the DC error. Set `CORNER` and `VIN` to choose others, for example `make mod CORNER=ss_1v7_m40 VIN=0.4`.
+`make mod` runs the whole modulator on transistors at the typical corner with a DC input of −0.7 FS and prints every cycle and the figures. Set `CORNER`, `VIN` and `RESET` (cycles with RST_N held, 0.25 by default) to choose others, for example `make mod CORNER=ss_1v7_m40 VIN=0.4`.
 
-`make check` is the test command. It builds the gm/ID tables, the device sizes and the logic, runs the Python tests, then `signoff run signoff/nemsd.toml`.
+`make check` is the test command. It builds the gm/ID tables, the device sizes, the logic and the first integrator's layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`: `nemsd.toml` (the modulator, kind models) and `nemsd_int1.toml` (the drawn first integrator, kind analog). `.ci/run` calls it and requires a verdict of PASS or OPEN from each.
 
-Other targets are `make gmid`, `make size` (writes `cells/sizes.spice` from `sizing/*.csv`; in CI it writes only `build/size/sizes.spice`, which signoff compares with the committed copy), `make rtl`, and `make settle`, `make loop1`, `make loop2` and `make offset` for one bench at `CORNER`.
+Other targets are `make gmid`, `make size` (writes `cells/sizes.spice` from `sizing/*.csv`; in CI it writes only `build/size/sizes.spice`, which signoff compares with the committed copy), `make rtl`, `make core` (draws `build/layout/nemsd_int1.gds`), `make layout-png` (its picture in `doc/`), `make pex` (extracts it and runs `settle` on the extracted netlist at `CORNER`), and `make settle`, `make loop1`, `make loop2`, `make offset`, `make clkgen` and `make cmp_hold` for one bench at `CORNER`. The crossings of supply, temperature and passives are run by hand from `crossings/nemsd_crossings.toml`, as `doc/crossings.md` describes.
