@@ -10,6 +10,10 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Settling margin at the slow corner.** With units of 5 µA, `settle` gave 0.038 % at ss_1v7_m40, which left the extracted integrator little room under 0.05 %. At the real clock x1 still crept by 0.4 mV through the last 60 ns of P2, while OTA1's output common mode rose from 53 mV below VCM toward its settled level and raised the amplifier's gain at the low output. OTA1's unit current went to 7 µA (tail 56 µA and 56 µA at each output while on), which brought the schematic to 0.010 % at ss_1v7_m40 and 0.003 % at ss, 1.7 V, 105 °C. The power at tt_1v8_27 rose from 0.19 to 0.25 mW.
 
+**DC error with mismatch (open).** In four mismatch samples at tt_1v8_27 with the extracted integrator, `mod` gave 0.288 to 0.745 % FS, one sample over the 0.5 % FS limit. OTA1's input-referred offset, read from its summing nodes, spread from −5.8 to +4.6 mV and moved the averaged code by about 1.1 times its value in % FS. A hand estimate puts most of it in the NMOS mirror and sink devices of L = 0.5 µm, whose mismatch reaches the input through the mirror's current gain. Longer mirror devices or an offset-cancelling first integrator are the fixes to try.
+
+**Common mode of S at power-up (open).** At ss_1v7_m40 the common mode of S sat 258 mV below and then 100 mV above VCM at the strobes of the first two cycles after the supply ramp, while the integrators' common-mode loops settled, against the 90 mV bound of its own row. From cycle 6 on it held within 3.4 mV.
+
 **Loop-gain vectors not found.** Vectors of an earlier AC run are not in ngspice's current plot, so the loop-gain formulas failed. The benches read them back by plot name.
 
 ## Quantizer
