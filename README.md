@@ -65,7 +65,7 @@ The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit
 
 The DC error with mismatch follows OTA1's input-referred offset, which `mod` reads from the integrator's summing nodes (`int1_offset_mv`): −5.8 to +4.6 mV over the four samples, moving the averaged code by about 1.1 times that in % FS. That is the case that review row C3 foresaw, and it needs the offset near 1.3 mV sigma. At ss_1v7_m40 the common mode of S is 258 mV below and then 100 mV above VCM in the first two cycles after power-up, while the integrators' common-mode loops settle, and within 3.4 mV of VCM from cycle 6 on. Both rows stay open in `signoff/pending`.
 
-`loop1` opens OTA1's loop inside `nemsd_int1_core`, which the flat extracted netlist does not have, so its margins are those of the schematic core with the extracted cell beside it. The settling row of `signoff/nemsd_int1.toml` runs the same `settle` deck on the extracted integrator with the next stages as schematics. In the same `.ci/run` it gave 0.0013 % at tt_1v8_27, 0.013 % at ss_1v7_m40 and 0.0014 % at ff_1v9_105, and that configuration ended in SIGNOFF PASS, its planted fault (an open C1 top plate) caught by LVS. The modulator configuration ended in SIGNOFF FAIL on the common mode of S at ss_1v7_m40, which was then added to `signoff/pending`, so the rows left unmet are those two and the rows whose benches come later.
+`loop1` opens OTA1's loop inside `nemsd_int1_core`, which the flat extracted netlist does not have, so its margins are those of the schematic core with the extracted cell beside it. The settling row of `signoff/nemsd_int1.toml` runs the same `settle` deck on the extracted integrator with the next stages as schematics. In the same `.ci/run` it gave 0.0013 % at tt_1v8_27, 0.013 % at ss_1v7_m40 and 0.0014 % at ff_1v9_105, and that configuration ended in SIGNOFF PASS, its planted fault (an open C1 top plate) caught by LVS. The modulator configuration ended in SIGNOFF FAIL on the common mode of S at ss_1v7_m40, which was then added to `signoff/pending`. A second `.ci/run` in a clean clone, at commit 56c5d74 with that pending list, gave the same figures and ended in SIGNOFF OPEN for the modulator and SIGNOFF PASS for the first integrator, so the rows left unmet are those two and the rows whose benches come later.
 
 ### Reading a modulator run
 
