@@ -140,20 +140,27 @@ def edges(time, values, threshold, rising=True):
 
 # DAC and logic
 
-def dac_code_mismatches(sel_levels, codes, high):
-    """Cycles whose count of SEL lines above high/2 at the DAC enable differs from that cycle's CODE."""
+def selected_units(sel_levels, codes, high, units=8):
+    """SEL lines above high/2 at each DAC enable, one row per unit, after checking levels and codes."""
     levels = np.asarray(sel_levels, dtype=float)
     codes = np.asarray(codes)
-    if levels.ndim != 2 or levels.shape[0] != 8:
-        raise MeasureError(f"SEL levels need 8 rows, one per line, not the shape {levels.shape}")
+    if levels.ndim != 2 or levels.shape[0] != units:
+        raise MeasureError(f"SEL levels need {units} rows, one per unit, not the shape {levels.shape}")
     if levels.shape[1] == 0 or codes.shape != (levels.shape[1],):
         raise MeasureError(f"{levels.shape[1]} cycles of SEL levels and {codes.size} codes")
     if not np.all(np.isfinite(levels)):
         raise MeasureError("a SEL level is not finite")
+    if np.any((codes < 0) | (codes > units)):
+        raise MeasureError(f"a code lies outside 0 to {units}")
     if np.any((levels > 0.2 * high) & (levels < 0.8 * high)):
         raise MeasureError(f"a SEL line sits between 20% and 80% of {high:g} V at the DAC enable")
-    units = np.count_nonzero(levels > high / 2, axis=0)
-    return int(np.count_nonzero(units != codes))
+    return levels > high / 2
+
+
+def dac_code_mismatches(sel_levels, codes, high):
+    """Cycles whose count of SEL lines above high/2 at the DAC enable differs from that cycle's CODE."""
+    selected = selected_units(sel_levels, codes, high)
+    return int(np.count_nonzero(np.count_nonzero(selected, axis=0) != np.asarray(codes)))
 
 
 def dwa_sequence_errors(sel_levels, codes, high, units=8):
@@ -162,19 +169,9 @@ def dwa_sequence_errors(sel_levels, codes, high, units=8):
     The pointer starts at unit 0 in the first cycle and advances by each cycle's code, wrapping at
     units, and a cycle selects code units from the pointer up. sel_levels has one row per unit.
     """
-    levels = np.asarray(sel_levels, dtype=float)
-    codes = np.asarray(codes)
-    if levels.ndim != 2 or levels.shape[0] != units:
-        raise MeasureError(f"SEL levels need {units} rows, one per unit, not the shape {levels.shape}")
-    if levels.shape[1] == 0 or codes.shape != (levels.shape[1],):
-        raise MeasureError(f"{levels.shape[1]} cycles of SEL levels and {codes.size} codes")
-    if np.any((codes < 0) | (codes > units)):
-        raise MeasureError(f"a code lies outside 0 to {units}")
-    if np.any((levels > 0.2 * high) & (levels < 0.8 * high)):
-        raise MeasureError(f"a SEL line sits between 20% and 80% of {high:g} V at the DAC enable")
-    selected = levels > high / 2
+    selected = selected_units(sel_levels, codes, high, units)
     pointer, errors = 0, 0
-    for cycle, code in enumerate(codes):
+    for cycle, code in enumerate(np.asarray(codes)):
         expected = np.zeros(units, dtype=bool)
         expected[(pointer + np.arange(code)) % units] = True
         errors += int(np.any(selected[:, cycle] != expected))

@@ -71,7 +71,7 @@ The DC error with mismatch follows OTA1's input-referred offset, which `mod` rea
 
 `mod` prints one line a cycle with CODE, the count of SEL lines high at the DAC enable, the code that the tap voltages at the strobe give for S, S itself, its common mode and x1, and then its figures. The figures that show the run can be trusted are `dac_code_mismatches` and `dwa_sequence_errors` (both 0 in every run above), `reissued_bits` (the SEL and CODE bits that the `d_cosim` wrapper had to drive again, 0 in every run above) and `cosim_time_reversals` (the Icarus shim's reports of a rejected step, 106 at ss_1v7_m40 and none elsewhere, all about 1.4 ns after P2 rise, with no bit lost). `int1_cm_offset_mv` and `int2_cm_offset_mv` give each integrator's output common mode against VCM at the end of its phase, −23 to −42 mV for OTA1 and −14 to +23 mV for OTA2.
 
-With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`), the loop stays closed through reset because the comparator outputs pass straight to SEL. In that run, made at commit 62e5285, x1 stayed within one step (0.25 V) from the first cycle after release (`recovery_cycles = 0`), and the DC error was 0.090 % FS. During the hold, which starts at the end of the supply ramp, x1 swung up to 0.83 V while both integrators came out of power-up, and one cycle of the hold gave a code more than one step from what the taps gave. `make mod` exits non-zero there and in every run, because `signoff sim` counts the model-agreement row, whose figure does not exist yet.
+With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`), the loop stays closed through reset because the comparator outputs pass straight to SEL. In that run, made on the circuits and benches of commit 56c5d74, x1 stayed within one step (0.25 V) from the first cycle after release (`recovery_cycles = 0`), and the DC error was 0.090 % FS. During the hold, which starts at the end of the supply ramp, x1 swung up to 0.83 V while both integrators came out of power-up, and one cycle of the hold gave a code more than one step from what the taps gave. `make mod` exits non-zero there and in every run, because `signoff sim` counts the model-agreement row, whose figure does not exist yet.
 
 ### First-integrator layout
 
