@@ -18,23 +18,25 @@ XMtail st VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w={8*int1_src_w} l={int1_src_l} 
 XMtailsw tail ONB st VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * steer the tail
+* The pair is long and wide because its offset adds straight to the DC error.
 XMinp da INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} ad={int1_in_w*0.29} as={int1_in_w*0.29} pd={2*(int1_in_w+0.29)} ps={2*(int1_in_w+0.29)}
 XMinn db INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} ad={int1_in_w*0.29} as={int1_in_w*0.29} pd={2*(int1_in_w+0.29)} ps={2*(int1_in_w+0.29)}
 
 * mirror into low-voltage cascoded diodes, cascode gates on VCM
+* The mirror and sinks are standard VT at gm/ID 10, which halves their share of the offset against LVT at gm/ID 15.
 XMcasda da VCM ea VSS sky130_fd_pr__nfet_01v8_lvt w={0.5*int1_cas_w} l={int1_cas_l} ad={0.5*int1_cas_w*0.29} as={0.5*int1_cas_w*0.29} pd={2*(0.5*int1_cas_w+0.29)} ps={2*(0.5*int1_cas_w+0.29)}
-XMdioa ea da sa VSS sky130_fd_pr__nfet_01v8_lvt w={int1_dio_w} l={int1_dio_l} ad={int1_dio_w*0.29} as={int1_dio_w*0.29} pd={2*(int1_dio_w+0.29)} ps={2*(int1_dio_w+0.29)}
+XMdioa ea da sa VSS sky130_fd_pr__nfet_01v8 w={int1_dio_w} l={int1_dio_l} ad={int1_dio_w*0.29} as={int1_dio_w*0.29} pd={2*(int1_dio_w+0.29)} ps={2*(int1_dio_w+0.29)}
 XMswda sa ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMcasdb db VCM eb VSS sky130_fd_pr__nfet_01v8_lvt w={0.5*int1_cas_w} l={int1_cas_l} ad={0.5*int1_cas_w*0.29} as={0.5*int1_cas_w*0.29} pd={2*(0.5*int1_cas_w+0.29)} ps={2*(0.5*int1_cas_w+0.29)}
-XMdiob eb db sb VSS sky130_fd_pr__nfet_01v8_lvt w={int1_dio_w} l={int1_dio_l} ad={int1_dio_w*0.29} as={int1_dio_w*0.29} pd={2*(int1_dio_w+0.29)} ps={2*(int1_dio_w+0.29)}
+XMdiob eb db sb VSS sky130_fd_pr__nfet_01v8 w={int1_dio_w} l={int1_dio_l} ad={int1_dio_w*0.29} as={int1_dio_w*0.29} pd={2*(int1_dio_w+0.29)} ps={2*(int1_dio_w+0.29)}
 XMswdb sb ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sink twice the diode current at each output
 XMcasp OUTP VCM fa VSS sky130_fd_pr__nfet_01v8_lvt w={int1_cas_w} l={int1_cas_l} ad={int1_cas_w*0.29} as={int1_cas_w*0.29} pd={2*(int1_cas_w+0.29)} ps={2*(int1_cas_w+0.29)}
-XMsinkp fa da ga VSS sky130_fd_pr__nfet_01v8_lvt w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
+XMsinkp fa da ga VSS sky130_fd_pr__nfet_01v8 w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
 XMswsp ga ON VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcasn OUTN VCM fb VSS sky130_fd_pr__nfet_01v8_lvt w={int1_cas_w} l={int1_cas_l} ad={int1_cas_w*0.29} as={int1_cas_w*0.29} pd={2*(int1_cas_w+0.29)} ps={2*(int1_cas_w+0.29)}
-XMsinkn fb db gb VSS sky130_fd_pr__nfet_01v8_lvt w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
+XMsinkn fb db gb VSS sky130_fd_pr__nfet_01v8 w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
 XMswsn gb ON VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * source the output current, part fixed and part under common-mode control

@@ -46,7 +46,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - The CI estimate counted only the modulator runs, and one typical run may take 9 to 43 minutes on one thread.
      - High
      - The first typical ``mod`` run is timed and each must stay within 15 minutes; the bench is mended if not, never the design.
-     - The README's run-time table. In one ``.ci/run`` on 8 cores the nominal ``mod`` runs took 13.6 to 15.8 minutes and the mismatch samples 29 to 31.5 minutes, so this stays open in signoff/pending
+     - The README's run-time table. In one ``.ci/run`` on 8 cores the nominal ``mod`` runs took 13.6 to 15.8 minutes and the mismatch samples 29 to 31.5 minutes, so this stays open in signoff/pending. A profile of a typical run under load put 73 % of its time in device evaluation and 0.1 % in ``d_cosim``, and a mismatch sample run beside a nominal one took the same time, so the longer samples in CI came from the load. A 20 ns maximum step changed the start-up state at ss_1v7_m40 and strobe marks every 1 ns reordered codes at near-threshold decisions, so neither was kept
    * - R8
      - The power row claimed the logic, which draws nothing in ``d_cosim``.
      - Low

@@ -10,7 +10,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Settling margin at the slow corner.** With units of 5 µA, `settle` gave 0.038 % at ss_1v7_m40, which left the extracted integrator little room under 0.05 %. At the real clock x1 still crept by 0.4 mV through the last 60 ns of P2, while OTA1's output common mode rose from 53 mV below VCM toward its settled level and raised the amplifier's gain at the low output. OTA1's unit current went to 7 µA (tail 56 µA and 56 µA at each output while on), which brought the schematic to 0.010 % at ss_1v7_m40 and 0.003 % at ss, 1.7 V, 105 °C. The power at tt_1v8_27 rose from 0.19 to 0.25 mW.
 
-**DC error with mismatch (open).** In four mismatch samples at tt_1v8_27 with the extracted integrator, `mod` gave 0.288 to 0.745 % FS, one sample over the 0.5 % FS limit. OTA1's input-referred offset, read from its summing nodes, spread from −5.8 to +4.6 mV and moved the averaged code by about 1.1 times its value in % FS. A hand estimate puts most of it in the NMOS mirror and sink devices of L = 0.5 µm, whose mismatch reaches the input through the mirror's current gain. Longer mirror devices or an offset-cancelling first integrator are the fixes to try.
+**DC error with mismatch.** In four mismatch samples at tt_1v8_27 with the extracted integrator, `mod` gave 0.288 to 0.745 % FS, one sample over the 0.5 % FS limit. OTA1's input-referred offset, read from its summing nodes, spread from −5.8 to +4.6 mV and moved the averaged code by about 0.11 % FS a millivolt. The `int1_offset` bench (OTA1 alone in ideal feedback, 30 samples) put its sigma at 5.63 mV. Enlarging one group of devices at a time gave about 3.5 mV for the LVT pMOS pair and 4.6 mV for the NMOS mirror and sinks, and nothing for the sources and cascodes. The kit's threshold mismatch of pfet_01v8_lvt is 2.4 times that of pfet_01v8, but a pfet_01v8 pair lost OTA1's output common mode by 0.7 V at ss_1v7_m40 for lack of headroom above inputs at 0.4 V. An L = 1 µm pair with an LVT mirror of L = 1 µm at gm/ID 8 gave 3.09 mV, and one sample of the modulator still read +5.7 mV and 0.529 % FS. An LVT mirror of L = 2 µm at gm/ID 6 gave 2.14 mV but moved the mirror pole near crossover, with 52° of margin at ss_1v7_m40. The drawn OTA1 now has a pair of 135 µm by 1 µm at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which gives 1.91 mV and 67° at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs was not reached by sizing, because a larger pair adds gate capacitance on the summing nodes and a slower mirror costs phase margin. Chopping OTA1 was not tried, because in P1 the idle amplifier's summing nodes hold x1, and swapping the input gates between them would share the gate charge and leak a large part of x1 each cycle.
 
 **Common mode of S at power-up (open).** At ss_1v7_m40 the common mode of S sat 258 mV below and then 100 mV above VCM at the strobes of the first two cycles after the supply ramp, while the integrators' common-mode loops settled, against the 90 mV bound of its own row. From cycle 6 on it held within 3.4 mV.
 
@@ -63,6 +63,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 ## Modulator bench
 
 **Typical run over 20 minutes.** The first `mod` run at tt_1v8_27 was stopped after 20 minutes. A 10-cycle run showed about 32 ms of CPU for each time point of the 789-transistor netlist, and about 600 time points a cycle. The shared `reltol=1e-4` tripled the time points, and ngspice cuts `trtol` to 1 when XSPICE devices are present. The bench now sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and a maximum step of 10 ns, which brought the 10-cycle run from 330 s to 65 s.
+
+**Run time over 15 minutes under load (open).** In CI the nominal `mod` runs took 13.6 to 15.8 minutes and the mismatch samples 29 to 31.5 minutes, against 7 to 8.5 minutes for a nominal run on an idle machine. A profile of a typical run under load put 73 % of its 1087 s in device evaluation, 10 % in the KLU factorisation and 0.1 % in `d_cosim` and Icarus, with 43343 accepted and 7082 rejected time points, about 150 of the 266 points of a cycle in the strobe window. A mismatch sample run beside a nominal one took the same 18 minutes, so the slow samples came from the load. A 20 ns maximum step moved the start-up state at ss_1v7_m40 (the common mode of S in cycle 0 went from 1 to 430 mV), and strobe marks every 1 ns saved 10 % of the iterations but reordered the codes of 29 cycles at tt_1v8_27 where a comparator decided near its threshold. Neither was kept.
 
 **Comparators resolved at random in the whole loop.** With those settings the loop overloaded within four cycles, although the quantizer gave the right code for every level in a bench of its own. The time step ran to 1.5 ns straight across each strobe, so the StrongARM latches resolved from numerical noise, and a tighter `chgtol` did not help. The bench now adds a source whose corners force time points every 0.5 ns from 2.5 to 11 ns after each falling clock edge, where P1A falls at every corner. The loop then holds x1 and x2 within their expected swing, at about 1.6 times the run time.
 
