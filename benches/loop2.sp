@@ -27,10 +27,10 @@ vsel0 sel0 0 0
 rsel0 sel0 s0 100
 
 * first integrator, idle, drives the Cs2 bottom plates
-xint1 vdda 0 vinp vinn vrefp vrefn vcm s1 s0 s1 s0 s1 s0 s1 s0 p1 p1a p2 p2a p2d vbp1 x1p x1n nemsd_int1
+xint1 vdda 0 vinp vinn vrefp vrefn vcm s1 s0 s1 s0 s1 s0 s1 s0 p1 p1a p2 p2a p2d vdda vbp1 x1p x1n nemsd_int1
 
 * open the second integrator at the OTA inputs and the CMFB gate
-xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vbp2 x2p x2n
+xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n
 + sump sumn gatep gaten cmnet cmgate nemsd_int2_core
 
 * insert Tian probes between the network side (x) and the amplifier side (y)
@@ -55,7 +55,7 @@ xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
 xquant vdda 0 sp sn vrefp vrefn clk d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
 * place an idle copy of the whole cell so that its file is supplied
-xidle vdda 0 vcm vcm vrefn vcm 0 0 0 0 vbp2 idp idn nemsd_int2
+xidle vdda 0 vcm vcm vrefn vcm 0 0 0 0 vdda vbp2 idp idn nemsd_int2
 
 * Floating plates behind the held switches get 1 TOhm to ground, so the operating point exists.
 .options rshunt=1e12

@@ -38,7 +38,7 @@ rx1n x1nsource x1n 1k
 xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
 cvbp1 vbp1 0 1p
-xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vbp2 x2p x2n nemsd_int2
+xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n nemsd_int2
 xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
 xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 

@@ -92,11 +92,18 @@ XMrpn bn onb VREFP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * First integrator with the loop opened at the OTA inputs and the CMFB gate
 * SUMP and SUMN are the summing nodes, GATEP and GATEN the input pair gates on their side,
 * CMNET the CMFB capacitors and CMGATE the controlled sources. nemsd_int1 joins each pair.
-.subckt nemsd_int1_core VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D VBP1 OUTP OUTN SUMP SUMN GATEP GATEN CMNET CMGATE
+.subckt nemsd_int1_core VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D RST_N VBP1 OUTP OUTN SUMP SUMN GATEP GATEN CMNET CMGATE
 
 * make local phase complements
+* OTA1 stays idle while RST_N is low. The clock generator rests in P2 through the supply ramp,
+* where OTA1 would otherwise wake with its CMFB capacitors uncharged and pull x1 to VSS.
+* The reset gate sits ahead of the inv_2 that drives p2b. Driving p2b from the nand2_1 itself
+* slowed the switch edges and doubled the cycle-to-cycle spread of x1's common mode.
 Xdp1 P1 VSS VSS VDDA VDDA p1b sky130_fd_sc_hd__inv_1
-Xdp2 P2 VSS VSS VDDA VDDA p2b sky130_fd_sc_hd__inv_2
+Xdr RST_N VSS VSS VDDA VDDA rstb sky130_fd_sc_hd__inv_1
+Xdp2g P2 RST_N VSS VSS VDDA VDDA p2gb sky130_fd_sc_hd__nand2_1
+Xdp2h p2gb VSS VSS VDDA VDDA p2g sky130_fd_sc_hd__inv_1
+Xdp2 p2g VSS VSS VDDA VDDA p2b sky130_fd_sc_hd__inv_2
 Xdon p2b VSS VSS VDDA VDDA on sky130_fd_sc_hd__inv_4
 
 * enable the top plates on P2A and P2D
@@ -151,8 +158,17 @@ Xcmfb OUTP OUTN CMNET VCM VBP1 on p2b P1 p1b VDDA VSS nemsd_int1_cmfb
 Xidp OUTP VCM p2b on VDDA VSS nemsd_int1_tg wn=1 wp=2
 Xidn OUTN VCM p2b on VDDA VSS nemsd_int1_tg wn=1 wp=2
 
+* preset CC and the summing nodes during reset
+* With the outputs idle at VCM, holding the CMFB gate at VBP1 and the summing nodes at VREFN leaves
+* CC and Ci1 at their working charge. A summing node left near 0.85 V from the ramp starves the
+* input pair at the first P2, and x1 runs to VDDA. The switches only hold the nodes, so they are
+* of minimum size to keep their junctions off the summing nodes.
+Xrstg VBP1 CMNET rstb RST_N VDDA VSS nemsd_int1_tg
+XMrsp SUMP rstb VREFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrsn SUMN rstb VREFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends nemsd_int1_core
 
-.subckt nemsd_int1 VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D VBP1 OUTP OUTN
-Xcore VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D VBP1 OUTP OUTN sump sumn sump sumn cmfb cmfb nemsd_int1_core
+.subckt nemsd_int1 VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D RST_N VBP1 OUTP OUTN
+Xcore VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D RST_N VBP1 OUTP OUTN sump sumn sump sumn cmfb cmfb nemsd_int1_core
 .ends nemsd_int1

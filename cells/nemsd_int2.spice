@@ -82,12 +82,15 @@ Cwcon cson VSS 5.68f
 .ends nemsd_int2_cmfb
 
 * Second integrator with the loop opened at the OTA inputs and the CMFB gate
-.subckt nemsd_int2_core VDDA VSS INP INN VREFN VCM P1 P1A P2 P2A VBP2 OUTP OUTN SUMP SUMN GATEP GATEN CMNET CMGATE
+.subckt nemsd_int2_core VDDA VSS INP INN VREFN VCM P1 P1A P2 P2A RST_N VBP2 OUTP OUTN SUMP SUMN GATEP GATEN CMNET CMGATE
 
 * make local phase complements
+* OTA2 stays idle while RST_N is low, so its CMFB capacitors can be preset.
 Xdp2 P2 p2b VDDA VSS nemsd_int2_inv
-Xdp1 P1 p1b VDDA VSS nemsd_int2_inv wn=0.5 wp=1
+* NMOS doubled for the series stack of the reset gate
+Xdp1 P1 RST_N p1b VDDA VSS nemsd_int2_nand2 wn=1 wp=1
 Xdon p1b on VDDA VSS nemsd_int2_inv wn=1 wp=2
+Xdr RST_N rstb VDDA VSS nemsd_int2_inv
 
 * place Cs2, 250 fF a side
 * The bottom plates sit on OTA1's outputs, which return to VCM while OTA1 idles.
@@ -117,6 +120,10 @@ Xcmfb OUTP OUTN CMNET VCM VBP2 on p1b P2 p2b VDDA VSS nemsd_int2_cmfb
 Xidp OUTP VCM p1b on VDDA VSS nemsd_int2_tg
 Xidn OUTN VCM p1b on VDDA VSS nemsd_int2_tg
 
+* preset CC during reset
+* With the outputs idle at VCM, holding the CMFB gate at VBP2 leaves CC at its working charge.
+Xrstg VBP2 CMNET rstb RST_N VDDA VSS nemsd_int2_tg
+
 * estimated wire load
 * The Cs2 bottom plates load INP and INN, and the Ci2 and CC bottom plates load the outputs.
 Cwip INP VSS 25f
@@ -129,6 +136,6 @@ Cwop OUTP VSS 35f
 Cwon OUTN VSS 35f
 .ends nemsd_int2_core
 
-.subckt nemsd_int2 VDDA VSS INP INN VREFN VCM P1 P1A P2 P2A VBP2 OUTP OUTN
-Xcore VDDA VSS INP INN VREFN VCM P1 P1A P2 P2A VBP2 OUTP OUTN sump sumn sump sumn cmfb cmfb nemsd_int2_core
+.subckt nemsd_int2 VDDA VSS INP INN VREFN VCM P1 P1A P2 P2A RST_N VBP2 OUTP OUTN
+Xcore VDDA VSS INP INN VREFN VCM P1 P1A P2 P2A RST_N VBP2 OUTP OUTN sump sumn sump sumn cmfb cmfb nemsd_int2_core
 .ends nemsd_int2

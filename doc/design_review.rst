@@ -95,7 +95,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - E2
      - The comparators began their reset at P1A rise, after S was released at P2A fall, so their precharge kicked the floating S. At ss_1v7_m40 the common mode of S sat at 1.00 V at the strobe, and at 1.48 V and 0.67 V in the first two cycles, where code 4 came out for S = -0.207 V.
      - Medium-high
-     - The clock generator makes a comparator clock (STROBE) with a latch set by its internal P2D and cleared by its own early and delayed P1 signals, so the comparators strobe just after P1A fall and reset from P2D rise while S is held at VCM. The decision flops carry no reset, and while RST_N is low the comparator outputs pass to SEL, so the loop stays closed. The ladder ratio comes from the summer's attenuation.
+     - The clock generator makes a comparator clock (STROBE) with a latch set by its internal P2D and cleared by its own early and delayed P1 signals, so the comparators strobe just after P1A fall and reset from P2D rise while S is held at VCM. The decision flops carry no reset, and while RST_N is low the comparator outputs pass to SEL, so no output is unknown. Both integrators idle through reset (row E9). The ladder ratio comes from the summer's attenuation.
      - ``clkgen`` strobe_misses (own row strobe_timing) at every corner and crossing; ``mod`` quantizer_misses (own row) and s_cm_offset_mv; ``mod`` with RST_N held for 16 cycles (recovery_cycles)
    * - E3
      - ``settle`` gave 0.038 % at ss_1v7_m40 on the schematic, which left the extracted integrator little room under 0.05 %.
@@ -128,10 +128,10 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - The reference run doubles only P2, where OTA1 works, and keeps P1 at its length.
      - ``settle`` at every corner
    * - E9
-     - After power-up at ss_1v7_m40 the common mode of S sat 258 mV below and then 100 mV above VCM at the strobes of cycles 1 and 2, because the integrators' common-mode loops had not settled. From cycle 6 on it held within 3.4 mV.
+     - After power-up at ss_1v7_m40 the common mode of S sat 258 mV below and then 100 mV above VCM at the strobes of cycles 1 and 2. The clock generator rests in P2 while CLK is low, so OTA1 was on through the supply ramp with its CS never refreshed, and its outputs ended the ramp at 0.09 V. When the clock started, OTA1's floating summing nodes rose to 1.2 V, out of the input pair's range, and x1 ran to VDDA in the next P2.
      - Medium
-     - Not mended yet. The own row s_cm_offset bounds the largest offset from cycle 2 on at 90 mV, under the 100 mV that the reset kick gave at every strobe of the earlier timing, and stays open in signoff/pending at ss_1v7_m40. Faster start-up of the common-mode feedback at slow and cold is the fix to try.
-     - ``mod`` s_cm_offset_mv at every corner
+     - While RST_N is low both amplifiers idle with their outputs at VCM, each CMFB gate is held at its VBP, and OTA1's summing nodes are held at VREFN, so CC and Ci1 start at their working charge. The integrators no longer integrate during reset, and the comparator outputs still pass to SEL. The own row s_cm_offset bounds the largest offset from cycle 2 on at 90 mV.
+     - ``mod`` s_cm_offset_mv and startup_cycles at every corner; ``mod`` with RST_N held for 16 cycles (recovery_cycles); LVS of ``nemsd_int1``
    * - E10
      - With mismatch, OTA1's input-referred offset, read from its summing nodes, spread from -5.8 to +4.6 mV over 4 samples at tt_1v8_27 and moved the averaged code by about 1.1 times its value in % FS, so one sample missed the DC limit at 0.745 % FS. This is the failing case of row C3, now seen on transistors with the extracted integrator.
      - High

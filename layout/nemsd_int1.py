@@ -603,7 +603,7 @@ def build(args):
         placed.update(names)
 
     # phase logic
-    std_group([f"xcore/{n}" for n in ("xdp1", "xdp2", "xdon", "xdte", "xdtei", "xdd1", "xdd2")])
+    std_group([f"xcore/{n}" for n in ("xdp1", "xdr", "xdp2g", "xdp2h", "xdp2", "xdon", "xdte", "xdtei", "xdd1", "xdd2")])
 
     # DAC units: gating, then their nMOS and pMOS switches
     for k in range(8):
@@ -614,8 +614,8 @@ def build(args):
         for name in ("xinp/xp", "xmrpp", "xinn/xp", "xmrpn"):
             place(unit + name)
 
-    # top-plate switches
-    for name in ("xmtrp", "xmtsp", "xmtsn", "xmtrn"):
+    # top-plate and summing-node reset switches
+    for name in ("xmtrp", "xmtsp", "xmrsp", "xmrsn", "xmtsn", "xmtrn"):
         place("xcore/" + name)
 
     # OTA1 pMOS, input pair interdigitated ABBA between dummies
@@ -642,9 +642,9 @@ def build(args):
         for name in (f"xmcas{side}", f"xmsink{side}", f"xmsws{side}"):
             place(ota + name)
 
-    # CMFB and idle switches
+    # CMFB, idle and reset switches
     gates = ["xcore/xcmfb/" + g for g in ("xtop", "xton", "xtgp", "xtgn", "xtrop", "xtron", "xtrgp", "xtrgn")]
-    gates += ["xcore/xidp", "xcore/xidn"]
+    gates += ["xcore/xidp", "xcore/xidn", "xcore/xrstg"]
     for half in ("xn", "xp"):
         for g in gates:
             place(f"{g}/{half}")

@@ -28,7 +28,7 @@ nemsd is a second-order, 9-level, feedforward switched-capacitor delta-sigma mod
 
 The levels `nemsd_quant` (eight comparators and the ladder), `nemsd_digital` (the logic between `sky130_fd_sc_hd__buf_2` cells) and `nemsd_mod` (everything) are included by the benches.
 
-The comparators strobe just after P1A fall and reset from P2D rise to the next strobe, while the summer holds S at VCM. The logic captures their outputs at P2 rise and computes the count, SEL, CODE and the next pointer from those flops, so SEL and CODE change once a cycle, ahead of P2D. While RST_N is low the comparator outputs pass straight to SEL and CODE shows their count, so the loop stays closed and no output is unknown.
+The comparators strobe just after P1A fall and reset from P2D rise to the next strobe, while the summer holds S at VCM. The logic captures their outputs at P2 rise and computes the count, SEL, CODE and the next pointer from those flops, so SEL and CODE change once a cycle, ahead of P2D. While RST_N is low, both integrators idle with their outputs at VCM and their common-mode feedback preset. The comparator outputs pass straight to SEL, and CODE shows their count, so no output is unknown.
 
 | Port | Direction | Level or use |
 |---|---|---|
@@ -63,7 +63,18 @@ The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit
 | Code more than one step from what S and the taps give (`mod`, own row) | 0 cycles | 0 | 0 | 0 | met |
 | Common mode of S at the strobe from cycle 2 (`mod`, own row) | ≤ 90 mV | 73.2 | 100.1 | 64.7 | missed at ss |
 
-The DC error with mismatch follows OTA1's input-referred offset, which `mod` reads from the integrator's summing nodes (`int1_offset_mv`): −5.8 to +4.6 mV over the four samples, moving the averaged code by about 1.1 times that in % FS. That is the case that review row C3 foresaw, and it needs the offset near 1.3 mV sigma. At ss_1v7_m40 the common mode of S is 258 mV below and then 100 mV above VCM in the first two cycles after power-up, while the integrators' common-mode loops settle, and within 3.4 mV of VCM from cycle 6 on. Both rows stay open in `signoff/pending`.
+The DC error with mismatch follows OTA1's input-referred offset, which `mod` reads from the integrator's summing nodes (`int1_offset_mv`): −5.8 to +4.6 mV over the four samples, moving the averaged code by about 1.1 times that in % FS. That is the case that review row C3 foresaw, and it needs the offset near 1.3 mV sigma. The row stays open in `signoff/pending`.
+
+In that run the common mode of S sat 258 mV below and then 100 mV above VCM at ss_1v7_m40 in the first two cycles after power-up, because OTA1 ran through the supply ramp with its common-mode feedback unset. Both integrators now idle through reset with their common-mode feedback and OTA1's summing nodes preset, so the loop starts from its working charge. The `mod` figures below come from `signoff sim` runs on the current circuits, with the extracted integrator, and not from a `.ci/run`.
+
+| Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 |
+|---|---|---|---|---|
+| Common mode of S at the strobe from cycle 2 | ≤ 90 mV | 11.8 | 4.9 | 20.3 |
+| DC error at −0.7 FS | ≤ 0.5 %FS | 0.096 | 0.078 | 0.114 |
+| DC error at 0 and +0.4 FS | ≤ 0.5 %FS | 0.078 and 0.060 | | |
+| Start-up | ≤ 32 cycles | 4 | 3 | 4 |
+| Power at 0 FS | ≤ 0.6 mW | 0.279 | | |
+| SEL count against CODE, DWA window, quantizer misses | 0 cycles | 0 | 0 | 0 |
 
 `loop1` opens OTA1's loop inside `nemsd_int1_core`, which the flat extracted netlist does not have, so its margins are those of the schematic core with the extracted cell beside it. The settling row of `signoff/nemsd_int1.toml` runs the same `settle` deck on the extracted integrator with the next stages as schematics. In the same `.ci/run` it gave 0.0013 % at tt_1v8_27, 0.013 % at ss_1v7_m40 and 0.0014 % at ff_1v9_105, and that configuration ended in SIGNOFF PASS, its planted fault (an open C1 top plate) caught by LVS. The modulator configuration ended in SIGNOFF FAIL on the common mode of S at ss_1v7_m40, which was then added to `signoff/pending`. A second `.ci/run` in a clean clone, at commit 56c5d74 with that pending list, gave the same figures and ended in SIGNOFF OPEN for the modulator and SIGNOFF PASS for the first integrator, so the rows left unmet are those two and the rows whose benches come later.
 
@@ -71,11 +82,11 @@ The DC error with mismatch follows OTA1's input-referred offset, which `mod` rea
 
 `mod` prints one line a cycle with CODE, the count of SEL lines high at the DAC enable, the code that the tap voltages at the strobe give for S, S itself, its common mode and x1, and then its figures. The figures that show the run can be trusted are `dac_code_mismatches` and `dwa_sequence_errors` (both 0 in every run above), `reissued_bits` (the SEL and CODE bits that the `d_cosim` wrapper had to drive again, 0 in every run above) and `cosim_time_reversals` (the Icarus shim's reports of a rejected step, 106 at ss_1v7_m40 and none elsewhere, all about 1.4 ns after P2 rise, with no bit lost). `int1_cm_offset_mv` and `int2_cm_offset_mv` give each integrator's output common mode against VCM at the end of its phase, −23 to −42 mV for OTA1 and −14 to +23 mV for OTA2.
 
-With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`), the loop stays closed through reset because the comparator outputs pass straight to SEL. In that run, made on the circuits and benches of commit 56c5d74, x1 stayed within one step (0.25 V) from the first cycle after release (`recovery_cycles = 0`), and the DC error was 0.090 % FS. During the hold, which starts at the end of the supply ramp, x1 swung up to 0.83 V while both integrators came out of power-up, and one cycle of the hold gave a code more than one step from what the taps gave. `make mod` exits non-zero there and in every run, because `signoff sim` counts the model-agreement row, whose figure does not exist yet.
+With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`), both integrators idle through the hold, so x1 stays within 2 mV of zero and the common mode of S within 1 mV of VCM, while the comparator outputs pass straight to SEL. After release x1 stayed within one step (0.25 V) from the first cycle (`recovery_cycles = 0`), no cycle missed its quantizer code, and the DC error was 0.084 % FS. On the circuits of commit 56c5d74, where the loop ran through the hold, x1 swung up to 0.83 V while both integrators came out of power-up. `make mod` exits non-zero there and in every run, because `signoff sim` counts the model-agreement row, whose figure does not exist yet.
 
 ### First-integrator layout
 
-`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 509.8 µm × 61.1 µm. In the same `.ci/run`, `signoff/nemsd_int1.toml` found no DRC error in KLayout's deck or Magic, LVS matched, and extraction gave 3081 fF of wiring capacitance.
+`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 524.1 µm × 62.5 µm with the reset switches. `signoff run signoff/nemsd_int1.toml` found no DRC error in KLayout's deck or Magic, LVS matched, its planted fault was caught, and extraction gave 3356 fF of wiring capacitance. The extracted integrator settled to 0.00098 % at tt_1v8_27, 0.0132 % at ss_1v7_m40 and 0.00089 % at ff_1v9_105.
 
 ![nemsd_int1 layout](doc/nemsd_int1_layout.png)
 
