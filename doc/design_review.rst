@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,27 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - While RST_N is low both amplifiers idle with their outputs at VCM, each CMFB gate is held at its VBP, and OTA1's summing nodes are held at VREFN, so CC and Ci1 start at their working charge. The integrators no longer integrate during reset, and the comparator outputs still pass to SEL. The own row s_cm_offset bounds the largest offset from cycle 2 on at 90 mV.
      - ``mod`` s_cm_offset_mv and startup_cycles at every corner; ``mod`` with RST_N held for 16 cycles (recovery_cycles); LVS of ``nemsd_int1``
    * - E10
-     - With mismatch, OTA1's input-referred offset, read from its summing nodes, spread from -5.8 to +4.6 mV over 4 samples at tt_1v8_27 and moved the averaged code by about 1.1 times its value in % FS, so one sample missed the DC limit at 0.745 % FS. This is the failing case of row C3, now seen on transistors with the extracted integrator.
+     - With mismatch, OTA1's input-referred offset, read from its summing nodes, spread from -5.8 to +4.6 mV over 4 samples at tt_1v8_27 and moved the averaged code by about 0.11 % FS a millivolt, so one sample missed the DC limit at 0.745 % FS. This is the failing case of row C3, now seen on transistors with the extracted integrator.
      - High
-     - Not mended yet. The offset must come down to about 1.3 mV sigma. A hand estimate puts most of it in OTA1's NMOS mirror and sink devices of L = 0.5 µm, so longer mirror devices, or an offset-cancelling scheme in the first integrator, are the fixes to try. The row stays open in signoff/pending.
-     - ``mod`` dc_error_pct and int1_offset_mv, 4 samples at tt_1v8_27 (own row dc_error_mismatch)
+     - Partly mended. The ``int1_offset`` bench splits the offset between the LVT input pair (about 3.5 mV) and the NMOS mirror and sinks (about 4.6 mV). OTA1 now has an L = 1 µm pair at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which brings the sigma from 5.63 to 1.91 mV at 67° of phase margin at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs is out of reach by sizing (three attempts in the own row int1_offset), and one of the 4 modulator samples still misses, so both rows stay open in signoff/pending. Chopping does not fit an amplifier whose summing nodes hold x1 while it idles.
+     - ``int1_offset`` sigma over 30 samples (own row int1_offset); ``mod`` dc_error_pct and int1_offset_mv, 4 samples at tt_1v8_27 (own row dc_error_mismatch)
+   * - P1
+     - With the decisions captured at P2 rise, every SEL and CODE change comes at the busiest edge of the cycle, so a step that ngspice rejects can still lose a bit in ``d_cosim``, and one lost CODE LSB in a centre cycle moves the sinc² average by 0.39 % FS.
+     - High
+     - The ``d_cosim`` wrapper reads SEL and CODE back after the buffers 6 ns and 12 ns after P2 rise, before the earliest P2D rise, and re-issues any bit whose level differs from the logic. The product RTL carries no such code.
+     - ``mod`` dac_code_mismatches and dwa_sequence_errors at every corner and input (own rows), with reissued_bits printed
+   * - P2
+     - At ss_1v7_m40 the comparator decisions are valid only 5 to 7 ns before P2 rise, too late for a ones count and pointer add ahead of the register, and ``d_cosim`` shows no logic delay.
+     - High
+     - The raw comparator outputs are captured in flops at P2 rise, and count, SEL, CODE and the next pointer are computed after them. The flow's constraints are to state the comparator arrival before P2 rise and SEL required within the least P2D delay.
+     - ``dwa_flow`` setup and hold slack at slow and fast corners (not built yet, listed in signoff/pending)
+   * - P3
+     - A comparator-reset latch cleared from the driven P1 and P1A lines can race at P1 rise by about 0.1 ns and strobe the comparators before u and x2 have reached S.
+     - High
+     - The clock generator clears the latch from its own early and delayed P1 signals, so STROBE rises only between P1A fall and P1 fall.
+     - ``clkgen`` strobe_misses (own row strobe_timing) at every corner and at the five crossings of doc/crossings.md
+   * - P4
+     - With the decision flops reset, SEL is 0 for as long as RST_N is low and the DAC feeds -1 FS, so x1 leaves its linear range after one or two cycles and both integrators clip before the loop starts.
+     - Medium
+     - The decision flops carry no reset, and while RST_N is low the comparator outputs pass straight to SEL, so no output is unknown. Since row E9 both integrators also idle through reset with their common-mode feedback preset, so x1 holds at zero and nothing clips.
+     - ``mod`` with RST_N held for 16 cycles at ss_1v7_m40 (recovery_cycles, s_cm_offset_mv)
