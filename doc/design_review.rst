@@ -71,7 +71,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - The offset of OTA1 adds straight to the DC error, and ``mod`` runs without mismatch, so one chip in 20 could miss 0.5 % FS unseen.
      - Medium
      - The model is to measure int1's input-referred offset in each mismatch sample and hold nominal DC error plus three sigma within 0.5 % FS. ``mod`` now also runs 4 mismatch samples at tt_1v8_27 and prints the offset of each, which showed the case on transistors (row E10).
-     - ``mod`` dc_error_pct and int1_offset_mv with mismatch (own row dc_error_mismatch, missed, listed in signoff/pending); ``model`` (not built yet)
+     - ``mod`` dc_error_pct and int1_offset_mv with mismatch (own row dc_error_mismatch, met for its 4 seeds); ``model`` (not built yet)
    * - C4
      - An offset bench at an inner tap sees the smallest offset. At the outer threshold each pair is nearly fully steered, and latch mismatch refers to the input about five times larger.
      - Medium
@@ -135,7 +135,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - E10
      - With mismatch, OTA1's input-referred offset, read from its summing nodes, spread from -5.8 to +4.6 mV over 4 samples at tt_1v8_27 and moved the averaged code by about 0.11 % FS a millivolt, so one sample missed the DC limit at 0.745 % FS. This is the failing case of row C3, now seen on transistors with the extracted integrator.
      - High
-     - Partly mended. The ``int1_offset`` bench splits the offset between the LVT input pair (about 3.5 mV) and the NMOS mirror and sinks (about 4.6 mV). OTA1 now has an L = 1 µm pair at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which brings the sigma from 5.63 to 1.91 mV at 67° of phase margin at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs is out of reach by sizing (three attempts in the own row int1_offset), and one of the 4 modulator samples still misses, so both rows stay open in signoff/pending. Chopping does not fit an amplifier whose summing nodes hold x1 while it idles.
+     - Partly mended. The ``int1_offset`` bench splits the offset between the LVT input pair (about 3.5 mV) and the NMOS mirror and sinks (about 4.6 mV). OTA1 now has an L = 1 µm pair at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which brings the sigma from 5.63 to 1.91 mV at 67° of phase margin at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs is out of reach by sizing (three attempts in the own row int1_offset), so that row stays open in signoff/pending. In the ``.ci/run`` at commit 6842c89 the 4 modulator samples read 0.319, 0.120, 0.012 and 0.120 % FS with offsets of -2.00 to +1.86 mV, so dc_error_mismatch is met for these seeds. With 1.91 mV sigma and about 0.11 to 0.16 % FS a millivolt, a larger draw would still put roughly one sample in ten over 0.5 % FS, which is why the offset row stays listed. Chopping does not fit an amplifier whose summing nodes hold x1 while it idles.
      - ``int1_offset`` sigma over 30 samples (own row int1_offset); ``mod`` dc_error_pct and int1_offset_mv, 4 samples at tt_1v8_27 (own row dc_error_mismatch)
    * - P1
      - With the decisions captured at P2 rise, every SEL and CODE change comes at the busiest edge of the cycle, so a step that ngspice rejects can still lose a bit in ``d_cosim``, and one lost CODE LSB in a centre cycle moves the sinc² average by 0.39 % FS.
