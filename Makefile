@@ -61,11 +61,21 @@ mod: venv rtl core
 settle loop1 loop2 offset clkgen cmp_hold: venv rtl core
 	signoff sim $(CONFIG) $@ -j 2 --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
+# Behavioural model with its parameters measured at one corner
+model: venv rtl core
+	signoff sim $(CONFIG) model --samples 0 -j 1 --corner $(CORNER) --at fin_hz=$(FIN) --at amp_dbfs=$(AMP) --out build/signoff/model-$(CORNER)
+
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
+# Datasheet from the last make check
+datasheet: venv
+	$(PYTHON) tools/datasheet.py
+
 # Sign off every configuration, layout first; a failed one fails the target after the rest have run
 check: all core test
+	mkdir -p build/signoff
+	git describe --always --dirty > build/signoff/commit.txt 2>/dev/null || echo "outside git" > build/signoff/commit.txt
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 clean:

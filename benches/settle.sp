@@ -70,6 +70,13 @@ while run < 2
   let x1 = v(x1p) - v(x1n)
   let cm = (v(x1p) + v(x1n))/2 - v(vcm)
 
+  * keep the real-clock waveform for the datasheet
+  if run = 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata settle_wave.txt x1 v(p2d) v(p2a)
+  end
+
   * x1 where P2A falls in cycles 7 to 10
   let k = 0
   while k < 4
