@@ -5,7 +5,7 @@ import numpy as np
 from . import spectrum
 from .modulator import EFFECTS, LABELS, simulate
 
-# 25 uV rms in the 10 kHz band at -3 dBFS, the noise budget for 86 dB SNDR
+# In-band noise budget of the nemsd specification, 25 uV rms in 10 kHz at -3 dBFS
 BUDGET_V2 = 25.1e-6 ** 2
 SUPPLY_TONE_V = 0.010
 SUPPLY_HZ = 1e3

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from .dwa import DataWeightedAveraging
-from .params import UNITS
+from .params import SWING_SPAN_V, UNITS
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = 10e3
@@ -83,7 +83,7 @@ class Integrator:
         vin, vout = transfer.vin_v, transfer.vout_v
 
         # Take the curve's own gain and offset at zero output out, so only its fall with level remains
-        rising = np.abs(vout) <= 0.6
+        rising = np.abs(vout) <= SWING_SPAN_V
         vin_zero = float(np.interp(0.0, vout[rising], vin[rising]))
         segment = min(max(int(np.searchsorted(vin, vin_zero)), 1), len(vin) - 1)
         slope = (vout[segment] - vout[segment - 1]) / (vin[segment] - vin[segment - 1])
@@ -158,9 +158,12 @@ def simulate(params, u, effects=None, seed=1, supply=None, dwa=True, feedforward
     effects names the effects that are on (None for all of EFFECTS, () for the ideal loop). supply is the
     VDDA deviation in volts, one value a cycle. With dwa False the units are taken in thermometer order
     from unit 0. feedforward is (a0, a1, a2) of the summer. With states True, x1 and x2 are returned too.
+    summer.gain is not used, because the file refers every threshold to y.
     """
     on = _selected(effects)
     u = np.asarray(u, dtype=float)
+    if u.ndim != 1:
+        raise ValueError(f"u must hold one value a cycle, not the shape {u.shape}")
     count = len(u)
     osr = oversampling(params)
     int1, int2 = params.int1, params.int2
@@ -218,18 +221,18 @@ def simulate(params, u, effects=None, seed=1, supply=None, dwa=True, feedforward
     x1 = q1 = x2 = q2 = 0.0
     pointer = 0
     for n in range(count):
-        # int2 in P1
+        # Integrate x1 in int2 (P1)
         x2, q2 = second.step(x2, q2, c1 * (x1 + int2_noise[n]))
 
-        # Summer and quantizer
+        # Sum and quantize
         y = a0 * inputs[n] + a1 * x1 + a2 * x2
         code = bisect.bisect_left(thresholds, y)
 
-        # DAC units chosen by DWA
+        # Pick the DAC units by DWA
         level = dac[pointer][code]
         pointer = next_pointer[pointer][code]
 
-        # int1 in P2
+        # Integrate u - v in int1 (P2)
         x1, q1 = first.step(x1, q1, drive[n] - level)
 
         codes[n] = code

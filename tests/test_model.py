@@ -126,6 +126,42 @@ def test_offset_moves_the_dc_average_by_itself():
     assert average == pytest.approx(-0.698, abs=2e-4)
 
 
+# Integrators
+
+def test_finite_gain_leaks_in_the_usual_form():
+    # With Cs = Ci and a gain of 100, one cycle without drive keeps (1 + 1/A) / (1 + 2/A) of the output
+    stage = modulator.Integrator(ratio=1.0, dc_gain=100.0)
+    output, charge = stage.step(1.0, 1.0 * (1 + 1 / 100), 0.0)
+    assert output == pytest.approx(1.0 * 1.01 / 1.02, rel=1e-12)
+
+    # A steady drive settles the output at A times the drive, the DC gain of a lossy integrator
+    output = charge = 0.0
+    for _ in range(5000):
+        output, charge = stage.step(output, charge, 1e-4)
+    assert output == pytest.approx(100 * 1e-4, rel=1e-6)
+
+
+def test_slewing_and_settling_cut_the_step():
+    slewing = modulator.Integrator(ratio=1.0, slew_limit=0.2)
+    assert slewing.step(0.0, 0.0, 0.5)[0] == pytest.approx(0.2)
+    assert slewing.step(0.0, 0.0, -0.1)[0] == pytest.approx(-0.1)
+    settling = modulator.Integrator(ratio=1.0, settle_error=0.01)
+    assert settling.step(0.1, 0.1, 0.5)[0] == pytest.approx(0.1 + 0.99 * 0.5)
+
+
+def test_swing_curve_saturates_the_output():
+    vin = np.linspace(-0.01, 0.01, 41)
+    curve = params.Transfer(vin, 0.8 * np.tanh(vin * 300 / 0.8))
+    stage = modulator.Integrator(ratio=1.0, transfer=curve)
+    assert stage.step(0.0, 0.0, 0.1)[0] == pytest.approx(0.1, abs=2e-3)
+    assert stage.step(0.0, 0.0, 2.0)[0] == pytest.approx(0.8 * math.tanh(3 / 0.8), rel=1e-9)
+    assert stage.step(0.0, 0.0, -2.0)[0] == pytest.approx(-0.8 * math.tanh(3 / 0.8), rel=1e-9)
+
+    # Gain falls with level, so a large step falls further short than a small one
+    small, large = stage.step(0.0, 0.0, 0.1)[0] / 0.1, stage.step(0.0, 0.0, 0.6)[0] / 0.6
+    assert large < small - 1e-3 and small <= 1
+
+
 # Noise
 
 def test_ktc_alone_gives_its_analytic_inband_noise():

@@ -1,0 +1,92 @@
+# Behavioural model
+
+The model in `model/` runs the modulator one clock cycle at a time, in the order of the circuit. In P1 the second integrator adds c1·x1 to x2, the passive summer forms y = u + x1 + x2 (Cf1 is cross-connected, which gives +x1), and the eight comparators set the code c as the number of thresholds below y. The DWA logic of `model/dwa.py` then selects c of the eight DAC units, and in P2 the first integrator adds Σ b_k·(u − s_k·VREF), where s_k is +1 for a selected unit and −1 for the others. Every run starts from x1 = x2 = 0 with the DWA pointer at unit 0. With every effect off, the loop has NTF = (1 − z⁻¹)² and STF = 1, and the integrators stay within |x1| ≤ 0.25 V and |x2| ≤ 0.125 V at −3 dBFS.
+
+Each integrator holds the charge of Ci as well as its output. An amplifier that needs an input e(vout) to hold its output gives vout' + (1 + Cs/Ci)·e(vout') = (charge on Ci) + (charge sampled), which is the usual leakage and gain error for a linear e = vout/A. With the output-swing effect on, e comes from the measured transfer curve, and the output is held at the ends of that curve.
+
+## Running it
+
+You run the model on one parameter file with:
+
+```
+build/venv/bin/python -m model.run --params tests/cases/noisy.json --fin 1k --amp -3 --seed 1
+```
+
+It prints `sndr_db` and `psrr_db` as `name = number` lines, then the budget as a text table. Progress goes to standard error. `--points` sets the record length and `--no-budget` skips the runs of single effects.
+
+| Call | Returns |
+|---|---|
+| `model.params.load(path)` | the parameter object, or `ParamsError` naming the key at fault |
+| `model.params.ideal()` | the ideal set, equal to `tests/cases/ideal.json` |
+| `model.modulator.simulate(params, u, effects=None, seed=1, supply=None, dwa=True)` | codes 0 to 8, one per sample of u (volts, differential) |
+| `model.modulator.dc_codes(params, vin_fs, cycles=160)` | codes for a constant input, for the sinc² average of `benches/measure.py` |
+| `model.spectrum.sndr_db(codes, bin, params)` | SNDR in the 10 kHz band for a coherent tone at that bin |
+| `model.budget.budget(params, ...)` | the in-band power of each effect alone, largest first |
+
+`effects=None` turns every effect on and `effects=()` gives the ideal loop. `supply` is the deviation of VDDA in volts, one value per sample.
+
+## Parameter file
+
+The benches write one JSON file per corner and mismatch sample, in SI units. Voltages are differential on the scale of u (full scale ±1.0 V). Every key is required, and the model refuses a file with a missing or unknown key, a wrong type, a NaN or a wrong list length.
+
+| Key | Meaning | Ideal |
+|---|---|---|
+| `corner`, `sample` | corner name and mismatch sample (0 is nominal) | |
+| `temperature_c`, `clock_hz` | temperature and clock | 27, 2.56e6 |
+| `reference_v` | VREFP − VREFN | 1.0 |
+| `int1.dac_unit_gain` | x1 step per volt of reference of each C1 unit, C_k/Ci1 (8 values) | 0.125 |
+| `int1.input_gain.u_v`, `.step_v` | x1 step for a DC input u at half code, 5 or more points across ±0.71 V | step = u |
+| `int1.dc_gain`, `int2.dc_gain` | amplifier DC gain at zero output (V/V) | 1e9 |
+| `int1.transfer`, `int2.transfer` | static transfer `vin_v` to `vout_v`, covering ±0.6 V of output | linear |
+| `int1.slew_v_per_s` | OTA1 output slew rate after turn-on | 1e12 |
+| `int1.settle_error`, `int2.settle_error` | signed unsettled fraction of a 1.0 V step at the end of the phase | 0 |
+| `int1.offset_v` | OTA1 offset referred to the input | 0 |
+| `int1.noise_v2`, `int2.noise_v2` | in-band noise power referred to the input of each integrator (.noise estimate) | 0 |
+| `int1.c1_f` | total C1 per side | 1e-12 |
+| `int2.gain` | Cs2/Ci2 | 1 |
+| `summer.gain` | attenuation from y to S | 1 |
+| `quantizer.thresholds_v` | each comparator's threshold referred to y, offset included (8 values, ascending) | ±0.125 to ±0.875 |
+| `supply.coefficient` | differential volts at the input per volt on VDDA | 0 |
+
+## Effects
+
+| Name | What it applies |
+|---|---|
+| `ktc` | 4kT/C1 per sample added to u, from `int1.c1_f` and `temperature_c` (sampling and transfer, both sides) |
+| `ota1_noise` | white noise of `int1.noise_v2`·OSR per sample added to u (a .noise estimate) |
+| `ota2_noise` | white noise of `int2.noise_v2`·OSR per sample at the input of int2 (a .noise estimate) |
+| `finite_gain` | leakage and gain error of both integrators from their `dc_gain` |
+| `swing` | the fall of gain with output level, from each `transfer` curve |
+| `slew` | the DAC step of OTA1 limited to `slew_v_per_s` times 145 ns (P2D rise to P2A fall) |
+| `settling` | `settle_error` of each integrator as a fraction of every step |
+| `thresholds` | `quantizer.thresholds_v` in place of ±0.125, ±0.375, ±0.625, ±0.875 V |
+| `dac_mismatch` | `int1.dac_unit_gain` in place of 0.125 per unit |
+| `input_gain` | the step of `int1.input_gain` for u, less its step at u = 0 |
+| `offset` | `int1.offset_v` added to u |
+| `supply` | the VDDA deviation times `supply.coefficient` added to u |
+| `int2_gain` | `int2.gain` as c1 in place of 1 |
+
+The file gives no slew rate for OTA2, so the second integrator is not slewed. White noise keeps the in-band power of a .noise figure but not its flicker shape. `dwa=False` selects the units in thermometer order from unit 0.
+
+## Spectrum and figures
+
+SNDR uses a Hann window over 2²¹ points with the tone on the odd bin nearest the requested frequency. The tone takes three bins, DC takes bins 0 and 1, and the rest of the band up to 10 kHz counts as noise and distortion. Five seeds of `tests/cases/noisy.json` gave 87.77, 87.90, 87.90, 87.92 and 87.78 dB, a spread of 0.155 dB. At 2²⁰ points the spread was 0.255 dB. One SNDR run with every effect on takes about 7 s on one core, and the whole command with its budget about 105 s.
+
+PSRR is read from a 10 mV tone on VDDA at the free odd bin nearest 1 kHz, clear of the signal and its second and third harmonics. The signal tone stays on at its own bin, and the noise effects are off in that run, because their floor in the tone's bins would cap the reading. The result is 10 mV over the amplitude of the tone in the output, which STF = 1 refers to the input.
+
+The budget runs the ideal loop, then each effect alone, then all of them together, on the same seed. Each row is the in-band power of its run less that of the ideal run, as a share of (25.1 µV)² = 6.3e-10 V². The supply row carries the 10 mV VDDA tone. A row can come out slightly negative when an effect only reshuffles the quantization noise.
+
+## Test figures
+
+`tests/test_model.py` checks these cases, on the ideal set unless stated.
+
+| Case | Figure | Bound |
+|---|---|---|
+| SQNR at −3 dBFS, 2¹⁶ points | 109.15 dB | 109.28 ± 3 dB |
+| kT/C alone, 1 pF at 27 °C, 2¹⁸ points | 1.262e-10 V² (−0.11 dB) | 1.295e-10 V² ± 1 dB |
+| unit 3 at +1 %, harmonics 2 to 9 in band | −63.4 dBc in thermometer order, −120.0 dBc with DWA | −68 to −58 dBc, and a fall of 40 dB or more |
+| a1 = −1, u = 0.1 V for 300 cycles | \|x2\| up to 292 V, 96 % of codes at 0 or 8 | above 100 V and 90 % |
+| DC at −0.7 FS, sinc² over 128 cycles after 32 | 1e-14 %FS | 0.02 %FS |
+| supply coefficients 1e-3 and −3e-4 | 60.00 and 70.44 dB | 60.0 and 70.46 ± 0.2 dB |
+
+The parameter tests refuse a missing key, a NaN, a wrong list length, a wrong type and a file that is not JSON, each with the key in the message.
