@@ -19,7 +19,7 @@ DWA_VVP := build/rtl/nemsd_dwa_cosim.vvp
 
 -include layout/layout.mk
 
-.PHONY: all venv gmid size rtl mod settle loop1 loop2 offset clkgen cmp_hold test check model core pex datasheet clean
+.PHONY: all venv gmid size rtl dwa flow mod settle loop1 loop2 offset clkgen cmp_hold test check model core pex datasheet clean
 
 all: gmid size rtl
 
@@ -53,6 +53,13 @@ rtl: $(DWA_VVP)
 $(DWA_VVP): $(wildcard rtl/*.sv)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/nemsd_dwa.sv rtl/nemsd_dwa_cosim.sv
+
+# DWA logic bench and flow, each a command bench with no corners
+dwa: venv
+	signoff sim $(CONFIG) dwa_sim --corner tt_1v8_27 --out build/signoff/dwa_sim
+
+flow: venv
+	signoff sim $(CONFIG) dwa_flow --corner tt_1v8_27 --out build/signoff/dwa_flow
 
 # Whole modulator on transistors at one corner and DC input
 mod: venv rtl core
