@@ -9,8 +9,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(NEMSD_ROOT)/flow/constraint.sdc
 
 # Time and repair at both Liberty corners
-# Slow is the lowest supply at or under 1.7 V, cold, and fast the highest supply, cold, which are
-# the kit's slowest and fastest views for the modulator's range.
+# The views are the kit's nearest outside the modulator's 1.7 to 1.9 V, both at -40 C. On the routed
+# logic they gave less setup and hold slack than the 100 C views at the same supplies.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
