@@ -11,6 +11,12 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import model_params
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.modulator import EFFECTS, NOISE, dc_codes  # noqa: E402
+from model.params import ParamsError, load  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 390.625e-9
@@ -242,19 +248,42 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     print(f"s_cm_offset_mv = {s_offset:.2f}")
     print(f"recovery_cycles = {recovery if not math.isnan(recovery) else 'nan'}")
     print(f"int1_offset_mv = {1e3 * float(np.mean(summing[held + DISCARD:])):.3f}")
+    return mean
+
+
+def model_error(corner, vin_fs, folder, mean):
+    """The model's averaged code at the same input and corner, against the transistors' code.
+
+    The parameters are measured here, on the same netlists, and the noise effects stay off because
+    the transient has none.
+    """
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    print(f"mod: measuring the model's parameters at {corner['name']}", flush=True)
+    try:
+        params = load(model_params.measure(work, corner))
+    except ParamsError as error:
+        raise measure.MeasureError(f"model parameters: {error}") from None
+    codes = dc_codes(params, vin_fs, cycles=DISCARD + COUNT, effects=[name for name in EFFECTS if name not in NOISE])
+    model_mean = measure.average_code(codes, DISCARD, COUNT)
+    print("mod: model codes " + " ".join(map(str, codes)))
+    print(f"model_mean_code_fs = {model_mean:.6f}")
+    print(f"model_error_pct = {100 * abs(model_mean - mean):.5f}")
 
 
 def main():
     folder = Path(setting("DIR"))
     corner = {"name": setting("CORNER"), "header": setting("HEADER"), "netlist": setting("NETLIST"), "vdd": setting("VDD"),
-              "vddd": setting("VDDD"), "vrefp": setting("VREFP"), "vrefn": setting("VREFN"), "vcm": setting("VCM")}
+              "vddd": setting("VDDD"), "vrefp": setting("VREFP"), "vrefn": setting("VREFN"), "vcm": setting("VCM"),
+              "temp": setting("TEMP")}
     vin_fs = float(setting("VIN_FS"))
     reset = float(setting("RESET_CYCLES", "0.25"))
     if reset < 0.25:
         sys.exit(f"mod: RESET_CYCLES of {reset:g} ends reset before the first decision")
     start = run(corner, vin_fs, folder, reset)
     try:
-        figures(corner, vin_fs, folder, start, reset)
+        mean = figures(corner, vin_fs, folder, start, reset)
+        model_error(corner, vin_fs, folder, mean)
     except measure.MeasureError as error:
         sys.exit(f"mod: {error}")
 

@@ -17,7 +17,7 @@ import measure  # noqa: E402
 import model_params  # noqa: E402
 from model import budget, spectrum  # noqa: E402
 from model import run as model_run  # noqa: E402
-from model.modulator import EFFECTS, dc_codes, simulate  # noqa: E402
+from model.modulator import EFFECTS, NOISE, dc_codes, simulate  # noqa: E402
 from model.params import ParamsError, load  # noqa: E402
 
 DISCARD = 32
@@ -43,7 +43,7 @@ def dc_budget(params):
 
     The transient runs have no noise, so the noise effects are left out here as in mod.
     """
-    quiet = [name for name in EFFECTS if name not in ("ktc", "ota1_noise", "ota2_noise")]
+    quiet = [name for name in EFFECTS if name not in NOISE]
     without = dc_error(params, [name for name in quiet if name != "offset"])
     sample = dc_error(params, quiet)
     shifted = replace(params, int1=replace(params.int1, offset_v=1e-3))
