@@ -1,0 +1,47 @@
+* First-integrator charge steps
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/nemsd_quant.spice
+
+* supplies and references
+vdda vdda 0 @VDDA@
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+vcm vcm 0 {vcm}
+ibias vdda ibias 5u
+
+* clock, 1 ns edges, low in P2
+vclk clk0 0 pwl(@CLOCK@)
+rclk clk0 clk 100
+
+* input through 100 ohm a side
+vinp inp0 0 pwl(@INP@)
+rinp inp0 vinp 100
+vinn inn0 0 pwl(@INN@)
+rinn inn0 vinn 100
+
+* SEL lines, changed while P1 is high
+@SEL@
+
+* clocks, bias and the first integrator
+xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
+xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d vdda vbp1 x1p x1n nemsd_int1
+
+* next stages
+xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n nemsd_int2
+xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
+xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
+
+* Relax the header's tolerances, which would take several times longer. Steps are read at the
+* end of each phase, where a time step no longer matters.
+.option klu reltol=@RELTOL@
+
+.control
+set wr_singlescale
+set wr_vecnames
+save x1p x1n p2a p2d
+tran 0.2n @STOP@ 0 @MAXSTEP@
+wrdata @OUTPUT@ v(x1p) v(x1n) v(p2a) v(p2d)
+.endc
+.end

@@ -1,0 +1,410 @@
+"""Tests of the model-parameter bench's measurements."""
+
+import copy
+import math
+
+import numpy as np
+import pytest
+
+import model_params as mp
+from measure import MeasureError
+
+
+def ideal_params():
+    return {
+        "corner": "tt_1v8_27", "sample": 0, "temperature_c": 27.0, "clock_hz": 2.56e6, "reference_v": 1.0,
+        "int1": {"dac_unit_gain": [0.125] * 8,
+                 "input_gain": {"u_v": [-0.71, -0.355, 0.0, 0.355, 0.71], "step_v": [-0.71, -0.355, 0.0, 0.355, 0.71]},
+                 "dc_gain": 1e9, "transfer": {"vin_v": [-1.0, -0.5, 0.0, 0.5, 1.0], "vout_v": [-1.0, -0.5, 0.0, 0.5, 1.0]},
+                 "slew_v_per_s": 1e12, "settle_error": 0.0, "offset_v": 0.0, "noise_v2": 0.0, "c1_f": 1e-12},
+        "int2": {"gain": 1.0, "dc_gain": 1e9, "transfer": {"vin_v": [-1.0, -0.5, 0.0, 0.5, 1.0], "vout_v": [-1.0, -0.5, 0.0, 0.5, 1.0]},
+                 "settle_error": 0.0, "noise_v2": 0.0},
+        "summer": {"gain": 1.0},
+        "quantizer": {"thresholds_v": [0.25 * k - 0.875 for k in range(8)]},
+        "supply": {"coefficient": 0.0}}
+
+
+# Deck text
+
+def test_fill_replaces_every_placeholder():
+    assert mp.fill("a @X@ b @Y_2@", {"X": 1, "Y_2": "two"}) == "a 1 b two"
+
+
+def test_fill_refuses_unknown_or_unfilled_names():
+    with pytest.raises(MeasureError):
+        mp.fill("a @X@", {"X": 1, "Z": 2})
+    with pytest.raises(MeasureError):
+        mp.fill("a @X@ @Y@", {"X": 1})
+
+
+def test_staircase_holds_each_level_until_its_change():
+    points = mp.staircase([0.0, 1.0, 2.0], [10e-9, 20e-9])
+    times, levels = zip(*points)
+    assert np.interp(5e-9, times, levels) == 0.0
+    assert np.interp(15e-9, times, levels) == 1.0
+    assert np.interp(25e-9, times, levels) == 2.0
+    with pytest.raises(MeasureError):
+        mp.staircase([0.0, 1.0], [10e-9, 20e-9])
+    with pytest.raises(MeasureError):
+        mp.staircase([0.0, 1.0, 2.0], [20e-9, 10e-9])
+
+
+def test_clock_stretches_only_the_named_halves():
+    timing = mp.clock([1, 2, 1], [1, 1, 3])
+    half = mp.PERIOD / 2
+    assert timing.starts == pytest.approx([0, 2 * half, 5 * half])
+    assert timing.rises == pytest.approx([half, 4 * half, 6 * half])
+    assert timing.stop == pytest.approx(9 * half)
+    points = mp.clock_points(timing, 1.8)
+    times, levels = zip(*points)
+    assert np.interp(0.5 * half, times, levels) == 0.0
+    assert np.interp(1.5 * half, times, levels) == 1.8
+    assert np.interp(3.5 * half, times, levels) == 0.0
+
+
+def test_strobe_marks_cover_every_strobe_window():
+    timing = mp.clock([1] * 3)
+    text = mp.strobe_marks(timing)
+    assert text.startswith("vmarks marks 0 pwl(")
+    corners = [float(word) for word in text.split("pwl(")[1].split(")")[0].replace("+", " ").split()[::2]]
+    for edge in [*timing.starts[1:], timing.stop]:
+        assert any(edge + 2e-9 < corner < edge + 4e-9 for corner in corners)
+        assert any(edge + 13e-9 < corner < edge + 15e-9 for corner in corners)
+
+
+def test_printed_value_is_read_once():
+    lines = ["Circuit: x", "offset1 = -1.5e-03", "c1_f = 1.0e-12"]
+    assert mp.printed(lines, "offset1") == -1.5e-3
+    with pytest.raises(MeasureError):
+        mp.printed(lines, "offset2")
+    with pytest.raises(MeasureError):
+        mp.printed(lines + ["offset1 = 2"], "offset1")
+    with pytest.raises(MeasureError):
+        mp.printed(["offset1 = nan"], "offset1")
+    with pytest.raises(MeasureError):
+        mp.printed(["offset1 = garbled"], "offset1")
+
+
+# First integrator
+
+def ideal_steps(cycles, gains, reference=1.0, offset=0.0):
+    """x1 step of each cycle after the first for ideal units, the input path at unity."""
+    steps = []
+    for _, u, sel, _ in cycles[1:]:
+        signs = np.where(np.array(sel) == 1, 1.0, -1.0)
+        steps.append(offset + u * 8 * np.mean(gains) - reference * np.sum(signs * gains))
+    return np.array(steps)
+
+
+def test_sequences_keep_x1_within_half_a_volt():
+    for cycles in (mp.int1_sequence(), mp.settle_sequence()):
+        x1 = np.cumsum(ideal_steps(cycles, np.full(8, 0.125)))
+        assert np.max(np.abs(x1)) <= 0.5 + 1e-9
+    assert [role for role, *_ in mp.settle_sequence()][-1] == "slow-"
+    assert mp.settle_sequence()[-1][3] == mp.STRETCH
+
+
+def test_unit_gains_recover_each_unit_from_its_flip():
+    gains = np.array([0.124, 0.125, 0.126, 0.1255, 0.1245, 0.125, 0.1252, 0.1248])
+    cycles = mp.int1_sequence()
+    steps = ideal_steps(cycles, gains, offset=2e-4)
+    roles = [role for role, *_ in cycles][1:]
+    flips = [steps[roles.index(f"flip{unit}")] for unit in range(8)]
+    changes = [-2 if mp.HALF_CODE[unit] else 2 for unit in range(8)]
+    base = [steps[roles.index("base")]]
+    assert mp.unit_gains(base, flips, changes, 1.0) == pytest.approx(gains, abs=1e-9)
+
+    # A reference of 2 V halves every gain, and a swapped sign of change fails.
+    assert mp.unit_gains(base, flips, changes, 2.0) == pytest.approx(gains / 2, abs=1e-9)
+    with pytest.raises(MeasureError):
+        mp.unit_gains(base, flips, [-change for change in changes], 1.0)
+
+
+def test_unit_gains_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        mp.unit_gains([], [0.25] * 8, [2] * 8, 1.0)
+    with pytest.raises(MeasureError):
+        mp.unit_gains([0.0], [0.25] * 7, [2] * 7, 1.0)
+    with pytest.raises(MeasureError):
+        mp.unit_gains([0.0], [0.25] * 7 + [math.nan], [2] * 8, 1.0)
+    with pytest.raises(MeasureError):
+        mp.unit_gains([0.0], [0.25] * 8, [1] * 8, 1.0)
+
+
+def test_input_gain_is_sorted_and_must_span_the_range():
+    u, steps = mp.input_gain([0.355, -0.71, 0.71, -0.355, 0.0], [0.35, -0.70, 0.70, -0.35, 0.001])
+    assert list(u) == [-0.71, -0.355, 0.0, 0.355, 0.71]
+    assert list(steps) == [-0.70, -0.35, 0.001, 0.35, 0.70]
+    assert mp.gain_slope(u, 2 * u + 0.01) == pytest.approx(2)
+    with pytest.raises(MeasureError):
+        mp.input_gain([-0.71, 0.0, 0.71, 0.2], [0.0] * 4)
+    with pytest.raises(MeasureError):
+        mp.input_gain([-0.5, -0.2, 0.0, 0.2, 0.5], [0.0] * 5)
+    with pytest.raises(MeasureError):
+        mp.input_gain([-0.71, 0.0, 0.0, 0.3, 0.71], [0.0] * 5)
+
+
+def test_settling_error_is_positive_when_short():
+    assert mp.settling_error(-0.999, -1.0) == pytest.approx(1e-3)
+    assert mp.settling_error(1.0005, 1.0) == pytest.approx(-5e-4)
+    with pytest.raises(MeasureError):
+        mp.settling_error(1.0, 0.0)
+    with pytest.raises(MeasureError):
+        mp.settling_error(math.nan, 1.0)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert mp.worst([1e-4, -3e-4]) == -3e-4
+    assert mp.worst([-3e-4, 1e-4]) == -3e-4
+    assert mp.worst([2e-4, -1e-4]) == 2e-4
+    with pytest.raises(MeasureError):
+        mp.worst([])
+
+
+def test_slew_rate_of_a_known_ramp():
+    time = np.linspace(0, 100e-9, 1001)
+    wave = np.clip((time - 20e-9) * 50e6, 0, 1.0)
+    assert mp.slew_rate(time, wave, 10e-9, 90e-9) == pytest.approx(50e6, rel=1e-3)
+    assert mp.slew_rate(time, -wave, 10e-9, 90e-9) == pytest.approx(50e6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        mp.slew_rate(time, wave, 10e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        mp.slew_rate(time, wave, 50e-9, 150e-9)
+
+
+def test_phase_samples_need_one_edge_per_cycle():
+    time = np.linspace(0, 4e-6, 4001)
+    phase = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    values = time * 1e6
+    found, sampled = mp.phase_samples(time, values, phase, 0.9, 4)
+    assert found == pytest.approx([0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6], abs=2e-9)
+    assert sampled == pytest.approx([0.5, 1.5, 2.5, 3.5], abs=2e-3)
+    with pytest.raises(MeasureError):
+        mp.phase_samples(time, values, phase, 0.9, 5)
+
+
+# Amplifiers
+
+def unity_feedback_sweep(gain, offset, swing=1.2, drives=np.arange(-1.5, 1.51, 0.05)):
+    """vin and vout of an amplifier vout = swing*tanh(gain*(vin + offset)/swing) with vin = drive - vout."""
+    vin, vout = [], []
+    for drive in drives:
+        low, high = -swing, swing
+        for _ in range(200):
+            out = (low + high) / 2
+            if swing * np.tanh(gain * (drive - out + offset) / swing) > out:
+                low = out
+            else:
+                high = out
+        vin.append(drive - out)
+        vout.append(out)
+    return np.array(vin), np.array(vout)
+
+
+def test_open_loop_gain_and_offset_free_transfer():
+    vin, vout = unity_feedback_sweep(2000.0, 3e-3)
+    shifted, out, gain = mp.open_loop(vin, vout)
+    assert gain == pytest.approx(2000, rel=0.02)
+    assert np.interp(0.0, out, shifted) == pytest.approx(0, abs=1e-9)
+    assert np.interp(0.0, shifted, out) == pytest.approx(0, abs=1e-3)
+
+    # The same amplifier at half the gain reads half.
+    assert mp.open_loop(*unity_feedback_sweep(1000.0, 3e-3))[2] == pytest.approx(1000, rel=0.02)
+
+
+def test_open_loop_refuses_a_short_or_garbled_sweep():
+    vin, vout = unity_feedback_sweep(2000.0, 0.0, swing=0.5)
+    with pytest.raises(MeasureError):
+        mp.open_loop(vin, vout)
+    vin, vout = unity_feedback_sweep(2000.0, 0.0)
+    with pytest.raises(MeasureError):
+        mp.open_loop(vin[::-1], vout[::-1])
+    vout = vout.copy()
+    vout[10] = math.nan
+    with pytest.raises(MeasureError):
+        mp.open_loop(vin, vout)
+
+
+def test_band_power_of_white_and_flicker_noise():
+    frequency = np.logspace(np.log10(39), np.log10(12e3), 200)
+    white = np.full_like(frequency, 10e-9)
+    assert mp.band_power(frequency, white) == pytest.approx(1e-16 * (10e3 - 39), rel=1e-6)
+
+    # 1 uV/sqrt(Hz) at 1 kHz falling as 1/sqrt(f) gives 1e-9 * ln(10e3/39) V^2 over the band.
+    flicker = 1e-6 * np.sqrt(1e3 / frequency)
+    assert mp.band_power(frequency, flicker) == pytest.approx(1e-9 * math.log(10e3 / 39), rel=1e-3)
+
+
+def test_band_power_needs_the_whole_band():
+    frequency = np.logspace(np.log10(39), np.log10(9.8e3), 50)
+    with pytest.raises(MeasureError):
+        mp.band_power(frequency, np.ones_like(frequency))
+    frequency = np.logspace(np.log10(39), np.log10(12e3), 50)
+    density = np.ones_like(frequency)
+    density[3] = -1
+    with pytest.raises(MeasureError):
+        mp.band_power(frequency, density)
+
+
+def test_read_table_by_column_name(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency inoise_spectrum\n 1.0e1 2.0e-6\n 1.0e2 1.0e-6\n")
+    table = mp.read_table(path, ["frequency", "inoise_spectrum"])
+    assert list(table["inoise_spectrum"]) == [2e-6, 1e-6]
+    with pytest.raises(MeasureError):
+        mp.read_table(path, ["onoise_spectrum"])
+    path.write_text(" frequency inoise_spectrum\n 1.0e1 2.0e-6\n 1.0e2 garbled\n")
+    with pytest.raises(MeasureError):
+        mp.read_table(path, ["frequency"])
+    with pytest.raises(MeasureError):
+        mp.read_table(tmp_path / "missing.txt", ["frequency"])
+
+
+# Quantizer
+
+def test_decisions_refuse_a_level_near_mid_rail():
+    assert list(mp.decisions([0.0, 1.8, 0.1], 1.8)) == [False, True, False]
+    with pytest.raises(MeasureError):
+        mp.decisions([0.0, 0.9], 1.8)
+
+
+def test_flip_point_is_the_midpoint_of_its_bracket():
+    inputs = np.array([-0.2, -0.1, 0.0, 0.1])
+    assert mp.flip_point(inputs, [False, False, True, True]) == pytest.approx((-0.05, -0.1, 0.0))
+    assert mp.flip_point(inputs, [False, True, True, True]) == pytest.approx((-0.15, -0.2, -0.1))
+    for garbled in ([False, True, False, True], [True, True, True, True], [False] * 4, [True, False, False, False]):
+        with pytest.raises(MeasureError):
+            mp.flip_point(inputs, garbled)
+    with pytest.raises(MeasureError):
+        mp.flip_point(inputs[::-1], [False, False, True, True])
+
+
+def test_summer_gain_and_offset():
+    y = np.linspace(-1, 1, 11)
+    assert mp.summer_gain(y, 0.29 * y + 1e-3) == pytest.approx((0.29, 1e-3))
+    with pytest.raises(MeasureError):
+        mp.summer_gain(y, -0.29 * y)
+    with pytest.raises(MeasureError):
+        mp.summer_gain(y[:2], y[:2])
+
+
+def test_fine_inputs_fill_each_bracket_once():
+    inputs = mp.fine_inputs([(-0.15, -0.10), (0.10, 0.15), (0.10, 0.15)], points=3)
+    assert inputs == pytest.approx([-0.1375, -0.125, -0.1125, 0.1125, 0.125, 0.1375])
+
+
+def test_quantizer_readings_at_each_strobe():
+    cycles, inputs = 5, np.array([-0.2, 0.0, 0.2])
+    time = np.arange(0, cycles * 300e-9, 0.1e-9)
+    strobe = np.where((time % 300e-9 > 100e-9) & (time % 300e-9 < 150e-9), 1.8, 0.0)
+    index = np.clip(np.floor((time + 50e-9) / 300e-9).astype(int) - 2, 0, 2)
+    s = 0.29 * inputs[index]
+    waves = {"time": time, "v(strobe)": strobe, "v(sp)": 0.9 + s / 2, "v(sn)": 0.9 - s / 2,
+             "v(x2p)": np.full_like(time, 0.9), "v(x2n)": np.full_like(time, 0.9)}
+    for k in range(8):
+        waves[f"v(d{k})"] = np.where(s > 0.29 * (0.25 * k - 0.875), 1.8, 0.0)
+    y, s_read, x2, decided = mp.quantizer_readings(waves, inputs, cycles, 1.8)
+    assert y == pytest.approx(inputs)
+    assert s_read == pytest.approx(0.29 * inputs)
+    assert decided[3].tolist() == [False, True, True] and decided[4].tolist() == [False, False, True]
+    with pytest.raises(MeasureError):
+        mp.quantizer_readings(waves, inputs, cycles + 1, 1.8)
+
+
+# Supply
+
+def test_supply_coefficient_is_referred_to_the_input():
+    high, low = np.array([0.5001, -0.9999]), np.array([0.4999, -1.0001])
+    assert mp.supply_coefficient(high, low, 0.04, 1.0) == pytest.approx(5e-3)
+    assert mp.supply_coefficient(high, low, 0.04, 0.5) == pytest.approx(1e-2)
+    assert mp.supply_coefficient(low, high, 0.04, 1.0) == pytest.approx(-5e-3)
+    with pytest.raises(MeasureError):
+        mp.supply_coefficient(high, low[:1], 0.04, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_coefficient(high, np.array([0.5, math.nan]), 0.04, 1.0)
+
+
+# C1 from the netlist
+
+EXTRACTED = "\n".join(
+    [".subckt nemsd_int1 VDDA VSS"]
+    + [f"X{10 + k} xcore_topp xcore_xu{k}_bp sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76" for k in range(8)]
+    + [f"X{30 + k} xcore_topn xcore_xu{k}_bn sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76" for k in range(8)]
+    + ["X50 sump OUTP sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76", ".ends nemsd_int1"])
+
+SCHEMATIC = """.subckt nemsd_int1_unit VDDA VSS VINP VINN VREFP VREFN SEL DACEN P1 P1B TOPP TOPN
+XC1p TOPP bp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.76
+XC1n TOPN bn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.76
+.ends nemsd_int1_unit
+.subckt nemsd_int1_core VDDA VSS
+""" + "\n".join(f"Xu{k} VDDA VSS VINP VINN VREFP VREFN SEL{k} dacen P1 p1b topp topn nemsd_int1_unit" for k in range(8)) + "\n.ends nemsd_int1_core\n"
+
+
+def test_c1_units_from_an_extracted_or_schematic_netlist():
+    assert mp.c1_units(EXTRACTED) == [(7.76, 7.76)] * 8
+    assert mp.c1_units(SCHEMATIC) == [(7.5, 7.76)] * 8
+
+
+def test_c1_units_refuse_a_wrong_count():
+    with pytest.raises(MeasureError):
+        mp.c1_units("\n".join(line for line in EXTRACTED.splitlines() if "xcore_xu7_bp" not in line))
+    with pytest.raises(MeasureError):
+        mp.c1_units(SCHEMATIC.replace("Xu7 ", "* Xu7 "))
+    with pytest.raises(MeasureError):
+        mp.c1_units(".subckt nemsd_int1\n.ends\n")
+
+
+def test_subcircuit_by_name():
+    block = mp.subcircuit(SCHEMATIC, "nemsd_int1_unit")
+    assert block.startswith(".subckt nemsd_int1_unit") and block.endswith(".ends nemsd_int1_unit")
+    assert "nemsd_int1_core" not in block
+    with pytest.raises(MeasureError):
+        mp.subcircuit(SCHEMATIC, "nemsd_int1_ota")
+
+
+# Parameter file
+
+def test_ideal_parameter_set_passes():
+    assert mp.check_params(ideal_params())
+
+
+@pytest.mark.parametrize("path", [("corner",), ("int1", "c1_f"), ("int2", "noise_v2"), ("quantizer",), ("supply", "coefficient"),
+                                  ("int1", "input_gain", "step_v")])
+def test_missing_key_fails_with_its_name(path):
+    params = ideal_params()
+    holder = params
+    for key in path[:-1]:
+        holder = holder[key]
+    del holder[path[-1]]
+    with pytest.raises(MeasureError, match=path[-1]):
+        mp.check_params(params)
+
+
+def test_wrong_type_length_or_value_fails():
+    changes = [lambda p: p["int1"].update(dac_unit_gain=[0.125] * 7),
+               lambda p: p["int1"].update(offset_v=math.nan),
+               lambda p: p.update(sample="0"),
+               lambda p: p["quantizer"].update(thresholds_v=[0.1] * 8),
+               lambda p: p["int1"]["transfer"].update(vout_v=[0.0] * 4),
+               lambda p: p["int2"]["transfer"].update(vin_v=[1.0, 0.5, 0.0, -0.5, -1.0]),
+               lambda p: p["summer"].update(gain=True)]
+    for change in changes:
+        params = copy.deepcopy(ideal_params())
+        change(params)
+        with pytest.raises(MeasureError):
+            mp.check_params(params)
+
+
+# Command
+
+def test_command_exits_non_zero_outside_signoff(monkeypatch):
+    for name in ("DIR", "CORNER", "HEADER", "NETLIST", "VDD", "TEMP", "VREFP", "VREFN", "VCM", "SEED"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    with pytest.raises(SystemExit) as stopped:
+        mp.main()
+    assert stopped.value.code not in (0, None)
+
+
+def test_deck_with_an_error_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        mp.run(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
