@@ -20,8 +20,9 @@ DECKS = ROOT / "benches" / "model"
 PERIOD = 390.625e-9
 EDGE = 1e-9
 UNITS = 8
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname"
-                     r"|[Uu]nknown subckt|no such vector|doAnalyses: ")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|interrupted|Timestep too small"
+                     r"|could not find a valid modelname|[Uu]nknown subckt|no such (vector|command)|doAnalyses: "
+                     r"|[Uu]ndefined parameter|Unable to open|Too (few|many) parameters")
 
 # First-integrator sequences
 # Units 0 to 3 high is the half code of every input and unit cycle. The inputs are ordered so that
@@ -32,6 +33,8 @@ INPUTS_V = (0.355, -0.71, 0.71, -0.355, 0.0)
 FLIP_ORDER = (0, 4, 1, 5, 2, 6, 3, 7)
 STRETCH = 2
 SUPPLY_STEP = 0.02
+SUPPLY_WARMUP = 3
+SUPPLY_INPUTS_V = (0.355, -0.355)
 INT1_RELTOL = 1e-3
 SUPPLY_RELTOL = 1e-4
 SLEW_WINDOW = 2e-9
@@ -443,7 +446,11 @@ def code(count):
 
 
 def int1_sequence():
-    """Cycles of the unit and input deck as (role, input, SEL of units 0 to 7, P2 scale)."""
+    """Cycles of the unit, input and settling deck as (role, input, SEL of units 0 to 7, P2 scale).
+
+    The reference step with P2 doubled follows the same two steps as the fast step that it is
+    compared with, because x1 keeps a trace of the last full-scale steps of about 0.1 mV.
+    """
     cycles = [("warmup", 0.0, HALF_CODE, 1)] * WARMUP
     cycles += [("input", u, HALF_CODE, 1) for u in INPUTS_V]
     for unit in FLIP_ORDER:
@@ -451,16 +458,17 @@ def int1_sequence():
         sel[unit] = 1 - sel[unit]
         cycles.append((f"flip{unit}", 0.0, tuple(sel), 1))
     cycles.append(("base", 0.0, HALF_CODE, 1))
+    cycles += [("lead", 0.0, code(2), 1), ("fill-", 0.0, code(8), 1), ("fill+", 0.0, code(0), 1),
+               ("fast-", 0.0, code(8), 1), ("fast+", 0.0, code(0), 1), ("slow-", 0.0, code(8), STRETCH)]
     return cycles
 
 
-def settle_sequence():
-    """Cycles of the supply runs: full-scale steps at the real clock, then one with P2 twice as long."""
-    return [("warmup", 0.0, HALF_CODE, 1), ("lead", 0.0, code(2), 1), ("fast-", 0.0, code(8), 1),
-            ("fast+", 0.0, code(0), 1), ("slow-", 0.0, code(8), STRETCH)]
+def supply_sequence():
+    """Cycles of the supply runs: warm-up, then two inputs of opposite sign at half code."""
+    return [("warmup", 0.0, HALF_CODE, 1)] * SUPPLY_WARMUP + [("input", u, HALF_CODE, 1) for u in SUPPLY_INPUTS_V]
 
 
-def int1_deck(corner, cycles, vdda, output, reltol):
+def int1_deck(corner, cycles, vdda, output, reltol, maxstep):
     timing = clock([scale for *_, scale in cycles])
     vdd, vcm = corner["vdd"], corner["vcm"]
 
@@ -480,12 +488,12 @@ def int1_deck(corner, cycles, vdda, output, reltol):
         "INP": pwl(staircase([vcm + u / 2 for u in inputs], input_changes)),
         "INN": pwl(staircase([vcm - u / 2 for u in inputs], input_changes)),
         "SEL": "\n".join(sources), "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}",
-        "MAXSTEP": "2n", "OUTPUT": output}), timing
+        "MAXSTEP": maxstep, "OUTPUT": output}), timing
 
 
-def int1_steps(folder, corner, name, cycles, vdda, reltol):
+def int1_steps(folder, corner, name, cycles, vdda, reltol, maxstep):
     """x1 at each P2A fall and the step of each cycle after the first, with the waveforms."""
-    text, timing = int1_deck(corner, cycles, vdda, f"{name}.txt", reltol)
+    text, timing = int1_deck(corner, cycles, vdda, f"{name}.txt", reltol, maxstep)
     run(folder, name, text)
     waves = read_waveforms(folder / f"{name}.txt", ["v(x1p)", "v(x1n)", "v(p2a)", "v(p2d)"])
     x1 = waves["v(x1p)"] - waves["v(x1n)"]
@@ -497,7 +505,7 @@ def measure_int1(folder, corner, params):
     reference = corner["vrefp"] - corner["vrefn"]
     cycles = int1_sequence()
     log(f"int1: {len(cycles)} cycles of the extracted first integrator, reltol {INT1_RELTOL:g}")
-    *_, steps = int1_steps(folder, corner, "int1_steps", cycles, corner["vdd"], INT1_RELTOL)
+    waves, x1, falls, steps = int1_steps(folder, corner, "int1_steps", cycles, corner["vdd"], INT1_RELTOL, "2n")
     roles = [role for role, *_ in cycles][1:]
     for role, (_, u, sel, _), step in zip(roles, cycles[1:], steps):
         log(f"int1: {role:7s} u {u:+.3f} V SEL {''.join(map(str, sel[::-1]))} x1 step {step * 1e3:+9.3f} mV")
@@ -514,39 +522,40 @@ def measure_int1(folder, corner, params):
     u_values, u_steps = input_gain(INPUTS_V, steps[first:first + len(INPUTS_V)])
     slope = gain_slope(u_values, u_steps)
     log("int1.input_gain " + " ".join(f"{u:+.3f}:{s:+.5f}" for u, s in zip(u_values, u_steps)) + f" V, slope {slope:.5f}")
-    params["int1"].update({"dac_unit_gain": [float(g) for g in gains],
-                           "input_gain": {"u_v": u_values.tolist(), "step_v": u_steps.tolist()}})
 
-    # supply runs, which also hold the settling steps
+    # settling and slew of the full-scale steps
+    fast, slow = steps[roles.index("fast-")], steps[roles.index("slow-")]
+    error = settling_error(fast, slow)
+    enables = edges(waves["time"], waves["v(p2d)"], corner["vdd"] / 2, rising=True)
+    rates = []
+    for role in ("fast-", "fast+"):
+        cycle = roles.index(role) + 1
+        enable = enables[(enables > falls[cycle - 1]) & (enables < falls[cycle])]
+        if len(enable) != 1:
+            raise MeasureError(f"{len(enable)} P2D rises in the {role} cycle")
+        rates.append(slew_rate(waves["time"], x1, enable[0], falls[cycle]))
+    log(f"int1: full-scale step {fast:+.6f} V at the real clock and {slow:+.6f} V with P2 doubled, "
+        f"slew {rates[0]:.4g} and {rates[1]:.4g} V/s")
+    params["int1"].update({"dac_unit_gain": [float(g) for g in gains],
+                           "input_gain": {"u_v": u_values.tolist(), "step_v": u_steps.tolist()},
+                           "settle_error": error, "slew_v_per_s": min(rates)})
+    log(f"int1.settle_error = {error:.4e} (reltol {INT1_RELTOL:g})")
+    log(f"int1.slew_v_per_s = {min(rates):.4e}")
+
+    # supply runs, quasi-static
     # A 1 kHz tone is 2560 times slower than the clock, so runs at fixed supplies give its coefficient.
-    # These runs keep the header's reltol of 1e-4, because 1e-3 moves a step by up to 0.1 mV.
-    cycles = settle_sequence()
-    roles = [role for role, *_ in cycles][1:]
-    runs = []
+    # These runs keep the header's reltol of 1e-4, because at 1e-3 a step moves by up to 0.7 mV
+    # between runs that differ only by 40 mV of supply.
+    cycles = supply_sequence()
+    supply_steps = []
     for name, sign in (("high", 1), ("low", -1)):
         vdda = corner["vdd"] + sign * SUPPLY_STEP
         log(f"int1: supply run at VDDA {vdda:g} V, {len(cycles)} cycles, reltol {SUPPLY_RELTOL:g}")
-        waves, x1, falls, steps = int1_steps(folder, corner, f"int1_supply_{name}", cycles, vdda, SUPPLY_RELTOL)
-        error = settling_error(steps[roles.index("fast-")], steps[roles.index("slow-")])
-
-        # slew after the DAC enable of each fast step
-        rates = []
-        enables = edges(waves["time"], waves["v(p2d)"], vdda / 2, rising=True)
-        for role in ("fast-", "fast+"):
-            cycle = roles.index(role) + 1
-            enable = enables[(enables > falls[cycle - 1]) & (enables < falls[cycle])]
-            if len(enable) != 1:
-                raise MeasureError(f"{len(enable)} P2D rises in the {role} cycle")
-            rates.append(slew_rate(waves["time"], x1, enable[0], falls[cycle]))
-        log(f"int1: steps " + " ".join(f"{role} {step:+.6f}" for role, step in zip(roles, steps)) +
-            f" V, settling error {100 * error:+.5f} %, slew {rates[0]:.4g} and {rates[1]:.4g} V/s")
-        runs.append((steps, error, min(rates)))
-    coefficient = supply_coefficient(runs[0][0], runs[1][0], 2 * SUPPLY_STEP, slope)
-    params["int1"]["settle_error"] = float(np.mean([error for _, error, _ in runs]))
-    params["int1"]["slew_v_per_s"] = float(np.mean([rate for *_, rate in runs]))
+        *_, steps = int1_steps(folder, corner, f"int1_supply_{name}", cycles, vdda, SUPPLY_RELTOL, "5n")
+        supply_steps.append(steps[SUPPLY_WARMUP - 1:])
+        log("int1: input steps " + " ".join(f"{1e3 * step:+.4f}" for step in supply_steps[-1]) + " mV")
+    coefficient = supply_coefficient(supply_steps[0], supply_steps[1], 2 * SUPPLY_STEP, slope)
     params["supply"] = {"coefficient": coefficient}
-    log(f"int1.settle_error = {params['int1']['settle_error']:.4e} (mean of the two supply runs)")
-    log(f"int1.slew_v_per_s = {params['int1']['slew_v_per_s']:.4e}")
     log(f"supply.coefficient = {coefficient:.4e} V/V, input-referred and quasi-static")
 
 

@@ -97,11 +97,21 @@ def ideal_steps(cycles, gains, reference=1.0, offset=0.0):
 
 
 def test_sequences_keep_x1_within_half_a_volt():
-    for cycles in (mp.int1_sequence(), mp.settle_sequence()):
+    for cycles in (mp.int1_sequence(), mp.supply_sequence()):
         x1 = np.cumsum(ideal_steps(cycles, np.full(8, 0.125)))
         assert np.max(np.abs(x1)) <= 0.5 + 1e-9
-    assert [role for role, *_ in mp.settle_sequence()][-1] == "slow-"
-    assert mp.settle_sequence()[-1][3] == mp.STRETCH
+    assert sum(u for _, u, _, _ in mp.supply_sequence()) == pytest.approx(0)
+
+
+def test_reference_step_has_the_history_of_the_fast_step():
+    cycles = mp.int1_sequence()
+    roles = [role for role, *_ in cycles]
+    fast, slow = roles.index("fast-"), roles.index("slow-")
+    assert cycles[slow][3] == mp.STRETCH and cycles[fast][3] == 1
+    for back in (0, 1, 2):
+        assert cycles[fast - back][2] == cycles[slow - back][2]
+    steps = ideal_steps(cycles, np.full(8, 0.125))
+    assert steps[fast - 1] == pytest.approx(-1.0) and steps[slow - 1] == pytest.approx(-1.0)
 
 
 def test_unit_gains_recover_each_unit_from_its_flip():
