@@ -39,10 +39,14 @@ INT1_RELTOL = 1e-3
 SUPPLY_RELTOL = 1e-4
 SLEW_WINDOW = 2e-9
 
-# Second-integrator sequence, x1 per cycle
+# Second-integrator sequence, x1 per cycle after the warm-up
+# The zero after the first step holds x2 near 0.25 V, which gives the part of x2 lost each cycle.
+# The steps with P1 doubled follow the same two steps as the fast ones that they are compared with.
 INT2_WARMUP = 3
-INT2_STEPS_V = (0.25, -0.5, 0.5, -0.5, 0.5, -0.25)
-INT2_STRETCHED = (3, 4)
+INT2_STEPS_V = (0.25, 0.0, -0.5, 0.5, -0.5, 0.5, -0.5, 0.5, -0.25)
+INT2_HOLD = 1
+INT2_FAST = (4, 5)
+INT2_SLOW = (6, 7)
 
 # OTA sweeps and noise band
 DRIVE = (-1.5, 1.5, 0.05)
@@ -56,7 +60,8 @@ NOISE_POINTS = 20
 QUANT_WARMUP = 3
 QUANT_RAMP = (-1.05, 1.05, 0.05)
 QUANT_P2 = 0.5
-QUANT_FINE = 3
+QUANT_RELTOL = 1e-3
+QUANT_FINE = 1
 QUANT_READ = 30e-9
 IDEAL_THRESHOLDS = tuple(0.25 * k - 0.875 for k in range(8))
 
@@ -145,12 +150,18 @@ def strobe_marks(timing):
     return "vmarks marks 0 pwl(" + pwl([(when, index % 2) for index, when in enumerate(corners)]) + ")\nrmarks marks 0 1meg"
 
 
-def run(folder, name, text, timeout_cycles=None):
+def child_seconds():
+    spent = os.times()
+    return spent.children_user + spent.children_system
+
+
+def run(folder, name, text):
     """Run one deck in batch and return its log; any error line or exit status fails."""
     (folder / f"{name}.sp").write_text(text)
-    began = time.process_time()
+    began = child_seconds()
     with (folder / f"{name}.log").open("w") as output:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log(f"{name}: {child_seconds() - began:.1f} s of CPU")
     lines = (folder / f"{name}.log").read_text(errors="replace").splitlines()
     failed = [line for line in lines if FAILURE.search(line)]
     if done.returncode != 0 or failed:
@@ -218,6 +229,22 @@ def unit_gains(base_steps, flip_steps, flip_changes, reference):
     if np.any(gains <= 0) or np.any(gains >= 1):
         raise MeasureError(f"unit gains {np.round(gains, 4).tolist()} lie outside 0 to 1")
     return gains
+
+
+def leak(base_steps, hold_step, held):
+    """Fraction of the held output lost per cycle, from half-code steps at zero and at a held level."""
+    base = np.asarray(base_steps, dtype=float)
+    if base.size == 0 or not np.all(np.isfinite(base)) or not math.isfinite(hold_step) or abs(held) < 0.05:
+        raise MeasureError("the leak needs finite base steps and a hold step at 50 mV or more")
+    return float((base.mean() - hold_step) / held)
+
+
+def corrected(steps, previous, lost):
+    """Steps as they would be from an output at zero, given the fraction lost per cycle."""
+    steps, previous = np.asarray(steps, dtype=float), np.asarray(previous, dtype=float)
+    if steps.shape != previous.shape or not (np.all(np.isfinite(steps)) and np.all(np.isfinite(previous))):
+        raise MeasureError("each step needs the finite output level before it")
+    return steps + lost * previous
 
 
 def input_gain(inputs, steps):
@@ -448,7 +475,8 @@ def code(count):
 def int1_sequence():
     """Cycles of the unit, input and settling deck as (role, input, SEL of units 0 to 7, P2 scale).
 
-    The reference step with P2 doubled follows the same two steps as the fast step that it is
+    The hold cycle keeps half code while x1 sits at about 0.25 V, which gives the part of x1 that
+    is lost each cycle, so that every step can be referred to x1 at zero before it. The reference step with P2 doubled follows the same two steps as the fast step that it is
     compared with, because x1 keeps a trace of the last full-scale steps of about 0.1 mV.
     """
     cycles = [("warmup", 0.0, HALF_CODE, 1)] * WARMUP
@@ -457,6 +485,8 @@ def int1_sequence():
         sel = list(HALF_CODE)
         sel[unit] = 1 - sel[unit]
         cycles.append((f"flip{unit}", 0.0, tuple(sel), 1))
+        if unit == FLIP_ORDER[0]:
+            cycles.append(("hold", 0.0, HALF_CODE, 1))
     cycles.append(("base", 0.0, HALF_CODE, 1))
     cycles += [("lead", 0.0, code(2), 1), ("fill-", 0.0, code(8), 1), ("fill+", 0.0, code(0), 1),
                ("fast-", 0.0, code(8), 1), ("fast+", 0.0, code(0), 1), ("slow-", 0.0, code(8), STRETCH)]
@@ -498,20 +528,27 @@ def int1_steps(folder, corner, name, cycles, vdda, reltol, maxstep):
     waves = read_waveforms(folder / f"{name}.txt", ["v(x1p)", "v(x1n)", "v(p2a)", "v(p2d)"])
     x1 = waves["v(x1p)"] - waves["v(x1n)"]
     falls, samples = phase_samples(waves["time"], x1, waves["v(p2a)"], corner["vdd"] / 2, len(cycles))
-    return waves, x1, falls, np.diff(samples)
+    return waves, x1, falls, samples[:-1], np.diff(samples)
 
 
 def measure_int1(folder, corner, params):
     reference = corner["vrefp"] - corner["vrefn"]
     cycles = int1_sequence()
     log(f"int1: {len(cycles)} cycles of the extracted first integrator, reltol {INT1_RELTOL:g}")
-    waves, x1, falls, steps = int1_steps(folder, corner, "int1_steps", cycles, corner["vdd"], INT1_RELTOL, "2n")
+    waves, x1, falls, before, raw = int1_steps(folder, corner, "int1_steps", cycles, corner["vdd"], INT1_RELTOL, "2n")
     roles = [role for role, *_ in cycles][1:]
-    for role, (_, u, sel, _), step in zip(roles, cycles[1:], steps):
-        log(f"int1: {role:7s} u {u:+.3f} V SEL {''.join(map(str, sel[::-1]))} x1 step {step * 1e3:+9.3f} mV")
+    for role, (_, u, sel, _), level, step in zip(roles, cycles[1:], before, raw):
+        log(f"int1: {role:7s} u {u:+.3f} V SEL {''.join(map(str, sel[::-1]))} from x1 {level * 1e3:+8.2f} mV, step {step * 1e3:+9.3f} mV")
+
+    # refer every step to x1 at zero before it
+    first = roles.index("input")
+    bases = [raw[first + INPUTS_V.index(0.0)], raw[roles.index("base")]]
+    hold = roles.index("hold")
+    lost = leak(bases, raw[hold], before[hold])
+    steps = corrected(raw, before, lost)
+    log(f"int1: x1 loses {lost:.3e} of itself each cycle at half code (hold cycle)")
 
     # unit gains against the half-code cycles at zero input
-    first = roles.index("input")
     flips = [steps[roles.index(f"flip{unit}")] for unit in range(UNITS)]
     changes = [-2 if HALF_CODE[unit] else 2 for unit in range(UNITS)]
     gains = unit_gains([steps[first + INPUTS_V.index(0.0)], steps[roles.index("base")]], flips, changes, reference)
@@ -524,7 +561,7 @@ def measure_int1(folder, corner, params):
     log("int1.input_gain " + " ".join(f"{u:+.3f}:{s:+.5f}" for u, s in zip(u_values, u_steps)) + f" V, slope {slope:.5f}")
 
     # settling and slew of the full-scale steps
-    fast, slow = steps[roles.index("fast-")], steps[roles.index("slow-")]
+    fast, slow = raw[roles.index("fast-")], raw[roles.index("slow-")]
     error = settling_error(fast, slow)
     enables = edges(waves["time"], waves["v(p2d)"], corner["vdd"] / 2, rising=True)
     rates = []
@@ -561,7 +598,7 @@ def measure_int1(folder, corner, params):
 
 def measure_int2(folder, corner, params):
     x1_levels = [0.0] * INT2_WARMUP + list(INT2_STEPS_V)
-    highs = [STRETCH if index - INT2_WARMUP in INT2_STRETCHED else 1 for index in range(len(x1_levels))]
+    highs = [STRETCH if index - INT2_WARMUP in INT2_SLOW else 1 for index in range(len(x1_levels))]
     timing = clock([1] * len(x1_levels), highs)
     vcm = corner["vcm"]
 
@@ -582,24 +619,31 @@ def measure_int2(folder, corner, params):
     waves = read_waveforms(folder / "int2_steps.txt", ["v(x2p)", "v(x2n)", "v(p1a)", "v(p2a)"])
     x2 = waves["v(x2p)"] - waves["v(x2n)"]
 
-    # x2 at each P1A fall, which follows the P1 of each cycle
+    # x2 at each P1A fall, which ends the P1 of each cycle
     found = edges(waves["time"], waves["v(p1a)"], corner["vdd"] / 2, rising=False)
     found = found[found > timing.rises[0]]
     if len(found) != len(x1_levels):
         raise MeasureError(f"{len(found)} P1A falls in {len(x1_levels)} cycles")
-    steps = np.diff(sample(waves["time"], x2, found))
+    samples = sample(waves["time"], x2, found)
+    before, raw = samples[:-1], np.diff(samples)
     levels = np.array(x1_levels[1:])
-    for level, step, high in zip(levels, steps, highs[1:]):
-        log(f"int2: x1 {level:+.3f} V, P1 x{high} x2 step {1e3 * step:+9.3f} mV")
-    slow = [INT2_WARMUP - 1 + index for index in INT2_STRETCHED]
-    fast = [index - 2 for index in slow]
-    gain = float(np.mean(steps[slow] / levels[slow]))
-    errors = [settling_error(steps[f], steps[s]) for f, s in zip(fast, slow)]
+    for level, held, step, high in zip(levels, before, raw, highs[1:]):
+        log(f"int2: x1 {level:+.3f} V from x2 {1e3 * held:+8.2f} mV, P1 x{high}, x2 step {1e3 * step:+9.3f} mV")
+
+    # refer the steps to x2 at zero, then compare the fast and doubled steps
+    offset = INT2_WARMUP - 1
+    lost = leak(raw[offset - 1:offset], raw[offset + INT2_HOLD], before[offset + INT2_HOLD])
+    steps = corrected(raw, before, lost)
+    slow = [offset + index for index in INT2_SLOW]
+    fast = [offset + index for index in INT2_FAST]
     if np.any(levels[fast] != levels[slow]):
         raise MeasureError("the fast and reference steps of int2 differ in x1")
+    gain = float(np.mean(steps[slow] / levels[slow]))
+    errors = [settling_error(raw[f], raw[s]) for f, s in zip(fast, slow)]
     params["int2"].update({"gain": gain, "settle_error": worst(errors)})
+    log(f"int2: x2 loses {lost:.3e} of itself each cycle (hold cycle)")
     log(f"int2.gain = {gain:.6f}")
-    log(f"int2.settle_error = {worst(errors):.4e}")
+    log(f"int2.settle_error = {worst(errors):.4e}, worst of {', '.join(f'{error:.3e}' for error in errors)}")
 
 
 def measure_otas(folder, corner, params):
@@ -647,7 +691,7 @@ def quant_deck(corner, inputs, output):
         "CLOCK": pwl(clock_points(timing, corner["vdd"])),
         "INP": pwl(staircase([vcm + u / 2 for u in levels], changes)),
         "INN": pwl(staircase([vcm - u / 2 for u in levels], changes)),
-        "MARKS": strobe_marks(timing), "RELTOL": f"{INT1_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n",
+        "MARKS": strobe_marks(timing), "RELTOL": f"{QUANT_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n",
         "OUTPUT": output})
     return text, len(levels)
 
@@ -713,8 +757,7 @@ def measure_quantizer(folder, corner, params):
 def measure(folder, corner):
     """Simulate the blocks at this corner and sample, and write folder/params.json."""
     folder = Path(folder)
-    began = time.time()
-    children = os.times()
+    began, children = time.time(), child_seconds()
     params = {"corner": corner["name"], "sample": corner["sample"], "temperature_c": corner["temp"], "clock_hz": 1 / PERIOD,
               "reference_v": corner["vrefp"] - corner["vrefn"], "int1": {}, "int2": {}}
     measure_otas(folder, corner, params)
@@ -723,8 +766,7 @@ def measure(folder, corner):
     measure_int1(folder, corner, params)
     check_params(params)
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
-    spent = os.times()
-    cpu = spent.children_user + spent.children_system - children.children_user - children.children_system
+    cpu = child_seconds() - children
     log(f"wrote {folder / 'params.json'}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - began:.1f}")

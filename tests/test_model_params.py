@@ -418,3 +418,17 @@ def test_command_exits_non_zero_outside_signoff(monkeypatch):
 def test_deck_with_an_error_fails(tmp_path):
     with pytest.raises(MeasureError):
         mp.run(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+def test_leak_and_correction_refer_steps_to_zero():
+    # An integrator that keeps 0.998 of its output: a hold from 0.25 V steps by -0.5 mV on a base of 0.1 mV.
+    lost = mp.leak([1e-4, 1e-4], 1e-4 - 0.002 * 0.25, 0.25)
+    assert lost == pytest.approx(0.002)
+    assert mp.leak([1e-4], 1e-4 + 0.002 * 0.25, 0.25) == pytest.approx(-0.002)
+    assert mp.corrected([0.2490, -0.2505], [0.25, 0.0], 0.002) == pytest.approx([0.2495, -0.2505])
+    with pytest.raises(MeasureError):
+        mp.leak([], 0.0, 0.25)
+    with pytest.raises(MeasureError):
+        mp.leak([0.0], 0.0, 0.01)
+    with pytest.raises(MeasureError):
+        mp.corrected([0.1, 0.2], [0.0], 0.002)
