@@ -56,13 +56,15 @@ NOISE_BAND = (39.0, 10e3)
 NOISE_POINTS = 20
 
 # Quantizer staircase
-# Only the S reset and the comparator reset work in P2 there, so P2 is halved to save time.
-QUANT_WARMUP = 3
+# Only the S reset and the comparator reset work in P2 there, so P2 is halved to save time. The
+# warm-up lets the common-mode loops of OTA2 settle, which move the outer thresholds by up to 50 mV.
+QUANT_WARMUP = 8
 QUANT_RAMP = (-1.05, 1.05, 0.05)
 QUANT_P2 = 0.5
 QUANT_RELTOL = 1e-3
 QUANT_FINE = 1
 QUANT_READ = 30e-9
+QUANT_DRIFT = 4
 IDEAL_THRESHOLDS = tuple(0.25 * k - 0.875 for k in range(8))
 
 
@@ -476,8 +478,9 @@ def int1_sequence():
     """Cycles of the unit, input and settling deck as (role, input, SEL of units 0 to 7, P2 scale).
 
     The hold cycle keeps half code while x1 sits at about 0.25 V, which gives the part of x1 that
-    is lost each cycle, so that every step can be referred to x1 at zero before it. The reference step with P2 doubled follows the same two steps as the fast step that it is
-    compared with, because x1 keeps a trace of the last full-scale steps of about 0.1 mV.
+    is lost each cycle, so that every step can be referred to x1 at zero before it. The reference
+    step with P2 doubled follows the same two steps as the fast step that it is compared with,
+    because a step keeps a trace of about 0.1 mV of the full-scale steps before it.
     """
     cycles = [("warmup", 0.0, HALF_CODE, 1)] * WARMUP
     cycles += [("input", u, HALF_CODE, 1) for u in INPUTS_V]
@@ -602,13 +605,8 @@ def measure_int2(folder, corner, params):
     timing = clock([1] * len(x1_levels), highs)
     vcm = corner["vcm"]
 
-    # Raise x1 20 ns after each CLK fall and return it to VCM 9 ns after CLK rise, as the idle OTA1 does.
     # x1 must not move while P1A joins Cs2 to OTA2's summing node, and must hold until P2A has fallen.
-    points = {"X1P": [(0.0, vcm)], "X1N": [(0.0, vcm)]}
-    for start, rise, level in zip(timing.starts, timing.rises, x1_levels):
-        for name, sign in (("X1P", 1), ("X1N", -1)):
-            points[name] += [(start + 20e-9, vcm), (start + 20e-9 + EDGE, vcm + sign * level / 2),
-                             (rise + 9e-9, vcm + sign * level / 2), (rise + 9e-9 + EDGE, vcm)]
+    points = x1_points(timing, vcm, x1_levels)
     stop = timing.stop + 15e-9
     text = fill((DECKS / "int2_steps.sp").read_text(), {
         "HEADER": corner["header"], "NETLIST": corner["netlist"], "ROOT": ROOT,
@@ -679,9 +677,19 @@ def measure_otas(folder, corner, params):
             "(.noise of the amplifier held on, an estimate only for a clocked circuit)")
 
 
-def quant_deck(corner, inputs, output):
-    """Staircase of u after the warm-up cycles, one comparison a cycle, with x1 at VCM."""
-    levels = [inputs[0]] * QUANT_WARMUP + list(inputs)
+def x1_points(timing, vcm, levels):
+    """x1 at its level from 20 ns after each CLK fall to 9 ns after CLK rise, and at VCM between."""
+    points = {"X1P": [(0.0, vcm)], "X1N": [(0.0, vcm)]}
+    for start, rise, level in zip(timing.starts, timing.rises, levels):
+        for name, sign in (("X1P", 1), ("X1N", -1)):
+            points[name] += [(start + 20e-9, vcm), (start + 20e-9 + EDGE, vcm + sign * level / 2),
+                             (rise + 9e-9, vcm + sign * level / 2), (rise + 9e-9 + EDGE, vcm)]
+    return points
+
+
+def quant_deck(corner, inputs, output, x1=0.0, warmup=QUANT_WARMUP):
+    """Staircase of u after the warm-up cycles, one comparison a cycle, with x1 held at one level."""
+    levels = [inputs[0]] * warmup + list(inputs)
     timing = clock([QUANT_P2] * len(levels))
     changes = timing.starts[1:] + timing.lows[1:] / 2
     vcm = corner["vcm"]
@@ -691,13 +699,14 @@ def quant_deck(corner, inputs, output):
         "CLOCK": pwl(clock_points(timing, corner["vdd"])),
         "INP": pwl(staircase([vcm + u / 2 for u in levels], changes)),
         "INN": pwl(staircase([vcm - u / 2 for u in levels], changes)),
+        **{name: pwl(points) for name, points in x1_points(timing, vcm, [x1] * len(levels)).items()},
         "MARKS": strobe_marks(timing), "RELTOL": f"{QUANT_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n",
         "OUTPUT": output})
     return text, len(levels)
 
 
-def quantizer_readings(waves, inputs, cycles, high):
-    """y, S and the eight decisions at each strobe of the staircase, warm-up cycles dropped."""
+def quantizer_readings(waves, inputs, cycles, high, x1=0.0):
+    """y, S, x2 and the eight decisions at each strobe of the staircase, warm-up cycles dropped."""
     strobes = edges(waves["time"], waves["v(strobe)"], high / 2, rising=True)
     if len(strobes) != cycles:
         raise MeasureError(f"{len(strobes)} strobes in {cycles} cycles")
@@ -706,15 +715,23 @@ def quantizer_readings(waves, inputs, cycles, high):
     s = sample(waves["time"], waves["v(sp)"] - waves["v(sn)"], before)
     x2 = sample(waves["time"], waves["v(x2p)"] - waves["v(x2n)"], before)
     decided = np.array([decisions(sample(waves["time"], waves[f"v(d{k})"], strobes + QUANT_READ), high) for k in range(8)])
-    return np.asarray(inputs) + x2, s, x2, decided
+    return np.asarray(inputs) + x1 + x2, s, x2, decided
 
 
-def quant_pass(folder, corner, name, inputs):
-    text, cycles = quant_deck(corner, inputs, f"{name}.txt")
-    log(f"quantizer: {name}, {len(inputs)} comparisons from u = {inputs[0]:+.4f} to {inputs[-1]:+.4f} V")
+def drift(x2):
+    """Mean change of x2 per cycle over the given strobes."""
+    x2 = np.asarray(x2, dtype=float)
+    if x2.size < 2 or not np.all(np.isfinite(x2)):
+        raise MeasureError("the drift of x2 needs two or more finite strobes")
+    return float((x2[-1] - x2[0]) / (x2.size - 1))
+
+
+def quant_pass(folder, corner, name, inputs, x1=0.0, warmup=QUANT_WARMUP):
+    text, cycles = quant_deck(corner, inputs, f"{name}.txt", x1, warmup)
+    log(f"quantizer: {name}, {len(inputs)} comparisons from u = {inputs[0]:+.4f} to {inputs[-1]:+.4f} V, x1 {1e3 * x1:+.2f} mV")
     lines = run(folder, name, text)
     waves = read_waveforms(folder / f"{name}.txt", ["v(sp)", "v(sn)", "v(x2p)", "v(x2n)", "v(strobe)", *(f"v(d{k})" for k in range(8))])
-    return lines, quantizer_readings(waves, inputs, cycles, corner["vdd"])
+    return lines, quantizer_readings(waves, inputs, cycles, corner["vdd"], x1)
 
 
 def fine_inputs(brackets, points=QUANT_FINE):
@@ -724,16 +741,21 @@ def fine_inputs(brackets, points=QUANT_FINE):
 
 
 def measure_quantizer(folder, corner, params):
+    # Cancel the drift of x2 with x1, from a few cycles at zero input
+    _, (_, _, x2, _) = quant_pass(folder, corner, "quant_drift", np.zeros(QUANT_DRIFT), warmup=2)
+    x1 = -drift(x2)
+    log(f"quantizer: x2 drifts by {1e3 * -x1:+.3f} mV a cycle with x1 at VCM")
+
     coarse = np.arange(QUANT_RAMP[0], QUANT_RAMP[1] + QUANT_RAMP[2] / 2, QUANT_RAMP[2])
-    lines, (y, s, x2, decided) = quant_pass(folder, corner, "quant_coarse", coarse)
-    log(f"quantizer: x2 stays within {1e3 * np.max(np.abs(x2)):.2f} mV with x1 at VCM")
+    lines, (y, s, x2, decided) = quant_pass(folder, corner, "quant_coarse", coarse, x1)
+    log(f"quantizer: x2 runs from {1e3 * x2[0]:+.2f} to {1e3 * x2[-1]:+.2f} mV")
     gain, intercept = summer_gain(y, s)
     log(f"summer.gain = {gain:.5f}, S offset {1e3 * intercept:+.2f} mV")
     brackets = [flip_point(coarse, decided[k])[1:] for k in range(8)]
 
     # second pass inside each bracket, read together with the first
     fine = fine_inputs(brackets)
-    _, (y_fine, s_fine, _, decided_fine) = quant_pass(folder, corner, "quant_fine", fine)
+    _, (y_fine, s_fine, _, decided_fine) = quant_pass(folder, corner, "quant_fine", fine, x1)
     thresholds = []
     for k, (low, high) in enumerate(brackets):
         inside = (fine > low) & (fine < high)

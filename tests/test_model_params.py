@@ -432,3 +432,23 @@ def test_leak_and_correction_refer_steps_to_zero():
         mp.leak([0.0], 0.0, 0.01)
     with pytest.raises(MeasureError):
         mp.corrected([0.1, 0.2], [0.0], 0.002)
+
+
+def test_drift_of_x2_per_cycle():
+    assert mp.drift([0.0, 7.5e-3, 15e-3, 22.5e-3]) == pytest.approx(7.5e-3)
+    assert mp.drift([0.0, -2e-3]) == pytest.approx(-2e-3)
+    with pytest.raises(MeasureError):
+        mp.drift([0.0])
+
+
+def test_x1_moves_only_between_p2a_fall_and_the_next_p2():
+    timing = mp.clock([1, 1])
+    points = mp.x1_points(timing, 0.9, [0.2, -0.2])
+    times, levels = zip(*points["X1P"])
+    assert np.interp(timing.rises[0] - 1e-9, times, levels) == pytest.approx(1.0)
+    assert np.interp(timing.rises[0] + 5e-9, times, levels) == pytest.approx(1.0)
+    assert np.interp(timing.rises[0] + 20e-9, times, levels) == pytest.approx(0.9)
+    assert np.interp(timing.starts[1] + 10e-9, times, levels) == pytest.approx(0.9)
+    assert np.interp(timing.rises[1] - 1e-9, times, levels) == pytest.approx(0.8)
+    times, levels = zip(*points["X1N"])
+    assert np.interp(timing.rises[1] - 1e-9, times, levels) == pytest.approx(1.0)

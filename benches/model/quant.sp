@@ -21,11 +21,14 @@ rinp inpsource vinp 100
 vinn innsource 0 pwl(@INN@)
 rinn innsource vinn 100
 
-* first-integrator output at VCM, as the idle OTA1 holds it in P1
-* x2 then comes from a live OTA2, which follows the comparators' kick through Cf2 as in the
-* modulator. Sources on x2 hold S stiffer and put the thresholds near 0.7 times their taps.
-rx1p vcm x1p 1k
-rx1n vcm x1n 1k
+* first-integrator output, a constant level in P2 and VCM in P1 as the idle OTA1 holds it
+* The level cancels the drift of x2 that OTA2's own offset gives, so that x2 stays near zero. x2
+* comes from a live OTA2, which follows the comparators' kick through Cf2 as in the modulator.
+* Sources on x2 hold S stiffer and put the thresholds near 0.7 times their taps.
+vx1p x1psource 0 pwl(@X1P@)
+rx1p x1psource x1p 1k
+vx1n x1nsource 0 pwl(@X1N@)
+rx1n x1nsource x1n 1k
 
 * clock generator, bias, second integrator, summer and quantizer
 xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
