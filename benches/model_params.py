@@ -272,12 +272,12 @@ def settling_error(fast, reference):
     return 1 - fast / reference
 
 
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError("no finite value to pick the worst from")
-    return float(values[np.argmax(np.abs(values))])
+def slowest(rates):
+    """The smallest of the slew rates, which must all be finite and positive."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.size == 0 or not np.all(np.isfinite(rates)) or np.any(rates <= 0):
+        raise MeasureError("no finite positive slew rate to pick from")
+    return float(rates.min())
 
 
 def slew_rate(time, values, start, stop, window=SLEW_WINDOW):
@@ -492,7 +492,8 @@ def int1_sequence():
             cycles.append(("hold", 0.0, HALF_CODE, 1))
     cycles.append(("base", 0.0, HALF_CODE, 1))
     cycles += [("lead", 0.0, code(2), 1), ("fill-", 0.0, code(8), 1), ("fill+", 0.0, code(0), 1),
-               ("fast-", 0.0, code(8), 1), ("fast+", 0.0, code(0), 1), ("slow-", 0.0, code(8), STRETCH)]
+               ("fast-", 0.0, code(8), 1), ("fast+", 0.0, code(0), 1), ("slow-", 0.0, code(8), STRETCH),
+               ("slow+", 0.0, code(0), STRETCH)]
     return cycles
 
 
@@ -564,7 +565,10 @@ def measure_int1(folder, corner, params):
     log("int1.input_gain " + " ".join(f"{u:+.3f}:{s:+.5f}" for u, s in zip(u_values, u_steps)) + f" V, slope {slope:.5f}")
 
     # settling and slew of the full-scale steps
-    fast, slow = raw[roles.index("fast-")], raw[roles.index("slow-")]
+    # The swing from a negative to a positive step is compared, so that the part of a step that
+    # does not depend on the DAC (offset and injection, which P2 doubled also changes) drops out.
+    fast = raw[roles.index("fast+")] - raw[roles.index("fast-")]
+    slow = raw[roles.index("slow+")] - raw[roles.index("slow-")]
     error = settling_error(fast, slow)
     enables = edges(waves["time"], waves["v(p2d)"], corner["vdd"] / 2, rising=True)
     rates = []
@@ -574,13 +578,13 @@ def measure_int1(folder, corner, params):
         if len(enable) != 1:
             raise MeasureError(f"{len(enable)} P2D rises in the {role} cycle")
         rates.append(slew_rate(waves["time"], x1, enable[0], falls[cycle]))
-    log(f"int1: full-scale step {fast:+.6f} V at the real clock and {slow:+.6f} V with P2 doubled, "
+    log(f"int1: full-scale swing {fast:+.6f} V at the real clock and {slow:+.6f} V with P2 doubled, "
         f"slew {rates[0]:.4g} and {rates[1]:.4g} V/s")
     params["int1"].update({"dac_unit_gain": [float(g) for g in gains],
                            "input_gain": {"u_v": u_values.tolist(), "step_v": u_steps.tolist()},
-                           "settle_error": error, "slew_v_per_s": min(rates)})
+                           "settle_error": error, "slew_v_per_s": slowest(rates)})
     log(f"int1.settle_error = {error:.4e} (reltol {INT1_RELTOL:g})")
-    log(f"int1.slew_v_per_s = {min(rates):.4e}")
+    log(f"int1.slew_v_per_s = {slowest(rates):.4e}")
 
     # supply runs, quasi-static
     # A 1 kHz tone is 2560 times slower than the clock, so runs at fixed supplies give its coefficient.
@@ -637,11 +641,11 @@ def measure_int2(folder, corner, params):
     if np.any(levels[fast] != levels[slow]):
         raise MeasureError("the fast and reference steps of int2 differ in x1")
     gain = float(np.mean(steps[slow] / levels[slow]))
-    errors = [settling_error(raw[f], raw[s]) for f, s in zip(fast, slow)]
-    params["int2"].update({"gain": gain, "settle_error": worst(errors)})
-    log(f"int2: x2 loses {lost:.3e} of itself each cycle (hold cycle)")
+    error = settling_error(raw[fast[1]] - raw[fast[0]], raw[slow[1]] - raw[slow[0]])
+    params["int2"].update({"gain": gain, "settle_error": error})
+    log(f"int2: x2 loses {lost:.3e} of itself each cycle (hold cycle), and steps by {1e3 * raw[offset - 1]:+.3f} mV at x1 = 0")
     log(f"int2.gain = {gain:.6f}")
-    log(f"int2.settle_error = {worst(errors):.4e}, worst of {', '.join(f'{error:.3e}' for error in errors)}")
+    log(f"int2.settle_error = {error:.4e}, from the swing of a negative and a positive step")
 
 
 def measure_otas(folder, corner, params):

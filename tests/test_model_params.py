@@ -163,12 +163,13 @@ def test_settling_error_is_positive_when_short():
         mp.settling_error(math.nan, 1.0)
 
 
-def test_worst_keeps_the_sign_in_either_order():
-    assert mp.worst([1e-4, -3e-4]) == -3e-4
-    assert mp.worst([-3e-4, 1e-4]) == -3e-4
-    assert mp.worst([2e-4, -1e-4]) == 2e-4
+def test_slowest_rate_in_either_order():
+    assert mp.slowest([9.4e7, 8.8e7]) == 8.8e7
+    assert mp.slowest([8.8e7, 9.4e7]) == 8.8e7
     with pytest.raises(MeasureError):
-        mp.worst([])
+        mp.slowest([])
+    with pytest.raises(MeasureError):
+        mp.slowest([9.4e7, math.nan])
 
 
 def test_slew_rate_of_a_known_ramp():
