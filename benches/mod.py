@@ -260,8 +260,13 @@ def model_error(corner, vin_fs, folder, mean):
     work = folder / "model"
     work.mkdir(exist_ok=True)
     print(f"mod: measuring the model's parameters at {corner['name']}", flush=True)
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    block = {"name": corner["name"], "header": corner["header"], "netlist": corner["netlist"], "vdd": float(corner["vdd"]),
+             "temp": float(corner["temp"]), "vrefp": float(corner["vrefp"]), "vrefn": float(corner["vrefn"]),
+             "vcm": float(corner["vcm"]), "sample": int(seed) if seed else 0}
     try:
-        params = load(model_params.measure(work, corner))
+        model_params.measure(work, block)
+        params = load(work / "params.json")
     except ParamsError as error:
         raise measure.MeasureError(f"model parameters: {error}") from None
     codes = dc_codes(params, vin_fs, cycles=DISCARD + COUNT, effects=[name for name in EFFECTS if name not in NOISE])

@@ -53,18 +53,19 @@ def dc_budget(params):
 
 def main():
     folder = Path(setting("DIR"))
-    corner = {"name": setting("CORNER"), "header": setting("HEADER"), "netlist": setting("NETLIST"), "vdd": setting("VDD"),
-              "vddd": setting("VDDD"), "vrefp": setting("VREFP"), "vrefn": setting("VREFN"), "vcm": setting("VCM"),
-              "temp": setting("TEMP")}
+    seed = setting("SEED", "")
+    corner = {"name": setting("CORNER"), "header": setting("HEADER"), "netlist": setting("NETLIST"),
+              "vdd": float(setting("VDD")), "temp": float(setting("TEMP")), "vrefp": float(setting("VREFP")),
+              "vrefn": float(setting("VREFN")), "vcm": float(setting("VCM")), "sample": int(seed) if seed else 0}
     fin = model_run.frequency(setting("FIN_HZ", "1k"))
     amplitude = float(setting("AMP_DBFS", "-3"))
 
     # Measure the parameters of this corner and sample on transistors
-    print(f"model: measuring parameters at {corner['name']}, seed {setting('SEED', '0')}", flush=True)
-    path = model_params.measure(folder, corner)
+    print(f"model: measuring parameters at {corner['name']}, sample {corner['sample']}", flush=True)
     try:
-        params = load(path)
-    except ParamsError as error:
+        model_params.measure(folder, corner)
+        params = load(folder / "params.json")
+    except (measure.MeasureError, ParamsError) as error:
         sys.exit(f"model: {error}")
 
     # Run the signal with every effect and keep its spectrum

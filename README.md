@@ -78,6 +78,18 @@ In that run the common mode of S sat 258 mV below and then 100 mV above VCM at s
 
 `loop1` opens OTA1's loop inside `nemsd_int1_core`, which the flat extracted netlist does not have, so its margins are those of the schematic core with the extracted cell beside it. The settling row of `signoff/nemsd_int1.toml` runs the same `settle` deck on the extracted integrator with the next stages as schematics. In the same `.ci/run` it gave 0.0013 % at tt_1v8_27, 0.013 % at ss_1v7_m40 and 0.0014 % at ff_1v9_105, and that configuration ended in SIGNOFF PASS, its planted fault (an open C1 top plate) caught by LVS. The modulator configuration ended in SIGNOFF FAIL on the common mode of S at ss_1v7_m40, which was then added to `signoff/pending`. A second `.ci/run` in a clean clone, at commit 56c5d74 with that pending list, gave the same figures and ended in SIGNOFF OPEN for the modulator and SIGNOFF PASS for the first integrator, so the rows left unmet are those two and the rows whose benches come later.
 
+### Behavioural model
+
+The model in `model/` runs the loop one cycle at a time as built, with every parameter measured on transistors at the same corner and mismatch sample. `benches/model_params.py` simulates the blocks through the corner's models and netlists (the extracted first integrator among them) and writes one parameter file, and the `model` bench then prints `sndr_db` at −3 dBFS and 1 kHz, `psrr_db` for a 10 mV tone on VDDA, and the error budget of each effect against the 25 µV rms in-band noise of the nemsd specification. Noise figures come from `.noise` and are estimates, because ngspice has no periodic noise analysis. `doc/model.md` describes the effects, the spectrum and the tests. You run it at one corner with `make model CORNER=ss_1v7_m40 FIN=1k AMP=-3`.
+
+`mod` runs the same parameter benches after its transient and prints `model_error_pct`, the distance between the model's sinc²-averaged code and the transistors' code at the same input and corner, with the noise effects off because the transient has none.
+
+### DWA logic
+
+`benches/dwa_sim.py` runs two Icarus testbenches in `tests/dwa/`. The first drives `rtl/nemsd_dwa.sv` with the thermometer sequence of `tests/cases/dwa_therm.txt` (bubbles, every count, long runs that wrap the pointer, and a reset in the middle) and compares SEL, CODE and the pointer with `model/dwa.py` in every cycle. The second powers up without reset, asserts reset between clock edges and counts unknown output bits from then on. `benches/dwa_flow.py` runs the kit's stock OpenROAD flow (sky130hd) on the logic with the constraints of `flow/constraint.sdc`, at the slow and fast Liberty corners with a 5 % derate, and prints setup and hold slack, route violations and power.
+
+The constraints come from the analog side. The comparator outputs are valid 11.75 ns less 1.30 ns ahead of P2 rise at the slowest corner and crossing measured, less a margin of 3 ns. SEL is due by the least P2D delay (20.5 ns, fast silicon, high supply and cold) less the 0.47 ns of SEL gating in the first integrator. Hold is checked from P2D rise, the earliest time a comparator output can move. The comment block of the SDC file names the runs behind each figure.
+
 ### Reading a modulator run
 
 `mod` prints one line a cycle with CODE, the count of SEL lines high at the DAC enable, the code that the tap voltages at the strobe give for S, S itself, its common mode and x1, and then its figures. The figures that show the run can be trusted are `dac_code_mismatches` and `dwa_sequence_errors` (both 0 in every run above), `reissued_bits` (the SEL and CODE bits that the `d_cosim` wrapper had to drive again, 0 in every run above) and `cosim_time_reversals` (the Icarus shim's reports of a rejected step, 106 at ss_1v7_m40 and none elsewhere, all about 1.4 ns after P2 rise, with no bit lost). `int1_cm_offset_mv` and `int2_cm_offset_mv` give each integrator's output common mode against VCM at the end of its phase, −23 to −42 mV for OTA1 and −14 to +23 mV for OTA2.
