@@ -255,7 +255,8 @@ def model_error(corner, vin_fs, folder, mean):
     """The model's averaged code at the same input and corner, against the transistors' code.
 
     The parameters are measured here, on the same netlists, and the noise effects stay off because
-    the transient has none.
+    the transient has none. The supply is held steady in the transient, so its coefficient is not
+    measured and the supply effect stays off too.
     """
     work = folder / "model"
     work.mkdir(exist_ok=True)
@@ -265,11 +266,11 @@ def model_error(corner, vin_fs, folder, mean):
              "temp": float(corner["temp"]), "vrefp": float(corner["vrefp"]), "vrefn": float(corner["vrefn"]),
              "vcm": float(corner["vcm"]), "sample": int(seed) if seed else 0}
     try:
-        model_params.measure(work, block)
+        model_params.measure(work, block, supply=False)
         params = load(work / "params.json")
     except ParamsError as error:
         raise measure.MeasureError(f"model parameters: {error}") from None
-    codes = dc_codes(params, vin_fs, cycles=DISCARD + COUNT, effects=[name for name in EFFECTS if name not in NOISE])
+    codes = dc_codes(params, vin_fs, cycles=DISCARD + COUNT, effects=[name for name in EFFECTS if name not in (*NOISE, "supply")])
     model_mean = measure.average_code(codes, DISCARD, COUNT)
     print("mod: model codes " + " ".join(map(str, codes)))
     print(f"model_mean_code_fs = {model_mean:.6f}")

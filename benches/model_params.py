@@ -535,7 +535,7 @@ def int1_steps(folder, corner, name, cycles, vdda, reltol, maxstep):
     return waves, x1, falls, samples[:-1], np.diff(samples)
 
 
-def measure_int1(folder, corner, params):
+def measure_int1(folder, corner, params, supply=True):
     reference = corner["vrefp"] - corner["vrefn"]
     cycles = int1_sequence()
     log(f"int1: {len(cycles)} cycles of the extracted first integrator, reltol {INT1_RELTOL:g}")
@@ -585,6 +585,11 @@ def measure_int1(folder, corner, params):
                            "settle_error": error, "slew_v_per_s": slowest(rates)})
     log(f"int1.settle_error = {error:.4e} (reltol {INT1_RELTOL:g})")
     log(f"int1.slew_v_per_s = {slowest(rates):.4e}")
+
+    if not supply:
+        params["supply"] = {"coefficient": 0.0}
+        log("supply.coefficient = 0.0, not measured; the caller leaves the supply effect off")
+        return
 
     # supply runs, quasi-static
     # A 1 kHz tone is 2560 times slower than the clock, so runs at fixed supplies give its coefficient.
@@ -780,8 +785,11 @@ def measure_quantizer(folder, corner, params):
     log("quantizer.thresholds_v = " + " ".join(f"{value:+.4f}" for value in thresholds))
 
 
-def measure(folder, corner):
-    """Simulate the blocks at this corner and sample, and write folder/params.json."""
+def measure(folder, corner, supply=True):
+    """Simulate the blocks at this corner and sample, and write folder/params.json.
+
+    With supply false the two supply runs are skipped and supply.coefficient is written as 0.0.
+    """
     folder = Path(folder)
     began, children = time.time(), child_seconds()
     params = {"corner": corner["name"], "sample": corner["sample"], "temperature_c": corner["temp"], "clock_hz": 1 / PERIOD,
@@ -789,7 +797,7 @@ def measure(folder, corner):
     measure_otas(folder, corner, params)
     measure_quantizer(folder, corner, params)
     measure_int2(folder, corner, params)
-    measure_int1(folder, corner, params)
+    measure_int1(folder, corner, params, supply)
     check_params(params)
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
     cpu = child_seconds() - children
