@@ -289,7 +289,14 @@ def main():
     start = run(corner, vin_fs, folder, reset)
     try:
         mean = figures(corner, vin_fs, folder, start, reset)
-        model_error(corner, vin_fs, folder, mean)
+
+        # Compare with the model in the nominal runs only
+        # The model-agreement row has no mismatch samples, and the comparison would add about five
+        # CPU minutes to each sample, already the longest runs of the bench.
+        if os.environ.get("SIGNOFF_SEED"):
+            print("mod: mismatch sample, so the model comparison is left to the nominal runs")
+        else:
+            model_error(corner, vin_fs, folder, mean)
     except measure.MeasureError as error:
         sys.exit(f"mod: {error}")
 
