@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M6 were found by the first runs of the model's parameter benches and of the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - E10
      - With mismatch, OTA1's input-referred offset, read from its summing nodes, spread from -5.8 to +4.6 mV over 4 samples at tt_1v8_27 and moved the averaged code by about 0.11 % FS a millivolt, so one sample missed the DC limit at 0.745 % FS. This is the failing case of row C3, now seen on transistors with the extracted integrator.
      - High
-     - Partly mended. The ``int1_offset`` bench splits the offset between the LVT input pair (about 3.5 mV) and the NMOS mirror and sinks (about 4.6 mV). OTA1 now has an L = 1 µm pair at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which brings the sigma from 5.63 to 1.91 mV at 67° of phase margin at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs is out of reach by sizing (three attempts in the own row int1_offset), so that row stays open in signoff/pending. In the ``.ci/run`` at commit 6842c89 the 4 modulator samples read 0.319, 0.120, 0.012 and 0.120 % FS with offsets of -2.00 to +1.86 mV, so dc_error_mismatch is met for these seeds. With 1.91 mV sigma and about 0.11 to 0.16 % FS a millivolt, a larger draw would still put roughly one sample in ten over 0.5 % FS, which is why the offset row stays listed. Chopping does not fit an amplifier whose summing nodes hold x1 while it idles.
+     - Partly mended. The ``int1_offset`` bench splits the offset between the LVT input pair (about 3.5 mV) and the NMOS mirror and sinks (about 4.6 mV). OTA1 now has an L = 1 µm pair at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which brings the sigma from 5.63 to 1.91 mV at 67° of phase margin at ss_1v7_m40. The wider pair and mirror of row M1 then brought it to 1.44 mV at 64.4°. The 1.1 mV that three sigma within the DC limit needs is out of reach by sizing (three attempts in the own row int1_offset), so that row stays open in signoff/pending. In the ``.ci/run`` at commit 6842c89 the 4 modulator samples read 0.319, 0.120, 0.012 and 0.120 % FS with offsets of -2.00 to +1.86 mV, so dc_error_mismatch is met for these seeds. With 1.91 mV sigma and about 0.11 to 0.16 % FS a millivolt, a larger draw would still put roughly one sample in ten over 0.5 % FS, which is why the offset row stays listed. Chopping does not fit an amplifier whose summing nodes hold x1 while it idles.
      - ``int1_offset`` sigma over 30 samples (own row int1_offset); ``mod`` dc_error_pct and int1_offset_mv, 4 samples at tt_1v8_27 (own row dc_error_mismatch)
    * - P1
      - With the decisions captured at P2 rise, every SEL and CODE change comes at the busiest edge of the cycle, so a step that ngspice rejects can still lose a bit in ``d_cosim``, and one lost CODE LSB in a centre cycle moves the sinc² average by 0.39 % FS.
@@ -157,3 +157,33 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Medium
      - The decision flops carry no reset, and while RST_N is low the comparator outputs pass straight to SEL, so no output is unknown. Since row E9 both integrators also idle through reset with their common-mode feedback preset, so x1 holds at zero and nothing clips.
      - ``mod`` with RST_N held for 16 cycles at ss_1v7_m40 (recovery_cycles, s_cm_offset_mv)
+   * - M1
+     - OTA1's in-band input-referred noise by ``.noise`` (39 Hz to 10 kHz, amplifier held on, an estimate) was 7.5e-10 V² at tt_1v8_27, above the whole 6.3e-10 V² in-band budget, about 95 % of it the flicker of the NMOS mirror (nfet_01v8, 6.3 µm by 1 µm).
+     - High
+     - Partly mended. A wider pair (gm/ID 16, 308 µm by 1 µm) lowers the gm ratio and its gate capacitance pays for a wider mirror (gm/ID 14, 14.8 µm by 1 µm), which gives 4.9e-10 V² at tt_1v8_27, 4.1e-10 at ss_1v7_m40 and 5.3e-10 at ff_1v9_105, with 61.7° of margin at ss_1v7_m40_low and the offset down to 1.44 mV sigma. A longer mirror (L = 2 µm, 2.2e-10 V²) took the margin to 42°. The mirror's noise and its pole both follow its gate area, so the 1.9e-10 V² that the budget allows needs another mirror topology. The sndr row stays open in signoff/pending.
+     - ``model`` sndr_db and its budget at every corner and sample (row sndr); ``loop1`` at every corner and crossing
+   * - M2
+     - The input-charge curve of int1 (row C2), read from x1 steps in a transient of the extracted integrator at reltol 1e-3, scattered by 0.3 to 0.8 mV about a straight line at tt_1v8_27, and the model turned that scatter into -63 dBc of harmonics (SNDR 62.9 dB with that effect alone). A differential input network with bottom-plate sampling is linear to far better than that, so the figure was the simulator's, not the circuit's.
+     - High
+     - See the row's status in the README. The curve is to be read from the input network alone with its summing nodes held, at a tolerance that resolves about 10 µV.
+     - ``model`` budget line of the input-charge curve at every corner and sample
+   * - M3
+     - The supply coefficient of the extracted first integrator, from x1 steps at VDDA ± 20 mV, was 6.6e-4 at tt_1v8_27 and 1.3e-3 at ss_1v7_m40 without mismatch, about 58 dB of rejection at ss against the 60 dB row, and 9.5e-3 in mismatch sample 1. It depends on the signal: the +0.355 V steps moved by 0.6 to 0.8 mV between the two supplies and the -0.355 V steps by 0.04 mV.
+     - High
+     - None yet. The mechanism has not been found. The row stays open in signoff/pending.
+     - ``model`` psrr_db at every corner and sample (row psrr)
+   * - M4
+     - The second integrator's gain read 0.954 at tt_1v8_27 and 0.949 at ss_1v7_m40 where Cs2 equals Ci2, and a held x2 changed by about 2 % of itself a cycle. The parameter file has no key for the hold change, so the model carries the gain and not the leak.
+     - Medium
+     - None yet. A gain of 0.95 on x2 moves the NTF zero by a few percent and costs little SQNR at OSR 128, which the model shows in its int2 row.
+     - ``model`` budget line of int2's coefficient
+   * - M5
+     - The parameter benches of one corner and sample cost 5 to 8 CPU minutes, against the 4 that the plan's CI budget allows for a model run, mostly in the quantizer staircase (60 clock cycles) and the two supply runs at reltol 1e-4.
+     - Low
+     - ``mod`` compares with the model in its nominal runs only and skips the supply runs, which it does not use.
+     - ``.ci/run`` wall time in the README
+   * - M6
+     - RST_N reaches the DWA flops without a synchroniser. A release close to a capture moves the first DWA cycle by one clock only, because the pointer stays at 0 until the capture after the running flag is set.
+     - Low
+     - None needed. The flow bounds RST_N to the registers at 20 ns and false-paths it to SEL and CODE.
+     - ``dwa_sim`` reset test (row dwa_reset); ``dwa_flow`` slack (rows dwa_setup_slack and dwa_hold_slack)
