@@ -24,6 +24,7 @@ DISCARD = 32
 COUNT = 128
 DC_INPUT_FS = -0.7
 OFFSET_SIGMA_V = 1.1e-3
+BUDGET_POINTS = 2 ** 19
 
 
 def setting(name, default=None):
@@ -86,7 +87,9 @@ def main():
     print(f"psrr_db = {model_run.psrr_db(params, fin, amplitude):.2f}", flush=True)
 
     # Run each effect alone
-    result = budget.budget(params, fin, amplitude, progress=lambda name: print(f"model: budget run {name}", flush=True))
+    # The budget shares need no 0.3 dB precision, so they run on a quarter of the points.
+    result = budget.budget(params, fin, amplitude, points=BUDGET_POINTS,
+                           progress=lambda name: print(f"model: budget run {name}", flush=True))
     for line in budget.table(result):
         print(line)
 
