@@ -39,6 +39,17 @@ INT1_RELTOL = 1e-3
 SUPPLY_RELTOL = 1e-4
 SLEW_WINDOW = 2e-9
 
+# Input charge deck
+# Inputs alternate in sign so that the charge integrators stay within about 2 V.
+CHARGE_INPUTS_V = (0.0, 0.71, -0.71, 0.5325, -0.5325, 0.355, -0.355, 0.1775, -0.1775)
+CHARGE_WARMUP = 2
+CHARGE_REPEAT = 3
+CHARGE_RELTOL = 1e-6
+CHARGE_AGREE = 20e-6
+NETWORK = ("Xdp1", "Xdte", "Xdtei", "Xdd1", "Xdd2", *(f"Xu{unit}" for unit in range(UNITS)),
+           "XMtrp", "XMtrn", "XMtsp", "XMtsn", *(f"XCip{unit}" for unit in range(UNITS)), *(f"XCin{unit}" for unit in range(UNITS)))
+KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1")
+
 # Second-integrator sequence, x1 per cycle after the warm-up
 # The zero after the first step holds x2 near 0.25 V, which gives the part of x2 lost each cycle.
 # The steps with P1 doubled follow the same two steps as the fast ones that they are compared with.
@@ -260,6 +271,51 @@ def input_gain(inputs, steps):
     return inputs[order], steps[order]
 
 
+def cycle_charges(time, current, instants):
+    """Charge of each interval between successive instants, trapezoidal over the simulated points."""
+    time, current, instants = (np.asarray(values, dtype=float) for values in (time, current, instants))
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise MeasureError("a charge needs a finite current at every time point")
+    if instants.size < 2 or np.any(np.diff(instants) <= 0) or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("the charge instants must ascend and lie inside the waveform")
+    grid = np.union1d(time, instants)
+    flow = np.interp(grid, time, current)
+    running = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (flow[1:] + flow[:-1]) / 2)])
+    return np.diff(np.interp(instants, grid, running))
+
+
+def charge_steps(charges, levels, ci1, warmup=CHARGE_WARMUP, repeat=CHARGE_REPEAT, agree=CHARGE_AGREE):
+    """Inputs ascending with their x1 steps, from the differential charge into the summing nodes.
+
+    charges[n] is the charge of the P2 of cycle n + 1, which carries the input levels[n + 1].
+    After the warm-up each input holds for repeat cycles. The first of them is dropped and the
+    others, which must agree within agree volts, are averaged.
+    """
+    charges, levels = np.asarray(charges, dtype=float), np.asarray(levels, dtype=float)
+    if charges.ndim != 1 or levels.shape != (charges.size + 1,) or not (np.all(np.isfinite(charges)) and np.all(np.isfinite(levels))):
+        raise MeasureError("the charges need one finite value per cycle after the first")
+    if not ci1 > 0 or warmup < 1 or repeat < 2 or (levels.size - warmup) % repeat:
+        raise MeasureError(f"{levels.size} cycles do not split into {warmup} warm-up cycles and groups of {repeat}")
+    steps = np.concatenate([[np.nan], -charges / ci1])
+    inputs, found = [], []
+    for first in range(warmup, levels.size, repeat):
+        group = levels[first:first + repeat]
+        if np.any(group != group[0]):
+            raise MeasureError(f"the input changes within the cycles from {first}")
+        kept = steps[first + 1:first + repeat]
+        if np.ptp(kept) > agree:
+            raise MeasureError(f"the steps at u = {group[0]:+.4f} V spread by {1e6 * np.ptp(kept):.1f} uV")
+        inputs.append(group[0])
+        found.append(float(np.mean(kept)))
+    return input_gain(inputs, found)
+
+
+def line_residual(inputs, steps):
+    """Largest distance of the steps from their least-squares straight line."""
+    inputs, steps = np.asarray(inputs, dtype=float), np.asarray(steps, dtype=float)
+    return float(np.max(np.abs(steps - np.polyval(np.polyfit(inputs, steps, 1), inputs))))
+
+
 def gain_slope(inputs, steps):
     """Slope of a straight-line fit of x1 step against input."""
     return float(np.polyfit(inputs, steps, 1)[0])
@@ -408,11 +464,49 @@ def c1_units(netlist_text):
 
 
 def subcircuit(text, name):
-    """One .subckt block of a netlist, by name."""
-    match = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}\b", text, re.MULTILINE | re.DOTALL)
+    """One .subckt block of a netlist, by name; the kit closes its cells with a bare .ends."""
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends(?: {name})?[ \t]*$", text, re.MULTILINE | re.DOTALL)
     if not match:
         raise MeasureError(f"no subcircuit {name}")
     return match.group(0)
+
+
+def instances(text, names):
+    """The lines that place the named instances, in the order given; each must appear once."""
+    lines = []
+    for name in names:
+        found = [line for line in text.splitlines() if line.split()[:1] == [name]]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} instances named {name}")
+        lines.append(found[0])
+    return lines
+
+
+def defines(text, name):
+    return re.search(rf"^\.subckt {name}\b", text, re.MULTILINE | re.IGNORECASE) is not None
+
+
+def charge_network(cell_text, netlist_text, kit_text):
+    """Switches, C1 and Ci1 of nemsd_int1_core as one subcircuit, with the cells that it places.
+
+    A cell that the netlist already defines is not repeated, because ngspice keeps only one.
+    """
+    core = subcircuit(cell_text, "nemsd_int1_core")
+    parts = [subcircuit(kit_text, name) for name in KIT_CELLS if not defines(netlist_text, name)]
+    parts += [subcircuit(cell_text, name) for name in ("nemsd_int1_tg", "nemsd_int1_unit") if not defines(netlist_text, name)]
+    ports = "VDDA VSS VINP VINN VREFP VREFN SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2A P2D SUMP SUMN OUTP OUTN"
+    parts.append("\n".join([f".subckt nemsd_int1_charge {ports}", *instances(core, NETWORK), ".ends nemsd_int1_charge"]))
+    return "\n\n".join(parts)
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise MeasureError(f"no standard-cell netlist {path}")
+    return path.read_text(errors="replace")
 
 
 # Parameter file
@@ -525,6 +619,48 @@ def int1_deck(corner, cycles, vdda, output, reltol, maxstep):
         "MAXSTEP": maxstep, "OUTPUT": output}), timing
 
 
+def charge_sequence():
+    """Input of each cycle of the charge deck: warm-up at zero, then each input repeated."""
+    return [0.0] * CHARGE_WARMUP + [u for u in CHARGE_INPUTS_V for _ in range(CHARGE_REPEAT)]
+
+
+def charge_deck(corner, levels, output, reltol, maxstep="2n"):
+    timing = clock([1] * len(levels))
+    vdd, vcm = corner["vdd"], corner["vcm"]
+
+    # Change the input in the middle of each P2, for the next cycle
+    input_changes = timing.starts[:-1] + timing.lows[:-1] / 2
+    network = charge_network((ROOT / "cells" / "nemsd_int1.spice").read_text(), Path(corner["netlist"]).read_text(errors="replace"),
+                             kit_library())
+    sources = [f"vsel{unit} sel{unit} 0 {vdd * HALF_CODE[unit]:g}" for unit in range(UNITS)]
+    readings = timing.rises + timing.highs / 2
+    stop = readings[-1] + 5e-9
+    text = fill((DECKS / "int1_charge.sp").read_text(), {
+        "HEADER": corner["header"], "NETLIST": corner["netlist"], "NETWORK": network,
+        "CLOCK": pwl(clock_points(timing, vdd)),
+        "INP": pwl(staircase([vcm + u / 2 for u in levels], input_changes)),
+        "INN": pwl(staircase([vcm - u / 2 for u in levels], input_changes)),
+        "SEL": "\n".join(sources), "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}", "MAXSTEP": maxstep, "OUTPUT": output})
+    return text, readings
+
+
+def measure_input_charge(folder, corner, reltol=CHARGE_RELTOL, name="int1_charge"):
+    """The input curve of int1 at half code, from the input network with its summing nodes held."""
+    levels = charge_sequence()
+    text, readings = charge_deck(corner, levels, f"{name}.txt", reltol)
+    log(f"int1: input charge, {len(CHARGE_INPUTS_V)} inputs of {CHARGE_REPEAT} cycles each, reltol {reltol:g}")
+    lines = run(folder, name, text)
+    ci1 = printed(lines, "ci1_f")
+    waves = read_waveforms(folder / f"{name}.txt", ["i(vsump)", "i(vsumn)"])
+    charges = cycle_charges(waves["time"], waves["i(vsump)"] - waves["i(vsumn)"], readings)
+    u_values, u_steps = charge_steps(charges, levels, ci1)
+    slope = gain_slope(u_values, u_steps)
+    log(f"int1: Ci1 {ci1:.5e} F per side from the kit's MIM model at this corner")
+    log("int1.input_gain " + " ".join(f"{u:+.4f}:{step:+.6f}" for u, step in zip(u_values, u_steps)) + f" V, slope {slope:.6f}")
+    log(f"int1: input curve within {1e6 * line_residual(u_values, u_steps):.2f} uV of a straight line")
+    return u_values, u_steps
+
+
 def int1_steps(folder, corner, name, cycles, vdda, reltol, maxstep):
     """x1 at each P2A fall and the step of each cycle after the first, with the waveforms."""
     text, timing = int1_deck(corner, cycles, vdda, f"{name}.txt", reltol, maxstep)
@@ -559,10 +695,13 @@ def measure_int1(folder, corner, params, supply=True):
     for unit, gain in enumerate(gains):
         log(f"int1.dac_unit_gain[{unit}] = {gain:.6f}")
 
-    # input gain at half code
-    u_values, u_steps = input_gain(INPUTS_V, steps[first:first + len(INPUTS_V)])
+    # input gain at half code, from the input network alone
+    loop_inputs, loop_steps = input_gain(INPUTS_V, steps[first:first + len(INPUTS_V)])
+    loop_slope = gain_slope(loop_inputs, loop_steps)
+    u_values, u_steps = measure_input_charge(folder, corner)
     slope = gain_slope(u_values, u_steps)
-    log("int1.input_gain " + " ".join(f"{u:+.3f}:{s:+.5f}" for u, s in zip(u_values, u_steps)) + f" V, slope {slope:.5f}")
+    log(f"int1: input slope {slope:.6f} with the summing nodes held, {loop_slope:.6f} in the integrator "
+        f"({100 * (slope / loop_slope - 1):+.3f} %)")
 
     # settling and slew of the full-scale steps
     # The swing from a negative to a positive step is compared, so that the part of a step that
