@@ -25,11 +25,10 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|
                      r"|[Uu]ndefined parameter|Unable to open|Too (few|many) parameters")
 
 # First-integrator sequences
-# Units 0 to 3 high is the half code of every input and unit cycle. The inputs are ordered so that
-# x1 stays within +-0.36 V, and the unit flips alternate in sign so that x1 stays within 0 to 0.25 V.
+# Units 0 to 3 high is the half code of every unit cycle. The unit flips alternate in sign so that
+# x1 stays within 0 to 0.25 V.
 HALF_CODE = (1, 1, 1, 1, 0, 0, 0, 0)
 WARMUP = 2
-INPUTS_V = (0.355, -0.71, 0.71, -0.355, 0.0)
 FLIP_ORDER = (0, 4, 1, 5, 2, 6, 3, 7)
 STRETCH = 2
 SUPPLY_STEP = 0.02
@@ -40,12 +39,15 @@ SUPPLY_RELTOL = 1e-4
 SLEW_WINDOW = 2e-9
 
 # Input charge deck
-# Inputs alternate in sign so that the charge integrators stay within about 2 V.
+# Inputs alternate in sign so that the integrator outputs stay within 1.5 V differential, because
+# the tolerances scale with the largest node voltage. Every input holds for two cycles, of which the
+# first keeps a trace of a few microvolts of the input before it.
 CHARGE_INPUTS_V = (0.0, 0.71, -0.71, 0.5325, -0.5325, 0.355, -0.355, 0.1775, -0.1775)
-CHARGE_WARMUP = 2
-CHARGE_REPEAT = 3
-CHARGE_RELTOL = 1e-6
+CHARGE_WARMUP = 1
+CHARGE_REPEAT = 2
+CHARGE_RELTOL = 1e-4
 CHARGE_AGREE = 20e-6
+CHARGE_CI = 1e-12
 NETWORK = ("Xdp1", "Xdte", "Xdtei", "Xdd1", "Xdd2", *(f"Xu{unit}" for unit in range(UNITS)),
            "XMtrp", "XMtrn", "XMtsp", "XMtsn", *(f"XCip{unit}" for unit in range(UNITS)), *(f"XCin{unit}" for unit in range(UNITS)))
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1")
@@ -271,25 +273,24 @@ def input_gain(inputs, steps):
     return inputs[order], steps[order]
 
 
-def cycle_charges(time, current, instants):
-    """Charge of each interval between successive instants, trapezoidal over the simulated points."""
-    time, current, instants = (np.asarray(values, dtype=float) for values in (time, current, instants))
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
-        raise MeasureError("a charge needs a finite current at every time point")
+def integrator_charges(time, outputs, instants, capacitance):
+    """Charge into a held node over each interval between successive instants, from its integrator output."""
+    time, outputs, instants = (np.asarray(values, dtype=float) for values in (time, outputs, instants))
+    if time.ndim != 1 or time.shape != outputs.shape or time.size < 2 or not np.all(np.isfinite(outputs)):
+        raise MeasureError("a charge needs a finite integrator output at every time point")
     if instants.size < 2 or np.any(np.diff(instants) <= 0) or instants[0] < time[0] or instants[-1] > time[-1]:
         raise MeasureError("the charge instants must ascend and lie inside the waveform")
-    grid = np.union1d(time, instants)
-    flow = np.interp(grid, time, current)
-    running = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (flow[1:] + flow[:-1]) / 2)])
-    return np.diff(np.interp(instants, grid, running))
+    if not capacitance > 0:
+        raise MeasureError("the integrator needs a positive capacitance")
+    return -capacitance * np.diff(np.interp(instants, time, outputs))
 
 
 def charge_steps(charges, levels, ci1, warmup=CHARGE_WARMUP, repeat=CHARGE_REPEAT, agree=CHARGE_AGREE):
     """Inputs ascending with their x1 steps, from the differential charge into the summing nodes.
 
     charges[n] is the charge of the P2 of cycle n + 1, which carries the input levels[n + 1].
-    After the warm-up each input holds for repeat cycles. The first of them is dropped and the
-    others, which must agree within agree volts, are averaged.
+    After the warm-up each input holds for repeat cycles, which must agree within agree volts. The
+    first of them, which keeps a trace of the input before it, is dropped and the others are averaged.
     """
     charges, levels = np.asarray(charges, dtype=float), np.asarray(levels, dtype=float)
     if charges.ndim != 1 or levels.shape != (charges.size + 1,) or not (np.all(np.isfinite(charges)) and np.all(np.isfinite(levels))):
@@ -302,18 +303,19 @@ def charge_steps(charges, levels, ci1, warmup=CHARGE_WARMUP, repeat=CHARGE_REPEA
         group = levels[first:first + repeat]
         if np.any(group != group[0]):
             raise MeasureError(f"the input changes within the cycles from {first}")
-        kept = steps[first + 1:first + repeat]
-        if np.ptp(kept) > agree:
-            raise MeasureError(f"the steps at u = {group[0]:+.4f} V spread by {1e6 * np.ptp(kept):.1f} uV")
+        if np.ptp(steps[first:first + repeat]) > agree:
+            raise MeasureError(f"the steps at u = {group[0]:+.4f} V spread by {1e6 * np.ptp(steps[first:first + repeat]):.1f} uV")
         inputs.append(group[0])
-        found.append(float(np.mean(kept)))
+        found.append(float(np.mean(steps[first + 1:first + repeat])))
     return input_gain(inputs, found)
 
 
-def line_residual(inputs, steps):
-    """Largest distance of the steps from their least-squares straight line."""
+def fit_residual(inputs, steps, degree=1):
+    """Largest distance of the steps from their least-squares polynomial of the given degree."""
     inputs, steps = np.asarray(inputs, dtype=float), np.asarray(steps, dtype=float)
-    return float(np.max(np.abs(steps - np.polyval(np.polyfit(inputs, steps, 1), inputs))))
+    if inputs.shape != steps.shape or inputs.size <= degree + 1:
+        raise MeasureError(f"a fit of degree {degree} needs more than {degree + 1} points")
+    return float(np.max(np.abs(steps - np.polyval(np.polyfit(inputs, steps, degree), inputs))))
 
 
 def gain_slope(inputs, steps):
@@ -569,15 +571,14 @@ def code(count):
 
 
 def int1_sequence():
-    """Cycles of the unit, input and settling deck as (role, input, SEL of units 0 to 7, P2 scale).
+    """Cycles of the unit and settling deck as (role, input, SEL of units 0 to 7, P2 scale).
 
     The hold cycle keeps half code while x1 sits at about 0.25 V, which gives the part of x1 that
     is lost each cycle, so that every step can be referred to x1 at zero before it. The reference
     step with P2 doubled follows the same two steps as the fast step that it is compared with,
     because a step keeps a trace of about 0.1 mV of the full-scale steps before it.
     """
-    cycles = [("warmup", 0.0, HALF_CODE, 1)] * WARMUP
-    cycles += [("input", u, HALF_CODE, 1) for u in INPUTS_V]
+    cycles = [("warmup", 0.0, HALF_CODE, 1)] * WARMUP + [("zero", 0.0, HALF_CODE, 1)]
     for unit in FLIP_ORDER:
         sel = list(HALF_CODE)
         sel[unit] = 1 - sel[unit]
@@ -640,7 +641,8 @@ def charge_deck(corner, levels, output, reltol, maxstep="2n"):
         "CLOCK": pwl(clock_points(timing, vdd)),
         "INP": pwl(staircase([vcm + u / 2 for u in levels], input_changes)),
         "INN": pwl(staircase([vcm - u / 2 for u in levels], input_changes)),
-        "SEL": "\n".join(sources), "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}", "MAXSTEP": maxstep, "OUTPUT": output})
+        "SEL": "\n".join(sources), "CINT": f"{CHARGE_CI:g}", "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}",
+        "MAXSTEP": maxstep, "OUTPUT": output})
     return text, readings
 
 
@@ -651,13 +653,14 @@ def measure_input_charge(folder, corner, reltol=CHARGE_RELTOL, name="int1_charge
     log(f"int1: input charge, {len(CHARGE_INPUTS_V)} inputs of {CHARGE_REPEAT} cycles each, reltol {reltol:g}")
     lines = run(folder, name, text)
     ci1 = printed(lines, "ci1_f")
-    waves = read_waveforms(folder / f"{name}.txt", ["i(vsump)", "i(vsumn)"])
-    charges = cycle_charges(waves["time"], waves["i(vsump)"] - waves["i(vsumn)"], readings)
+    waves = read_waveforms(folder / f"{name}.txt", ["v(intp)", "v(intn)"])
+    charges = integrator_charges(waves["time"], waves["v(intp)"] - waves["v(intn)"], readings, CHARGE_CI)
     u_values, u_steps = charge_steps(charges, levels, ci1)
     slope = gain_slope(u_values, u_steps)
     log(f"int1: Ci1 {ci1:.5e} F per side from the kit's MIM model at this corner")
-    log("int1.input_gain " + " ".join(f"{u:+.4f}:{step:+.6f}" for u, step in zip(u_values, u_steps)) + f" V, slope {slope:.6f}")
-    log(f"int1: input curve within {1e6 * line_residual(u_values, u_steps):.2f} uV of a straight line")
+    log("int1.input_gain " + " ".join(f"{u:+.4f}:{step:+.7f}" for u, step in zip(u_values, u_steps)) + f" V, slope {slope:.6f}")
+    log(f"int1: input curve within {1e6 * fit_residual(u_values, u_steps):.2f} uV of a straight line "
+        f"and {1e6 * fit_residual(u_values, u_steps, 3):.2f} uV of a cubic")
     return u_values, u_steps
 
 
@@ -681,8 +684,7 @@ def measure_int1(folder, corner, params, supply=True):
         log(f"int1: {role:7s} u {u:+.3f} V SEL {''.join(map(str, sel[::-1]))} from x1 {level * 1e3:+8.2f} mV, step {step * 1e3:+9.3f} mV")
 
     # refer every step to x1 at zero before it
-    first = roles.index("input")
-    bases = [raw[first + INPUTS_V.index(0.0)], raw[roles.index("base")]]
+    bases = [raw[roles.index("zero")], raw[roles.index("base")]]
     hold = roles.index("hold")
     lost = leak(bases, raw[hold], before[hold])
     steps = corrected(raw, before, lost)
@@ -691,17 +693,13 @@ def measure_int1(folder, corner, params, supply=True):
     # unit gains against the half-code cycles at zero input
     flips = [steps[roles.index(f"flip{unit}")] for unit in range(UNITS)]
     changes = [-2 if HALF_CODE[unit] else 2 for unit in range(UNITS)]
-    gains = unit_gains([steps[first + INPUTS_V.index(0.0)], steps[roles.index("base")]], flips, changes, reference)
+    gains = unit_gains([steps[roles.index("zero")], steps[roles.index("base")]], flips, changes, reference)
     for unit, gain in enumerate(gains):
         log(f"int1.dac_unit_gain[{unit}] = {gain:.6f}")
 
     # input gain at half code, from the input network alone
-    loop_inputs, loop_steps = input_gain(INPUTS_V, steps[first:first + len(INPUTS_V)])
-    loop_slope = gain_slope(loop_inputs, loop_steps)
     u_values, u_steps = measure_input_charge(folder, corner)
     slope = gain_slope(u_values, u_steps)
-    log(f"int1: input slope {slope:.6f} with the summing nodes held, {loop_slope:.6f} in the integrator "
-        f"({100 * (slope / loop_slope - 1):+.3f} %)")
 
     # settling and slew of the full-scale steps
     # The swing from a negative to a positive step is compared, so that the part of a step that
@@ -728,6 +726,7 @@ def measure_int1(folder, corner, params, supply=True):
     if not supply:
         params["supply"] = {"coefficient": 0.0}
         log("supply.coefficient = 0.0, not measured; the caller leaves the supply effect off")
+        log(f"int1: input slope {slope:.6f} with the summing nodes held, not compared in the integrator without the supply runs")
         return
 
     # supply runs, quasi-static
@@ -735,13 +734,19 @@ def measure_int1(folder, corner, params, supply=True):
     # These runs keep the header's reltol of 1e-4, because at 1e-3 a step moves by up to 0.7 mV
     # between runs that differ only by 40 mV of supply.
     cycles = supply_sequence()
-    supply_steps = []
+    supply_steps, loop_steps = [], []
     for name, sign in (("high", 1), ("low", -1)):
         vdda = corner["vdd"] + sign * SUPPLY_STEP
         log(f"int1: supply run at VDDA {vdda:g} V, {len(cycles)} cycles, reltol {SUPPLY_RELTOL:g}")
-        *_, steps = int1_steps(folder, corner, f"int1_supply_{name}", cycles, vdda, SUPPLY_RELTOL, "5n")
+        *_, before, steps = int1_steps(folder, corner, f"int1_supply_{name}", cycles, vdda, SUPPLY_RELTOL, "5n")
         supply_steps.append(steps[SUPPLY_WARMUP - 1:])
+        loop_steps.append(corrected(steps, before, lost)[SUPPLY_WARMUP - 1:])
         log("int1: input steps " + " ".join(f"{1e3 * step:+.4f}" for step in supply_steps[-1]) + " mV")
+
+    # compare the input slope with the integrator's own
+    loop_slope = gain_slope(SUPPLY_INPUTS_V, np.mean(loop_steps, axis=0))
+    log(f"int1: input slope {slope:.6f} with the summing nodes held, {loop_slope:.6f} in the integrator "
+        f"at the mean of the supply runs ({100 * (slope / loop_slope - 1):+.3f} %)")
     coefficient = supply_coefficient(supply_steps[0], supply_steps[1], 2 * SUPPLY_STEP, slope)
     params["supply"] = {"coefficient": coefficient}
     log(f"supply.coefficient = {coefficient:.4e} V/V, input-referred and quasi-static")

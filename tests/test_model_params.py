@@ -408,17 +408,19 @@ def test_charge_network_from_the_cell_text():
 
 # Input charge
 
-def test_cycle_charges_integrate_each_interval():
+def test_integrator_charges_from_output_steps():
     time = np.linspace(0.0, 4e-9, 401)
-    current = np.where((time > 0.5e-9) & (time < 1.5e-9), 2e-3, 0.0) - np.where((time > 2.5e-9) & (time < 3e-9), 1e-3, 0.0)
-    charges = mp.cycle_charges(time, current, [0.2e-9, 2e-9, 3.9e-9])
-    assert charges == pytest.approx([2e-12, -0.5e-12], rel=2e-2)
+    output = np.where(time > 1e-9, -0.5, 0.0) + np.where(time > 3e-9, 0.2, 0.0)
+    charges = mp.integrator_charges(time, output, [0.5e-9, 2e-9, 3.5e-9], 2e-12)
+    assert charges == pytest.approx([1e-12, -0.4e-12], rel=1e-9)
     with pytest.raises(MeasureError):
-        mp.cycle_charges(time, current, [2e-9, 1e-9])
+        mp.integrator_charges(time, output, [2e-9, 1e-9], 2e-12)
     with pytest.raises(MeasureError):
-        mp.cycle_charges(time, current, [0.0, 5e-9])
+        mp.integrator_charges(time, output, [0.0, 5e-9], 2e-12)
     with pytest.raises(MeasureError):
-        mp.cycle_charges(time, np.where(time > 1e-9, math.nan, 0.0), [0.0, 2e-9])
+        mp.integrator_charges(time, np.where(time > 1e-9, math.nan, 0.0), [0.0, 2e-9], 2e-12)
+    with pytest.raises(MeasureError):
+        mp.integrator_charges(time, output, [0.5e-9, 2e-9], 0.0)
 
 
 def charge_case(gain=0.98, ci1=1e-12):
@@ -432,9 +434,14 @@ def test_charge_steps_known_answer():
     inputs, steps = mp.charge_steps(charges, levels, ci1)
     assert inputs.tolist() == sorted(mp.CHARGE_INPUTS_V)
     assert steps == pytest.approx(0.98 * inputs, abs=1e-12)
-    assert mp.line_residual(inputs, steps) < 1e-12
+    assert mp.fit_residual(inputs, steps) < 1e-12
     bent = steps + 1e-5 * (inputs / 0.71) ** 2
-    assert 3e-6 < mp.line_residual(inputs, bent) < 1e-5
+    assert 3e-6 < mp.fit_residual(inputs, bent) < 1e-5
+    assert mp.fit_residual(inputs, bent, 3) < 1e-12
+    bent = steps + 1e-5 * (inputs / 0.71) ** 5
+    assert mp.fit_residual(inputs, bent, 3) < mp.fit_residual(inputs, bent) < 1e-5
+    with pytest.raises(MeasureError):
+        mp.fit_residual(inputs[:4], steps[:4], 3)
 
     # a charge into the held nodes raises x1 only when it is negative
     inputs, steps = mp.charge_steps(-charges, levels, ci1)
@@ -444,9 +451,14 @@ def test_charge_steps_known_answer():
 def test_charge_steps_drop_the_first_cycle_of_each_input():
     charges, levels, ci1 = charge_case()
     first = mp.CHARGE_WARMUP + mp.CHARGE_REPEAT * mp.CHARGE_INPUTS_V.index(0.71)
-    charges[first - 1] += 1e-13
+    charges[first - 1] += 1e-17
     inputs, steps = mp.charge_steps(charges, levels, ci1)
     assert steps[-1] == pytest.approx(0.98 * 0.71, abs=1e-12)
+
+    # a first cycle far from the kept one fails
+    charges[first - 1] += 1e-16
+    with pytest.raises(MeasureError):
+        mp.charge_steps(charges, levels, ci1)
 
 
 def test_charge_steps_refuse_garbled_input():

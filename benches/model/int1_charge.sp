@@ -27,13 +27,19 @@ rinn inn0 vinn 100
 xclk vdda 0 clk p1 p1a p2 p2a p2d p1bx p1abx p2bx p2abx p2dbx strobe nemsd_clkgen
 xnet vdda 0 vinp vinn vrefp vrefn sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2a p2d sump sumn outp outn nemsd_int1_charge
 
-* hold the summing nodes at VREFN in place of OTA1
-* OTA1 is left out because this curve is the input network's alone. The amplifier's gain, offset,
-* swing and settling are effects of their own and would otherwise be counted twice.
-vsump sump vrefn 0
-vsumn sumn vrefn 0
+* ideal integrators in place of OTA1
+* OTA1 is replaced here by an ideal held node, because this curve is the input network's alone. The
+* amplifier's gain, offset, swing and settling are effects of their own and would otherwise be
+* counted twice. The integrator keeps the charge in the circuit, where a held source would leave it
+* to a sum over time points.
+eintp intp vrefn vrefn sump 1e6
+cintp sump intp @CINT@
+rintp sump intp 1e13
+eintn intn vrefn vrefn sumn 1e6
+cintn sumn intn @CINT@
+rintn sumn intn 1e13
 
-* Ci1 between held nodes, for its capacitance at this corner
+* Ci1 between the held nodes and VREFN, for its capacitance at this corner
 voutp outp vrefn dc 0 ac 1
 voutn outn vrefn dc 0
 
@@ -48,8 +54,8 @@ ac lin 1 1meg 1meg
 let ci1_f = mag(i(voutp))/(2*pi*1meg)
 print ci1_f
 
-save vsump#branch vsumn#branch
+save intp intn
 tran 0.2n @STOP@ 0 @MAXSTEP@
-wrdata @OUTPUT@ i(vsump) i(vsumn)
+wrdata @OUTPUT@ v(intp) v(intn)
 .endc
 .end

@@ -66,7 +66,7 @@ The benches write one JSON file per corner and mismatch sample, in SI units. Vol
 | `supply` | the VDDA deviation times `supply.coefficient` added to u |
 | `int2_gain` | `int2.gain` as c1 in place of 1 |
 
-The `input_gain` effect applies the distortion of the input switches across ±0.71 V, as row C2 of the design review requires. Its step at u = 0 is removed because it holds the DAC units at half code and the offset, which have their own effects. The file gives no slew rate for OTA2, so the second integrator is not slewed. White noise keeps the in-band power of a .noise figure but not its flicker shape. `dwa=False` selects the units in thermometer order from unit 0.
+The `input_gain` effect applies the distortion of the input switches across ±0.71 V, as row C2 of the design review requires. Its step at u = 0 is removed because it holds the DAC units at half code and the offset, which have their own effects. The curve is measured on the input network alone (switches, C1 and their phase gates, with real clock phases), in which each summing node is held by an ideal integrator in place of OTA1. At tt_1v8_27 its nine points lie within about 4 µV of a straight line. The file gives no slew rate for OTA2, so the second integrator is not slewed. White noise keeps the in-band power of a .noise figure but not its flicker shape. `dwa=False` selects the units in thermometer order from unit 0.
 
 ## Spectrum and figures
 
