@@ -165,7 +165,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - M2
      - The input-charge curve of int1 (row C2), read from x1 steps in a transient of the extracted integrator at reltol 1e-3, scattered by 0.3 to 0.8 mV about a straight line at tt_1v8_27, and the model turned that scatter into -63 dBc of harmonics (SNDR 62.9 dB with that effect alone). A differential input network with bottom-plate sampling is linear to far better than that, so the figure was the simulator's, not the circuit's.
      - High
-     - See the row's status in the README. The curve is to be read from the input network alone with its summing nodes held, at a tolerance that resolves about 10 µV.
+     - The curve is read from the input network alone (the eight DAC units, their switches and the real phases), with each summing node held by an ideal integrator in place of OTA1 and read once a cycle in mid-P1. At reltol 1e-4 its nine points lie within 4.3 µV of a straight line in 43 to 46 s of CPU, and the effect's budget share at tt_1v8_27 fell to 2.3e-12 V² (0.4 %).
      - ``model`` budget line of the input-charge curve at every corner and sample
    * - M3
      - The supply coefficient of the extracted first integrator, from x1 steps at VDDA ± 20 mV, was 6.6e-4 at tt_1v8_27 and 1.3e-3 at ss_1v7_m40 without mismatch, about 58 dB of rejection at ss against the 60 dB row, and 9.5e-3 in mismatch sample 1. It depends on the signal: the +0.355 V steps moved by 0.6 to 0.8 mV between the two supplies and the -0.355 V steps by 0.04 mV.

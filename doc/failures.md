@@ -96,6 +96,6 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **False settling errors of about 1.3e-4.** The reference step had a different history from the real-clock step. The two are now compared as the swing between a negative and a positive step that follow the same earlier steps.
 
-**Input-charge curve at the simulator's floor.** Read from x1 steps of the extracted integrator at reltol 1e-3, the curve scattered by 0.3 to 0.8 mV, which the model turned into -63 dBc of harmonics. A held summing node whose current was integrated trapezoidally still scattered by 0.1 mV at reltol 1e-5, and a current-controlled copy into an ideal capacitor took seven times the Newton iterations.
+**Input curve of int1 buried in tolerance noise.** Read inside the extracted integrator at reltol 1e-3, the x1 steps scattered by 0.3 to 0.8 mV, which the model turned into -63 dBc of harmonics. With the summing nodes held by 0 V sources and their current summed trapezoidally, reltol 1e-5 still scattered by about 0.1 mV a cycle at 109 s of CPU, and a current-controlled copy into an ideal capacitor took seven times the Newton iterations. Each summing node is now held by an ideal integrator (a VCVS of gain 1e6 around 1 pF), whose output is read in mid-P1. The curve is within 4.3 µV of a straight line at reltol 1e-4, in 43 to 46 s of CPU.
 
 **Flow constraint on RST_N.** A first constraint bounded RST_N by `set_max_delay 20` to every endpoint, which reached the SEL outputs through their 370.6 ns output delay and gave -352 ns of setup slack. The bound now goes to the registers only, and RST_N is false-pathed to SEL and CODE.
