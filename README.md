@@ -119,10 +119,12 @@ Each run uses one thread, and the CPU minutes are the runs' wall times with eigh
 
 ## Running it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus library, Icarus Verilog, Magic, Netgen, KLayout and `signoff`, the project's sign-off command, and Python 3 with `venv`. The Makefile makes `build/venv` from `requirements.txt` (numpy, scipy, pytest, gdstk) on first use, so the two commands below need nothing else. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `d_cosim` Icarus library, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with `openroad` and `yosys`) and `signoff`, the project's sign-off command, and Python 3 with `venv`. The Makefile makes `build/venv` from `requirements.txt` (numpy, scipy, pytest, gdstk, matplotlib) on first use, so the two commands below need nothing else. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 `make mod` runs the whole modulator on transistors at the typical corner with a DC input of −0.7 FS and prints every cycle and the figures. Set `CORNER`, `VIN` and `RESET` (cycles with RST_N held, 0.25 by default) to choose others, for example `make mod CORNER=ss_1v7_m40 VIN=0.4`.
 
-`make check` is the test command. It builds the gm/ID tables, the device sizes, the logic and the first integrator's layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`: `nemsd.toml` (the modulator, kind models) and `nemsd_int1.toml` (the drawn first integrator, kind analog). `.ci/run` calls it and requires a verdict of PASS or OPEN from each.
+`make check` is the test command. It builds the gm/ID tables, the device sizes, the logic and the first integrator's layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`: `nemsd.toml` (the modulator, the model and the logic, kind models) and `nemsd_int1.toml` (the drawn first integrator, kind analog). `.ci/run` calls it and requires a verdict of PASS or OPEN from each. `make datasheet` then builds `doc/datasheet.md` and its plots from that run.
+
+`make model CORNER=ss_1v7_m40 FIN=1k AMP=-3` measures the model's parameters at one corner and prints SNDR, supply rejection and the budget. `make dwa` runs the logic's testbenches and `make flow` its OpenROAD flow.
 
 Other targets are `make gmid`, `make size` (writes `cells/sizes.spice` from `sizing/*.csv`; in CI it writes only `build/size/sizes.spice`, which signoff compares with the committed copy), `make rtl`, `make core` (draws `build/layout/nemsd_int1.gds`), `make layout-png` (its picture in `doc/`), `make pex` (extracts it and runs `settle` on the extracted netlist at `CORNER`), and `make settle`, `make loop1`, `make loop2`, `make offset`, `make clkgen` and `make cmp_hold` for one bench at `CORNER`. The crossings of supply, temperature and passives are run by hand from `crossings/nemsd_crossings.toml`, as `doc/crossings.md` describes.
