@@ -23,7 +23,7 @@ XMinp da INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} a
 XMinn db INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} ad={int1_in_w*0.29} as={int1_in_w*0.29} pd={2*(int1_in_w+0.29)} ps={2*(int1_in_w+0.29)}
 
 * mirror into low-voltage cascoded diodes, cascode gates on VCM
-* The mirror and sinks are standard VT, which match better than LVT, and their gate area sets most of the flicker noise.
+* The mirror and sinks are standard VT at gm/ID 10, which halves their share of the offset against LVT at gm/ID 15.
 XMcasda da VCM ea VSS sky130_fd_pr__nfet_01v8_lvt w={0.5*int1_cas_w} l={int1_cas_l} ad={0.5*int1_cas_w*0.29} as={0.5*int1_cas_w*0.29} pd={2*(0.5*int1_cas_w+0.29)} ps={2*(0.5*int1_cas_w+0.29)}
 XMdioa ea da sa VSS sky130_fd_pr__nfet_01v8 w={int1_dio_w} l={int1_dio_l} ad={int1_dio_w*0.29} as={int1_dio_w*0.29} pd={2*(int1_dio_w+0.29)} ps={2*(int1_dio_w+0.29)}
 XMswda sa ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

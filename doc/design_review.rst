@@ -135,7 +135,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - E10
      - With mismatch, OTA1's input-referred offset, read from its summing nodes, spread from -5.8 to +4.6 mV over 4 samples at tt_1v8_27 and moved the averaged code by about 0.11 % FS a millivolt, so one sample missed the DC limit at 0.745 % FS. This is the failing case of row C3, now seen on transistors with the extracted integrator.
      - High
-     - Partly mended. The ``int1_offset`` bench splits the offset between the LVT input pair (about 3.5 mV) and the NMOS mirror and sinks (about 4.6 mV). OTA1 now has an L = 1 µm pair at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which brings the sigma from 5.63 to 1.91 mV at 67° of phase margin at ss_1v7_m40. The wider pair and mirror of row M1 then brought it to 1.44 mV at 64.4°. The 1.1 mV that three sigma within the DC limit needs is out of reach by sizing (three attempts in the own row int1_offset), so that row stays open in signoff/pending. In the ``.ci/run`` at commit 6842c89 the 4 modulator samples read 0.319, 0.120, 0.012 and 0.120 % FS with offsets of -2.00 to +1.86 mV, so dc_error_mismatch is met for these seeds. With 1.91 mV sigma and about 0.11 to 0.16 % FS a millivolt, a larger draw would still put roughly one sample in ten over 0.5 % FS, which is why the offset row stays listed. Chopping does not fit an amplifier whose summing nodes hold x1 while it idles.
+     - Partly mended. The ``int1_offset`` bench splits the offset between the LVT input pair (about 3.5 mV) and the NMOS mirror and sinks (about 4.6 mV). OTA1 now has an L = 1 µm pair at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which brings the sigma from 5.63 to 1.91 mV at 67° of phase margin at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs is out of reach by sizing (three attempts in the own row int1_offset), so that row stays open in signoff/pending. In the ``.ci/run`` at commit 6842c89 the 4 modulator samples read 0.319, 0.120, 0.012 and 0.120 % FS with offsets of -2.00 to +1.86 mV, so dc_error_mismatch is met for these seeds. With 1.91 mV sigma and about 0.11 to 0.16 % FS a millivolt, a larger draw would still put roughly one sample in ten over 0.5 % FS, which is why the offset row stays listed. Chopping does not fit an amplifier whose summing nodes hold x1 while it idles.
      - ``int1_offset`` sigma over 30 samples (own row int1_offset); ``mod`` dc_error_pct and int1_offset_mv, 4 samples at tt_1v8_27 (own row dc_error_mismatch)
    * - P1
      - With the decisions captured at P2 rise, every SEL and CODE change comes at the busiest edge of the cycle, so a step that ngspice rejects can still lose a bit in ``d_cosim``, and one lost CODE LSB in a centre cycle moves the sinc² average by 0.39 % FS.
@@ -160,7 +160,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - M1
      - OTA1's in-band input-referred noise by ``.noise`` (39 Hz to 10 kHz, amplifier held on, an estimate) was 7.5e-10 V² at tt_1v8_27, above the whole 6.3e-10 V² in-band budget, about 95 % of it the flicker of the NMOS mirror (nfet_01v8, 6.3 µm by 1 µm).
      - High
-     - Partly mended. A wider pair (gm/ID 16, 308 µm by 1 µm) lowers the gm ratio and its gate capacitance pays for a wider mirror (gm/ID 14, 14.8 µm by 1 µm), which gives 4.9e-10 V² at tt_1v8_27, 4.1e-10 at ss_1v7_m40 and 5.3e-10 at ff_1v9_105, with 61.7° of margin at ss_1v7_m40_low and the offset down to 1.44 mV sigma. A longer mirror (L = 2 µm, 2.2e-10 V²) took the margin to 42°. The mirror's noise and its pole both follow its gate area, so the 1.9e-10 V² that the budget allows needs another mirror topology. The sndr row stays open in signoff/pending.
+     - Not mended yet. A wider pair (gm/ID 16, 308 µm by 1 µm), whose gate capacitance pays for a wider mirror (gm/ID 14, 14.8 µm by 1 µm), gave 4.9e-10 V² at tt_1v8_27 and 5.3e-10 at ff_1v9_105 with 61.7° of margin at ss_1v7_m40_low and 1.44 mV of offset sigma, but 85.2 dB at ff_1v9_105 and twice the run time of ``mod``, so it is recorded as the first attempt of the sndr row and not drawn. A longer mirror (L = 2 µm, 2.2e-10 V²) took the margin to 42°. The mirror's noise and its pole both follow its gate area, so the 1.9e-10 V² that the budget allows needs another mirror topology. The sndr row stays open in signoff/pending.
      - ``model`` sndr_db and its budget at every corner and sample (row sndr); ``loop1`` at every corner and crossing
    * - M2
      - The input-charge curve of int1 (row C2), read from x1 steps in a transient of the extracted integrator at reltol 1e-3, scattered by 0.3 to 0.8 mV about a straight line at tt_1v8_27, and the model turned that scatter into -63 dBc of harmonics (SNDR 62.9 dB with that effect alone). A differential input network with bottom-plate sampling is linear to far better than that, so the figure was the simulator's, not the circuit's.

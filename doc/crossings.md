@@ -23,14 +23,14 @@ Name every crossing in `--corner`, because a row with samples otherwise runs at 
 
 | Crossing | `clkgen` strobe misses, rise after P1A fall / fall after P2D rise (ns) | `cmp_hold` held changes | `offset` sigma and mean, 3 samples (mV) | `loop1` margin, differential / common mode (°) | `loop2` margin, differential / common mode (°) | `settle` error (%), P2D delay (ns) |
 |---|---|---|---|---|---|---|
-| `ss_1v7_105` | 0, 1.00 / 0.102 | 0 | 4.00, −44.0 | 68.3 / 88.5 | 91.0 / 89.1 | 0.0040, 36.8 |
-| `ff_1v7_105` | 0, 0.73 / 0.070 | 0 | 4.10, −51.9 | 68.4 / 88.4 | 86.7 / 88.7 | 0.0031, 23.6 |
-| `ff_1v9_m40` | 0, 0.49 / 0.055 | 0 | 3.58, −60.2 | 63.9 / 87.0 | 85.5 / 87.9 | 0.0029, 20.5 |
-| `ss_1v7_m40_low` | 0, 0.81 / 0.091 | 0 | 4.09, −58.3 | 61.7 / 85.2 | 89.6 / 88.5 | 0.0038, 23.0 |
-| `ff_1v9_105_high` | 0, 0.63 / 0.060 | 0 | 3.99, −43.4 | 69.5 / 88.5 | 87.2 / 88.8 | 0.0016, 35.8 |
+| `ss_1v7_105` | 0, 1.00 / 0.102 | 0 | 4.00, −44.0 | 74.5 / 89.7 | 91.0 / 89.1 | 0.0040, 36.8 |
+| `ff_1v7_105` | 0, 0.73 / 0.070 | 0 | 4.10, −51.9 | 79.0 / 89.4 | 86.7 / 88.7 | 0.0031, 23.6 |
+| `ff_1v9_m40` | 0, 0.49 / 0.055 | 0 | 3.58, −60.2 | 69.7 / 87.5 | 85.5 / 87.9 | 0.0029, 20.5 |
+| `ss_1v7_m40_low` | 0, 0.81 / 0.091 | 0 | 4.09, −58.3 | 63.7 / 85.7 | 89.6 / 88.5 | 0.0038, 23.0 |
+| `ff_1v9_105_high` | 0, 0.63 / 0.060 | 0 | 3.99, −43.4 | 79.2 / 89.3 | 87.2 / 88.8 | 0.0016, 35.8 |
 
-Every block works at every crossing and meets the rows of its locked corners there. The smallest margin is the differential loop of OTA1 at slow silicon, low supply, cold and low passives, 61.7° against 60°, where the low capacitors raise the feedback factor and with it the crossover, and the slow, cold devices put the mirror pole lowest. The shortest P2D delay, 20.5 ns at fast silicon, high supply and cold, is still above the 20 ns that OTA1's settling budget assumes.
+Every block works at every crossing and meets the rows of its locked corners there. The smallest margin is the differential loop of OTA1 at slow silicon, low supply, cold and low passives, 63.7° against 60°, where the low capacitors raise the feedback factor and with it the crossover, and the slow, cold devices put the mirror pole lowest. The shortest P2D delay, 20.5 ns at fast silicon, high supply and cold, is still above the 20 ns that OTA1's settling budget assumes.
 
-The `clkgen` runs were made before the tap decoupling of the ladder changed, which does not load STROBE. The `offset` means are those of this bench, in which one comparator kicks S while the taps are decoupled for eight, and only the sigma is judged. The `loop1`, `loop2` and `settle` runs were repeated after OTA1 was sized for offset (a 1 µm input pair and a 1 µm standard-VT mirror) and given its reset switches, on the circuits of commit 6842c89. The `loop1` column was run once more after the pair and mirror of OTA1 were widened for flicker noise (review row M1), and `loop2` and `settle` were not rerun after that change. The other columns come from the earlier runs, on blocks that have not changed since.
+The `clkgen` runs were made before the tap decoupling of the ladder changed, which does not load STROBE. The `offset` means are those of this bench, in which one comparator kicks S while the taps are decoupled for eight, and only the sigma is judged. The `loop1`, `loop2` and `settle` runs were repeated after OTA1 was sized for offset (a 1 µm input pair and a 1 µm standard-VT mirror) and given its reset switches, on the circuits of commit 6842c89. The other columns come from the earlier runs, on blocks that have not changed since.
 
 The first integrator was run as a schematic here. Its drawn and extracted netlist is judged at the locked corners in `signoff/nemsd_int1.toml`.

@@ -10,7 +10,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Settling margin at the slow corner.** With units of 5 µA, `settle` gave 0.038 % at ss_1v7_m40, which left the extracted integrator little room under 0.05 %. At the real clock x1 still crept by 0.4 mV through the last 60 ns of P2, while OTA1's output common mode rose from 53 mV below VCM toward its settled level and raised the amplifier's gain at the low output. OTA1's unit current went to 7 µA (tail 56 µA and 56 µA at each output while on), which brought the schematic to 0.010 % at ss_1v7_m40 and 0.003 % at ss, 1.7 V, 105 °C. The power at tt_1v8_27 rose from 0.19 to 0.25 mW.
 
-**DC error with mismatch.** In four mismatch samples at tt_1v8_27 with the extracted integrator, `mod` gave 0.288 to 0.745 % FS, one sample over the 0.5 % FS limit. OTA1's input-referred offset, read from its summing nodes, spread from −5.8 to +4.6 mV and moved the averaged code by about 0.11 % FS a millivolt. The `int1_offset` bench (OTA1 alone in ideal feedback, 30 samples) put its sigma at 5.63 mV. Enlarging one group of devices at a time gave about 3.5 mV for the LVT pMOS pair and 4.6 mV for the NMOS mirror and sinks, and nothing for the sources and cascodes. The kit's threshold mismatch of pfet_01v8_lvt is 2.4 times that of pfet_01v8, but a pfet_01v8 pair lost OTA1's output common mode by 0.7 V at ss_1v7_m40 for lack of headroom above inputs at 0.4 V. An L = 1 µm pair with an LVT mirror of L = 1 µm at gm/ID 8 gave 3.09 mV, and one sample of the modulator still read +5.7 mV and 0.529 % FS. An LVT mirror of L = 2 µm at gm/ID 6 gave 2.14 mV but moved the mirror pole near crossover, with 52° of margin at ss_1v7_m40. The drawn OTA1 now has a pair of 135 µm by 1 µm at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which gives 1.91 mV and 67° at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs was not reached by sizing, because a larger pair adds gate capacitance on the summing nodes and a slower mirror costs phase margin. Chopping OTA1 was not tried, because in P1 the idle amplifier's summing nodes hold x1, and swapping the input gates between them would share the gate charge and leak a large part of x1 each cycle. In the `.ci/run` at commit 6842c89 the four modulator samples read 0.012 to 0.319 % FS, within the limit, and the offset row stays open with its three attempts recorded in `doc/attempts/`. The flicker sizing of OTA1 (below) later brought the offset to 1.44 mV sigma.
+**DC error with mismatch.** In four mismatch samples at tt_1v8_27 with the extracted integrator, `mod` gave 0.288 to 0.745 % FS, one sample over the 0.5 % FS limit. OTA1's input-referred offset, read from its summing nodes, spread from −5.8 to +4.6 mV and moved the averaged code by about 0.11 % FS a millivolt. The `int1_offset` bench (OTA1 alone in ideal feedback, 30 samples) put its sigma at 5.63 mV. Enlarging one group of devices at a time gave about 3.5 mV for the LVT pMOS pair and 4.6 mV for the NMOS mirror and sinks, and nothing for the sources and cascodes. The kit's threshold mismatch of pfet_01v8_lvt is 2.4 times that of pfet_01v8, but a pfet_01v8 pair lost OTA1's output common mode by 0.7 V at ss_1v7_m40 for lack of headroom above inputs at 0.4 V. An L = 1 µm pair with an LVT mirror of L = 1 µm at gm/ID 8 gave 3.09 mV, and one sample of the modulator still read +5.7 mV and 0.529 % FS. An LVT mirror of L = 2 µm at gm/ID 6 gave 2.14 mV but moved the mirror pole near crossover, with 52° of margin at ss_1v7_m40. The drawn OTA1 now has a pair of 135 µm by 1 µm at gm/ID 14 and a standard-VT mirror of L = 1 µm at gm/ID 10, which gives 1.91 mV and 67° at ss_1v7_m40. The 1.1 mV that three sigma within the DC limit needs was not reached by sizing, because a larger pair adds gate capacitance on the summing nodes and a slower mirror costs phase margin. Chopping OTA1 was not tried, because in P1 the idle amplifier's summing nodes hold x1, and swapping the input gates between them would share the gate charge and leak a large part of x1 each cycle. In the `.ci/run` at commit 6842c89 the four modulator samples read 0.012 to 0.319 % FS, within the limit, and the offset row stays open with its three attempts recorded in `doc/attempts/`.
 
 **Common mode of S at power-up.** At ss_1v7_m40 the common mode of S sat 258 mV below and then 100 mV above VCM at the strobes of cycles 1 and 2 after the supply ramp, against the 90 mV bound of its own row. The clock generator rests in P2 while CLK is low, so OTA1 was on through the whole ramp while its CS was never refreshed. Its outputs ended the ramp at 0.09 V, with the CMFB gate 0.09 V above VBP1 and the summing nodes near 0.48 V. When the clock started, the outputs returned to VCM and carried the floating summing nodes to 1.2 V, out of the input pair's range, and in the next P2 x1 ran to VDDA with both outputs. The Cs2 bottom plates took the same step, and OTA2's outputs also sat at VDDA in the first P1. Keeping OTA1 idle through reset was not enough. Its floating CMFB gate, coupled to VDDA through the source gates, ended the ramp at 1.13 V, and OTA1's output common mode woke 467 mV low. With that gate held at VBP1, the summing nodes still ended the ramp near 0.85 V, and x1 ran to VDDA at the first P2. While RST_N is low both amplifiers now idle with their outputs at VCM, each CMFB gate is held at its VBP, and OTA1's summing nodes are held at VREFN, so CC and Ci1 start at their working charge. The common mode of S now stays within 5 mV of VCM from the first strobe at ss_1v7_m40. A first version gated P2 with a nand2_1 in place of the inv_2 that drives p2b. The slower power-switch edges doubled the cycle-to-cycle spread of OTA1's output common mode to 15 mV at ss_1v7_m40, and `startup_cycles` went to 88. The gate now sits ahead of the inv_2.
 
@@ -84,7 +84,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 ## Model and logic
 
-**OTA1 flicker noise over the budget.** The model's parameter bench put OTA1's in-band input-referred noise at 7.5e-10 V² at tt_1v8_27 (`.noise` with the amplifier held on, an estimate), above the whole in-band budget of 6.3e-10 V². Enlarging one group of devices at a time in a copy of the noise deck put about 95 % of it in the flicker of the NMOS mirror and sinks. The mirror's noise and its pole both follow its gate area, and the wake-up loop at ss_1v7_m40_low had 3.7° to spare, so the mirror could not grow enough alone: L = 2 µm gave 2.2e-10 V² at 42°. A pair at gm/ID 16 (308 µm by 1 µm), whose lower gm ratio and larger gate capacitance make room for a mirror at gm/ID 14, gives 4.9e-10 V² with 61.7° at ss_1v7_m40_low, settling and offset kept. Reaching the 1.9e-10 V² of the budget needs another mirror topology.
+**OTA1 flicker noise over the budget.** The model's parameter bench put OTA1's in-band input-referred noise at 7.5e-10 V² at tt_1v8_27 (`.noise` with the amplifier held on, an estimate), above the whole in-band budget of 6.3e-10 V². Enlarging one group of devices at a time in a copy of the noise deck put about 95 % of it in the flicker of the NMOS mirror and sinks. The mirror's noise and its pole both follow its gate area, and the wake-up loop at ss_1v7_m40_low had 3.7° to spare, so the mirror could not grow enough alone: L = 2 µm gave 2.2e-10 V² at 42°. A pair at gm/ID 16 (308 µm by 1 µm), whose lower gm ratio and larger gate capacitance make room for a mirror at gm/ID 14, gives 4.9e-10 V² with 61.7° at ss_1v7_m40_low, settling kept and the offset down to 1.44 mV. It still gave 85.2 dB at ff_1v9_105, and the larger extracted integrator took the `mod` transient from 8 to 18 minutes on an idle machine, which the mismatch samples of CI cannot afford under their 45-minute limit, so it was not drawn (`doc/attempts/sndr-1.md`). Reaching the 1.9e-10 V² of the budget needs another mirror topology.
 
 **Quantizer thresholds at 0.69 times their taps in the parameter bench.** With x2 driven from 100 Ω sources the comparators' kick did not move x2, and the thresholds came out far from those of the modulator. A live OTA2 drives x2 in the deck now, and the thresholds sit at 0.9 to 1.1 times their taps.
 
