@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M6 were found by the first runs of the model's parameter benches and of the logic's flow.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M7 were found by the first runs of the model's parameter benches and of the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Low
      - None needed. The flow bounds RST_N to the registers at 20 ns and false-paths it to SEL and CODE.
      - ``dwa_sim`` reset test (row dwa_reset); ``dwa_flow`` slack (rows dwa_setup_slack and dwa_hold_slack)
+   * - M7
+     - The model's input gain comes from the held input network and its DAC unit gains from the extracted integrator, and the two disagree by 0.03 to 0.39 % in slope across four mismatch samples at tt_1v8_27. A 0.3 % ratio between input and DAC gain alone moves the averaged code at -0.7 FS by about 0.2 % FS. On the tried sizes of row M1 the model read 0.325 % FS of DC error at ff_1v9_105 where the transistors read about 0.10, and at tt_1v8_27 model and transistors read -0.6991 and -0.7009 FS, 0.18 % FS apart against the 0.2 % FS of the model-agreement row.
+     - Medium
+     - None yet. Both gains should come from one reference, for example the DAC units measured in the held network beside the input, with the integrator's own gain applied to both.
+     - ``mod`` model_error_pct at every corner (row model_agreement)
