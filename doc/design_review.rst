@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M7 were found by the first runs of the model's parameter benches and of the logic's flow.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M8 were found by the first runs of the model's parameter benches and of the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Medium
      - None yet. Both gains should come from one reference, for example the DAC units measured in the held network beside the input, with the integrator's own gain applied to both.
      - ``mod`` model_error_pct at every corner (row model_agreement)
+   * - M8
+     - In mismatch sample 1 at ff_1v9_105 the quantizer deck of the model's parameter bench stopped with a comparator output between 20 % and 80 % of the supply at a read point. A bisection step had put the input close enough to that comparator's threshold to leave its decision unresolved at the read, and the bench fails rather than guess the bit.
+     - Medium
+     - None yet. The bisection can step its input off a point that left any comparator undecided, or read the outputs later in P2, where the latch has had longer to resolve.
+     - ``model`` at every corner and sample (rows sndr and psrr)

@@ -15,6 +15,37 @@ nemsd is a second-order, 9-level, feedforward switched-capacitor delta-sigma mod
      │   clkgen: P1 P1A P2 P2A P2D STROBE     bias: IBIAS ─► VBP1 VBP2
 ```
 
+## Results
+
+The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit 5be9a15. The first integrator is its drawn and extracted layout (capacitance only) in every modulator bench, and every other block is its schematic. `loop1` opens OTA1's loop in the schematic core beside the extracted cell. The model takes its parameters from transistor runs at the same corner and sample, with the extracted first integrator. The run's `spec/table.md` lists every value, and `make datasheet` turns it into `doc/datasheet.md`.
+
+| Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Status |
+|---|---|---|---|---|---|---|
+| SNDR at −3 dBFS, 1 kHz, 4 samples (`model`) | ≥ 86 dB | 84.32 to 84.38 | 85.42 to 85.50 | 83.12 to 83.21 (3 samples) | model | missed |
+| Supply rejection, 10 mV at 1 kHz, 4 samples (`model`) | ≥ 60 dB | 40.5 to 66.9 | 45.2 to 59.7 | 42.4 to 60.1 (3 samples) | model, coefficient from the extracted integrator | missed |
+| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.138 | 0.144 | 0.415 | model and extracted | missed at ff |
+| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.090 | 0.072 | 0.102 | extracted | met |
+| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.066 | | | extracted | met |
+| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | @DCMM@ | | | extracted | @DCMM_STATUS@ |
+| Start-up (`mod`) | ≤ 32 cycles | 4 | 3 | 4 | extracted | met |
+| Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.274 | | | extracted | met |
+| Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00005 | 0.0136, and 0.0064 at 105 °C | 0.0035 | extracted | met |
+| OTA1 phase margin, differential and common mode (`loop1`) | ≥ 60 and ≥ 45° | 73.3 and 88.6 | 67.3 and 87.5 | 75.5 and 88.6 | schematic core | met |
+| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.8 and 88.2 | 91.3 and 89.7 | 85.7 and 88.5 | schematic | met |
+| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 4.93 | 5.50 | 4.55 | schematic | met |
+| OTA1 offset sigma, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | @I1OFF@ | | | schematic | missed, out of reach |
+| SEL count against CODE, DWA window, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | met |
+| Common mode of S at the strobe from cycle 2 (`mod`, own row) | ≤ 90 mV | 7.1 | 11.1 | 9.0 | extracted | met |
+| Strobe window and held decisions (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | met |
+| DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | met |
+| DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 7.12 ns (slow), 0.36 ns (fast), 0 | | | logic, routed | met |
+
+In mismatch sample 1 at ff_1v9_105 the model bench stopped, because a comparator output of its quantizer deck sat between 20 % and 80 % of the supply at a read point (a decision left metastable by a bisection step near the threshold), so that item has no figure. The SNDR misses by 0.5 to 2.9 dB because OTA1's in-band noise, a `.noise` estimate with the amplifier held on, is 7.5e-10 V² at tt_1v8_27, more than the whole budget of (25.1 µV)² = 6.3e-10 V². The `model` budget puts about 95 % of it in the flicker of OTA1's NMOS mirror. A wider pair and mirror cut it to 4.9e-10 V² but still gave 85.2 dB at ff_1v9_105 and more than doubled the run time of `mod`, so it is recorded in `doc/attempts/sndr-1.md` and not drawn (review row M1). The supply rejection misses because the supply coefficient of the extracted first integrator depends on the signal and reaches 9.5e-3 in one mismatch sample (row M3). The model's DC code differs from the transistors' by 0.415 % FS at ff_1v9_105, because its input gain and its DAC gains come from two different benches (row M7). All three rows stand in `signoff/pending` with these figures.
+
+@VERDICTS@
+
+## Design
+
 | Block | Cell | Contents |
 |---|---|---|
 | First integrator | `nemsd_int1` | OTA1 with SC CMFB, C1 as 16 units of 125 fF in eight DAC unit subcircuits, Ci1 = 1 pF, switches, SEL gating in kit cells; drawn and extracted |
@@ -41,43 +72,6 @@ The comparators strobe just after P1A fall and reset from P2D rise to the next s
 | RST_N | input | active low |
 | CODE[3:0] | output | 0 to 8, held for one cycle from P2 rise |
 
-## Results
-
-The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit 78bc710, whose circuits and benches are those of this commit. The first integrator is the drawn and extracted layout (capacitance only) and every other block is its schematic. The run's `spec/table.md` lists every value. The model, the DWA logic's own bench and flow, and the datasheet are not built yet, so SNDR, supply rejection, model agreement and the logic's rows have no figure.
-
-| Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Status |
-|---|---|---|---|---|---|
-| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.108 | 0.096 | 0.138 | met |
-| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.096 and 0.090 | | | met |
-| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | 0.288 to 0.745 | | | missed in 1 sample |
-| Start-up (`mod`) | ≤ 32 cycles | 7 | 10 | 8 | met |
-| Power (`mod`, 0 FS) | ≤ 0.6 mW | 0.286 | | | met |
-| Settling error after turn-on (`settle`, extracted integrator) | ≤ 0.05 % | 0.0013 | 0.013, and 0.0049 at 105 °C | 0.0014 | met |
-| OTA1 phase margin, differential and common mode (`loop1`, schematic core) | ≥ 60 and ≥ 45° | 92.6 and 89.8 | 84.1 and 89.1 | 87.8 and 89.2 | met |
-| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.9 and 88.2 | 91.7 and 89.8 | 85.7 and 88.5 | met |
-| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 4.93 | 5.50 | 4.55 | met |
-| Strobe outside its window (`clkgen`, own row) | 0 cycles | 0 | 0 | 0 | met |
-| Held decision changed by the reset (`cmp_hold`, own row) | 0 | 0 | 0 | 0 | met |
-| SEL count at the DAC enable against CODE (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | met |
-| SEL window against the DWA pointer (`mod`, own row) | 0 cycles | 0 | 0 | 0 | met |
-| Code more than one step from what S and the taps give (`mod`, own row) | 0 cycles | 0 | 0 | 0 | met |
-| Common mode of S at the strobe from cycle 2 (`mod`, own row) | ≤ 90 mV | 73.2 | 100.1 | 64.7 | missed at ss |
-
-The DC error with mismatch follows OTA1's input-referred offset, which `mod` reads from the integrator's summing nodes (`int1_offset_mv`): −5.8 to +4.6 mV over the four samples, moving the averaged code by about 1.1 times that in % FS. That is the case that review row C3 foresaw, and it needs the offset near 1.3 mV sigma. The row stays open in `signoff/pending`.
-
-In that run the common mode of S sat 258 mV below and then 100 mV above VCM at ss_1v7_m40 in the first two cycles after power-up, because OTA1 ran through the supply ramp with its common-mode feedback unset. Both integrators now idle through reset with their common-mode feedback and OTA1's summing nodes preset, so the loop starts from its working charge. The `mod` figures below come from `signoff sim` runs on the current circuits, with the extracted integrator, and not from a `.ci/run`.
-
-| Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 |
-|---|---|---|---|---|
-| Common mode of S at the strobe from cycle 2 | ≤ 90 mV | 11.8 | 4.9 | 20.3 |
-| DC error at −0.7 FS | ≤ 0.5 %FS | 0.096 | 0.078 | 0.114 |
-| DC error at 0 and +0.4 FS | ≤ 0.5 %FS | 0.078 and 0.060 | | |
-| Start-up | ≤ 32 cycles | 4 | 3 | 4 |
-| Power at 0 FS | ≤ 0.6 mW | 0.279 | | |
-| SEL count against CODE, DWA window, quantizer misses | 0 cycles | 0 | 0 | 0 |
-
-`loop1` opens OTA1's loop inside `nemsd_int1_core`, which the flat extracted netlist does not have, so its margins are those of the schematic core with the extracted cell beside it. The settling row of `signoff/nemsd_int1.toml` runs the same `settle` deck on the extracted integrator with the next stages as schematics. In the same `.ci/run` it gave 0.0013 % at tt_1v8_27, 0.013 % at ss_1v7_m40 and 0.0014 % at ff_1v9_105, and that configuration ended in SIGNOFF PASS, its planted fault (an open C1 top plate) caught by LVS. The modulator configuration ended in SIGNOFF FAIL on the common mode of S at ss_1v7_m40, which was then added to `signoff/pending`. A second `.ci/run` in a clean clone, at commit 56c5d74 with that pending list, gave the same figures and ended in SIGNOFF OPEN for the modulator and SIGNOFF PASS for the first integrator, so the rows left unmet are those two and the rows whose benches come later.
-
 ### Behavioural model
 
 The model in `model/` runs the loop one cycle at a time as built, with every parameter measured on transistors at the same corner and mismatch sample. `benches/model_params.py` simulates the blocks through the corner's models and netlists (the extracted first integrator among them) and writes one parameter file, and the `model` bench then prints `sndr_db` at −3 dBFS and 1 kHz, `psrr_db` for a 10 mV tone on VDDA, and the error budget of each effect against the 25 µV rms in-band noise of the nemsd specification. Noise figures come from `.noise` and are estimates, because ngspice has no periodic noise analysis. `doc/model.md` describes the effects, the spectrum and the tests. You run it at one corner with `make model CORNER=ss_1v7_m40 FIN=1k AMP=-3`.
@@ -92,13 +86,13 @@ The constraints come from the analog side. The comparator outputs are valid 11.7
 
 ### Reading a modulator run
 
-`mod` prints one line a cycle with CODE, the count of SEL lines high at the DAC enable, the code that the tap voltages at the strobe give for S, S itself, its common mode and x1, and then its figures. The figures that show the run can be trusted are `dac_code_mismatches` and `dwa_sequence_errors` (both 0 in every run above), `reissued_bits` (the SEL and CODE bits that the `d_cosim` wrapper had to drive again, 0 in every run above) and `cosim_time_reversals` (the Icarus shim's reports of a rejected step, 106 at ss_1v7_m40 and none elsewhere, all about 1.4 ns after P2 rise, with no bit lost). `int1_cm_offset_mv` and `int2_cm_offset_mv` give each integrator's output common mode against VCM at the end of its phase, −23 to −42 mV for OTA1 and −14 to +23 mV for OTA2.
+`mod` prints one line a cycle with CODE, the count of SEL lines high at the DAC enable, the code that the tap voltages at the strobe give for S, S itself, its common mode and x1, and then its figures. The figures that show the run can be trusted are `dac_code_mismatches` and `dwa_sequence_errors` (0 in every run of the table), `reissued_bits` (the SEL and CODE bits that the `d_cosim` wrapper had to drive again: 2 at ss_1v7_m40 and 0 elsewhere) and `cosim_time_reversals` (the Icarus shim's reports of a rejected step: 114 at ss_1v7_m40 and 0 elsewhere, with no bit lost). `int1_cm_offset_mv` and `int2_cm_offset_mv` give each integrator's output common mode against VCM at the end of its phase, −1.3 to −6.6 mV for OTA1 and −13.9 to +23.2 mV for OTA2. After its transient, a nominal run also measures the model's parameters on the same netlists and prints the model's codes and `model_error_pct`.
 
-With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`), both integrators idle through the hold, so x1 stays within 2 mV of zero and the common mode of S within 1 mV of VCM, while the comparator outputs pass straight to SEL. After release x1 stayed within one step (0.25 V) from the first cycle (`recovery_cycles = 0`), no cycle missed its quantizer code, and the DC error was 0.084 % FS. On the circuits of commit 56c5d74, where the loop ran through the hold, x1 swung up to 0.83 V while both integrators came out of power-up. `make mod` exits non-zero there and in every run, because `signoff sim` counts the model-agreement row, whose figure does not exist yet.
+With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`, on the circuits of commit 6842c89), both integrators idle through the hold, so x1 stays at zero and S at VCM, while the comparator outputs pass straight to SEL. After release the start-up took 3 cycles, no cycle missed its quantizer code, the common mode of S stayed within 14.7 mV of VCM and the DC error was 0.078 % FS. `recovery_cycles` read 128 there, because it counts until x1 stays within one step (0.25 V) to the end of the run and one late cycle stepped just outside. `make mod` exits non-zero while a row that it prints is missed, which is the case for the model-agreement row at ff_1v9_105.
 
 ### First-integrator layout
 
-`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 524.1 µm × 62.5 µm with the reset switches. `signoff run signoff/nemsd_int1.toml` found no DRC error in KLayout's deck or Magic, LVS matched, its planted fault was caught, and extraction gave 3356 fF of wiring capacitance. The extracted integrator settled to 0.00098 % at tt_1v8_27, 0.0132 % at ss_1v7_m40 and 0.00089 % at ff_1v9_105.
+`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 587.1 µm × 62.6 µm (36752 µm²). @INT1_RUN@
 
 ![nemsd_int1 layout](doc/nemsd_int1_layout.png)
 

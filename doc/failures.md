@@ -99,3 +99,5 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 **Input curve of int1 buried in tolerance noise.** Read inside the extracted integrator at reltol 1e-3, the x1 steps scattered by 0.3 to 0.8 mV, which the model turned into -63 dBc of harmonics. With the summing nodes held by 0 V sources and their current summed trapezoidally, reltol 1e-5 still scattered by about 0.1 mV a cycle at 109 s of CPU, and a current-controlled copy into an ideal capacitor took seven times the Newton iterations. Each summing node is now held by an ideal integrator (a VCVS of gain 1e6 around 1 pF), whose output is read in mid-P1. The curve is within 4.3 µV of a straight line at reltol 1e-4, in 43 to 46 s of CPU.
 
 **Flow constraint on RST_N.** A first constraint bounded RST_N by `set_max_delay 20` to every endpoint, which reached the SEL outputs through their 370.6 ns output delay and gave -352 ns of setup slack. The bound now goes to the registers only, and RST_N is false-pathed to SEL and CODE.
+
+**Metastable comparator in the parameter bench.** In one mismatch sample at ff_1v9_105 a bisection step of the quantizer deck put the input so close to one comparator's threshold that its output sat between 20 % and 80 % of the supply at the read point, and the bench stopped, leaving that sample without SNDR or supply rejection. The deck is not mended yet (review row M8).
