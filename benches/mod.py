@@ -271,7 +271,12 @@ def model_error(corner, vin_fs, folder, mean):
     except ParamsError as error:
         raise measure.MeasureError(f"model parameters: {error}") from None
     codes = dc_codes(params, vin_fs, cycles=DISCARD + COUNT, effects=[name for name in EFFECTS if name not in (*NOISE, "supply")])
-    model_mean = measure.average_code(codes, DISCARD, COUNT)
+    # Average the model's codes with the same weights
+    # A noiseless model can hold code 4 for the whole run at 0 FS, which the stuck-loop check of the
+    # transistor average would refuse, so the weights are applied here without it.
+    if len(codes) != DISCARD + COUNT or np.any((codes < 0) | (codes > 8)):
+        raise measure.MeasureError(f"the model gave {len(codes)} codes, or a code outside 0 to 8")
+    model_mean = float(np.dot(measure.sinc2_weights(COUNT), (codes[DISCARD:] - 4) / 4))
     print("mod: model codes " + " ".join(map(str, codes)))
     print(f"model_mean_code_fs = {model_mean:.6f}")
     print(f"model_error_pct = {100 * abs(model_mean - mean):.5f}")

@@ -1,5 +1,7 @@
 """Tests of the modulator bench's reading of its waveforms."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -213,3 +215,29 @@ def test_reset_hold_lengthens_the_deck_and_moves_the_release():
     text, _ = mod.deck({**CORNER, "header": "h", "netlist": "n"}, 0.0, 16 + mod.DISCARD + mod.COUNT, 16)
     release = next(line for line in text.splitlines() if line.startswith("vvrst")).split()
     assert float(release[5]) == pytest.approx(mod.RAMP + 16 * mod.PERIOD)
+
+
+# Compare the model at 0 FS, where the ideal loop holds code 4 throughout
+def test_model_error_accepts_a_constant_model_code(tmp_path, monkeypatch, capsys):
+    ideal = (Path(__file__).resolve().parent / "cases" / "ideal.json").read_text()
+
+    def measure_ideal(folder, corner, supply=True):
+        (Path(folder) / "params.json").write_text(ideal)
+
+    monkeypatch.setattr(mod.model_params, "measure", measure_ideal)
+    corner = dict(CORNER, header="h", netlist="n", temp="27")
+    mod.model_error(corner, 0.0, tmp_path, 0.0012)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["model_mean_code_fs"]) == 0.0
+    assert float(lines["model_error_pct"]) == pytest.approx(0.12, abs=1e-6)
+
+
+# Refer the model's error to the transistors' code with its sign dropped
+def test_model_error_is_the_distance_between_the_codes(tmp_path, monkeypatch, capsys):
+    ideal = (Path(__file__).resolve().parent / "cases" / "ideal.json").read_text()
+    monkeypatch.setattr(mod.model_params, "measure", lambda folder, corner, supply=True: (Path(folder) / "params.json").write_text(ideal))
+    corner = dict(CORNER, header="h", netlist="n", temp="27")
+    mod.model_error(corner, -0.7, tmp_path, -0.705)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert abs(float(lines["model_mean_code_fs"]) + 0.7) < 2e-4
+    assert float(lines["model_error_pct"]) == pytest.approx(100 * abs(float(lines["model_mean_code_fs"]) + 0.705), abs=1e-4)
