@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M8 were found by the first runs of the model's parameter benches and of the logic's flow.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Medium
      - None yet. The bisection can step its input off a point that left any comparator undecided, or read the outputs later in P2, where the latch has had longer to resolve.
      - ``model`` at every corner and sample (rows sndr and psrr)
+   * - M9
+     - At 0 FS the noiseless model holds code 4 for all 160 cycles, which is the ideal loop's answer there. ``mod`` averaged the model's codes with the transistor average, whose check refuses a code that never moves, so the 0 FS run exited with an error and the DC error, power and SEL rows of that input had no value in the ``.ci/run`` of commit 5be9a15.
+     - High
+     - ``mod`` applies the sinc² weights to the model's codes without the stuck-loop check, which stays on the transistor codes. A test runs the comparison on the ideal parameter set at 0 FS.
+     - ``tests/test_mod.py``; ``mod`` at 0 FS at tt_1v8_27 (``signoff sim``, after the fix)

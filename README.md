@@ -26,14 +26,14 @@ The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit
 | Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.138 | 0.144 | 0.415 | model and extracted | missed at ff |
 | DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.090 | 0.072 | 0.102 | extracted | met |
 | DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.066 | | | extracted | met |
-| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | @DCMM@ | | | extracted | @DCMM_STATUS@ |
+| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | 0.012 to 0.319 | | | extracted | met |
 | Start-up (`mod`) | ≤ 32 cycles | 4 | 3 | 4 | extracted | met |
 | Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.274 | | | extracted | met |
 | Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00005 | 0.0136, and 0.0064 at 105 °C | 0.0035 | extracted | met |
 | OTA1 phase margin, differential and common mode (`loop1`) | ≥ 60 and ≥ 45° | 73.3 and 88.6 | 67.3 and 87.5 | 75.5 and 88.6 | schematic core | met |
 | OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.8 and 88.2 | 91.3 and 89.7 | 85.7 and 88.5 | schematic | met |
 | Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 4.93 | 5.50 | 4.55 | schematic | met |
-| OTA1 offset sigma, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | @I1OFF@ | | | schematic | missed, out of reach |
+| OTA1 offset sigma, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.91 | | | schematic | missed, out of reach |
 | SEL count against CODE, DWA window, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | met |
 | Common mode of S at the strobe from cycle 2 (`mod`, own row) | ≤ 90 mV | 7.1 | 11.1 | 9.0 | extracted | met |
 | Strobe window and held decisions (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | met |
@@ -42,7 +42,7 @@ The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit
 
 In mismatch sample 1 at ff_1v9_105 the model bench stopped, because a comparator output of its quantizer deck sat between 20 % and 80 % of the supply at a read point (a decision left metastable by a bisection step near the threshold), so that item has no figure. The SNDR misses by 0.5 to 2.9 dB because OTA1's in-band noise, a `.noise` estimate with the amplifier held on, is 7.5e-10 V² at tt_1v8_27, more than the whole budget of (25.1 µV)² = 6.3e-10 V². The `model` budget puts about 95 % of it in the flicker of OTA1's NMOS mirror. A wider pair and mirror cut it to 4.9e-10 V² but still gave 85.2 dB at ff_1v9_105 and more than doubled the run time of `mod`, so it is recorded in `doc/attempts/sndr-1.md` and not drawn (review row M1). The supply rejection misses because the supply coefficient of the extracted first integrator depends on the signal and reaches 9.5e-3 in one mismatch sample (row M3). The model's DC code differs from the transistors' by 0.415 % FS at ff_1v9_105, because its input gain and its DAC gains come from two different benches (row M7). All three rows stand in `signoff/pending` with these figures.
 
-@VERDICTS@
+That `.ci/run` ended in SIGNOFF FAIL for `nemsd`. Every row of the table was judged as shown, the planted faults `cmp_minimum_pair` and `dwa_wrap7` were caught, and `ci1_half` could catch nothing while no SNDR item is met, which `signoff/pending` lists. The failure was the bench's own: at 0 FS the noiseless model held code 4 for all 160 cycles, and `mod` averaged the model's codes with a check meant for a stuck transistor loop, so the run at 0 FS exited with an error and its rows (DC error at 0 FS, power, SEL count) had no value. Their transistor figures were printed before the error (0.072 % FS, 0.274 mW, 0 mismatches). Commit 6bfcce5 averages the model's codes without that check and adds a test of it. The whole `.ci/run` was not repeated after it.
 
 ## Design
 
@@ -92,7 +92,7 @@ With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`, on the cir
 
 ### First-integrator layout
 
-`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 587.1 µm × 62.6 µm (36752 µm²). @INT1_RUN@
+`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 587.1 µm × 62.6 µm (36752 µm²). `signoff run signoff/nemsd_int1.toml` in the `.ci/run` of commit 5be9a15 found no DRC error in KLayout's deck or Magic, and LVS matched. In the `.ci/run` of commit 6842c89, on the same cell, extraction gave 3656 fF of wiring capacitance, the extracted integrator settled to 0.0136 % at ss_1v7_m40 (the worst corner), its planted fault was caught, and the configuration ended in SIGNOFF PASS.
 
 ![nemsd_int1 layout](doc/nemsd_int1_layout.png)
 
@@ -100,16 +100,17 @@ The picture is written by `make layout-png` (`layout/png.py`).
 
 ### Run times
 
-| Bench | Runs in `.ci/run` | CPU minutes | Longest run (minutes) |
+| Bench | Runs in the `.ci/run` of commit 5be9a15 | Minutes of one thread | Longest run (minutes) |
 |---|---|---|---|
-| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 195 | 31.5 |
-| `settle` | 4 | 44 | 11.6 |
-| `offset` | 90 | 16 | 0.2 |
-| `cmp_hold` | 3 | 11 | 3.9 |
-| `clkgen` | 3 | 6 | 2.1 |
-| `loop1`, `loop2` | 6 | 2 | 0.4 |
+| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 205 | 29.6 |
+| `model` | 12 (4 samples at three corners), and 12 more for the planted Ci1 fault | 109, and 20 minutes of wall time for the fault | 10.1 |
+| `settle` | 4 | 78 | 21.2 |
+| `offset` | 90, and 90 more for the planted comparator fault | 17 | 0.3 |
+| `clkgen` | 3 | 9 | 2.9 |
+| `dwa_flow` | 1 | 1.8 | 1.8 |
+| `loop1`, `loop2`, `int1_offset`, `dwa_sim` | 37 | 3 | 0.5 |
 
-Each run uses one thread, and the CPU minutes are the runs' wall times with eight running at once. The nominal `mod` runs took 13.6 to 15.8 minutes and the mismatch samples 29 to 31.5 minutes, so row R7 of the design review (15 minutes a `mod` run) is not met and stays listed. The whole `.ci/run` took 50 minutes on 8 cores, with about 326 CPU minutes of simulation, the planted comparator fault's 90 `offset` reruns included.
+Each run uses one thread, and the minutes are each run's wall time with up to eight running at once, read from the times of its files. The nominal `mod` runs now also measure the model's parameters (about 5 minutes). The `nemsd` configuration took 83 minutes in all (the spec check 62 minutes, the planted faults 21 minutes), so row R7 of the design review (15 minutes a `mod` run) is still not met and stays listed.
 
 ## Running it
 

@@ -101,3 +101,5 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 **Flow constraint on RST_N.** A first constraint bounded RST_N by `set_max_delay 20` to every endpoint, which reached the SEL outputs through their 370.6 ns output delay and gave -352 ns of setup slack. The bound now goes to the registers only, and RST_N is false-pathed to SEL and CODE.
 
 **Metastable comparator in the parameter bench.** In one mismatch sample at ff_1v9_105 a bisection step of the quantizer deck put the input so close to one comparator's threshold that its output sat between 20 % and 80 % of the supply at the read point, and the bench stopped, leaving that sample without SNDR or supply rejection. The deck is not mended yet (review row M8).
+
+**Model comparison stopping the 0 FS run.** In the first whole run with the model, `mod` at 0 FS exited with an error after its transient had met every row, because the noiseless model held code 4 for the whole run and the sinc² average refuses a code that never moves, a check meant for a stuck transistor loop. The model's codes are now averaged with the same weights and without that check (review row M9).
