@@ -42,7 +42,7 @@ The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit
 
 In mismatch sample 1 at ff_1v9_105 the model bench stopped, because a comparator output of its quantizer deck sat between 20 % and 80 % of the supply at a read point (a decision left metastable by a bisection step near the threshold), so that item has no figure. The SNDR misses by 0.5 to 2.9 dB because OTA1's in-band noise, a `.noise` estimate with the amplifier held on, is 7.5e-10 V² at tt_1v8_27, more than the whole budget of (25.1 µV)² = 6.3e-10 V². The `model` budget puts about 95 % of it in the flicker of OTA1's NMOS mirror. A wider pair and mirror cut it to 4.9e-10 V² but still gave 85.2 dB at ff_1v9_105 and more than doubled the run time of `mod`, so it is recorded in `doc/attempts/sndr-1.md` and not drawn (review row M1). The supply rejection misses because the supply coefficient of the extracted first integrator depends on the signal and reaches 9.5e-3 in one mismatch sample (row M3). The model's DC code differs from the transistors' by 0.415 % FS at ff_1v9_105, because its input gain and its DAC gains come from two different benches (row M7). All three rows stand in `signoff/pending` with these figures.
 
-That `.ci/run` ended in SIGNOFF FAIL for `nemsd`. Every row of the table was judged as shown, the planted faults `cmp_minimum_pair` and `dwa_wrap7` were caught, and `ci1_half` could catch nothing while no SNDR item is met, which `signoff/pending` lists. The failure was the bench's own: at 0 FS the noiseless model held code 4 for all 160 cycles, and `mod` averaged the model's codes with a check meant for a stuck transistor loop, so the run at 0 FS exited with an error and its rows (DC error at 0 FS, power, SEL count) had no value. Their transistor figures were printed before the error (0.072 % FS, 0.274 mW, 0 mismatches). Commit 6bfcce5 averages the model's codes without that check and adds a test of it. The whole `.ci/run` was not repeated after it.
+That `.ci/run` ended in SIGNOFF FAIL for `nemsd`. Every row of the table was judged as shown, the planted faults `cmp_minimum_pair` and `dwa_wrap7` were caught, and `ci1_half` could catch nothing while no SNDR item is met, which `signoff/pending` lists. The failure was the bench's own: at 0 FS the noiseless model held code 4 for all 160 cycles, and `mod` averaged the model's codes with a check meant for a stuck transistor loop, so the run at 0 FS exited with an error and its rows (DC error at 0 FS, power, SEL count) had no value. Their transistor figures were printed before the error (0.072 % FS, 0.274 mW, 0 mismatches). Commit 6bfcce5 averages the model's codes without that check and adds a test of it. A `signoff sim` of `mod` at 0 FS and tt_1v8_27 on that commit then gave 0.072 % FS, 0.274 mW, no SEL mismatch and a model error of 0.072 % FS. The whole `.ci/run` was not repeated after it.
 
 ## Design
 
