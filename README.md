@@ -92,7 +92,7 @@ With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`, on the cir
 
 ### First-integrator layout
 
-`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 587.1 µm × 62.6 µm (36752 µm²). `signoff run signoff/nemsd_int1.toml` in the `.ci/run` of commit 5be9a15 found no DRC error in KLayout's deck or Magic, and LVS matched. In the `.ci/run` of commit 6842c89, on the same cell, extraction gave 3656 fF of wiring capacitance, the extracted integrator settled to 0.0136 % at ss_1v7_m40 (the worst corner), its planted fault was caught, and the configuration ended in SIGNOFF PASS.
+`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 587.1 µm × 62.6 µm (36752 µm²). `signoff run signoff/nemsd_int1.toml` in the `.ci/run` of commit 5be9a15 found no DRC error in KLayout's deck or Magic, and LVS matched. The extracted integrator settled to 0.00005 % at tt_1v8_27, 0.0136 % at ss_1v7_m40 and 0.0035 % at ff_1v9_105, its planted fault (an open C1 top plate) was caught, and the configuration ended in SIGNOFF PASS. In the `.ci/run` of commit 6842c89, on the same cell, extraction gave 3656 fF of wiring capacitance.
 
 ![nemsd_int1 layout](doc/nemsd_int1_layout.png)
 
