@@ -261,10 +261,7 @@ def model_error(corner, vin_fs, folder, mean):
     work = folder / "model"
     work.mkdir(exist_ok=True)
     print(f"mod: measuring the model's parameters at {corner['name']}", flush=True)
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    block = {"name": corner["name"], "header": corner["header"], "netlist": corner["netlist"], "vdd": float(corner["vdd"]),
-             "temp": float(corner["temp"]), "vrefp": float(corner["vrefp"]), "vrefn": float(corner["vrefn"]),
-             "vcm": float(corner["vcm"]), "sample": int(seed) if seed else 0}
+    block = model_params.block_corner(corner, os.environ.get("SIGNOFF_SEED", ""))
     try:
         model_params.measure(work, block, supply=False)
         params = load(work / "params.json")

@@ -54,10 +54,7 @@ def dc_budget(params):
 
 def main():
     folder = Path(setting("DIR"))
-    seed = setting("SEED", "")
-    corner = {"name": setting("CORNER"), "header": setting("HEADER"), "netlist": setting("NETLIST"),
-              "vdd": float(setting("VDD")), "temp": float(setting("TEMP")), "vrefp": float(setting("VREFP")),
-              "vrefn": float(setting("VREFN")), "vcm": float(setting("VCM")), "sample": int(seed) if seed else 0}
+    corner = model_params.environment_corner()
     fin = model_run.frequency(setting("FIN_HZ", "1k"))
     amplitude = float(setting("AMP_DBFS", "-3"))
 

@@ -951,11 +951,22 @@ def measure(folder, corner, supply=True):
     return params
 
 
+def block_corner(values, seed):
+    """The corner as the decks need it, from signoff's settings as text; an empty seed is the nominal run."""
+    return {"name": values["name"], "header": values["header"], "netlist": values["netlist"], "vdd": float(values["vdd"]),
+            "temp": float(values["temp"]), "vrefp": float(values["vrefp"]), "vrefn": float(values["vrefn"]),
+            "vcm": float(values["vcm"]), "sample": int(seed) if seed else 0}
+
+
+def environment_corner():
+    """The corner of this command-bench run."""
+    names = ("name", "header", "netlist", "vdd", "temp", "vrefp", "vrefn", "vcm")
+    keys = ("CORNER", "HEADER", "NETLIST", "VDD", "TEMP", "VREFP", "VREFN", "VCM")
+    return block_corner({name: setting(key) for name, key in zip(names, keys)}, setting("SEED"))
+
+
 def main():
-    seed = setting("SEED")
-    corner = {"name": setting("CORNER"), "header": setting("HEADER"), "netlist": setting("NETLIST"),
-              "vdd": float(setting("VDD")), "temp": float(setting("TEMP")), "vrefp": float(setting("VREFP")),
-              "vrefn": float(setting("VREFN")), "vcm": float(setting("VCM")), "sample": int(seed) if seed else 0}
+    corner = environment_corner()
     try:
         params = measure(setting("DIR"), corner)
     except MeasureError as error:

@@ -560,3 +560,19 @@ def test_x1_moves_only_between_p2a_fall_and_the_next_p2():
     assert np.interp(timing.rises[1] - 1e-9, times, levels) == pytest.approx(0.8)
     times, levels = zip(*points["X1N"])
     assert np.interp(timing.rises[1] - 1e-9, times, levels) == pytest.approx(1.0)
+
+
+# Read the corner from signoff's settings, nominal and with a mismatch seed
+def test_environment_corner(monkeypatch):
+    import model_params
+    values = {"CORNER": "ss_1v7_m40", "HEADER": "h.spice", "NETLIST": "n.spice", "VDD": "1.7", "TEMP": "-40",
+              "VREFP": "1.4", "VREFN": "0.4", "VCM": "0.9", "SEED": ""}
+    for key, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+    corner = model_params.environment_corner()
+    assert corner["vdd"] == 1.7 and corner["temp"] == -40.0 and corner["sample"] == 0 and corner["name"] == "ss_1v7_m40"
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert model_params.environment_corner()["sample"] == 3
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(SystemExit):
+        model_params.environment_corner()

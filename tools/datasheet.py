@@ -126,6 +126,14 @@ def results(name, run):
     return verdict, lines
 
 
+def save(figure, out):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def spectrum_plot(run, out):
     """Model output spectrum at the corner and sample of the lowest SNDR."""
     import matplotlib
@@ -149,9 +157,7 @@ def spectrum_plot(run, out):
     axes.set_ylabel("dBFS")
     axes.set_title(f"model output, {path.parent.name}, SNDR {worst[path]:.1f} dB")
     axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, out)
     return path.parent.name
 
 
@@ -179,9 +185,7 @@ def settling_plot(run, out):
     axes.set_title("extracted first integrator, full-scale DAC steps, ss_1v7_m40")
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, out)
 
 
 MEAN = re.compile(r"^mean_code_fs = (\S+)$", re.MULTILINE)
@@ -212,9 +216,7 @@ def transfer_plot(run, out):
     axes.set_title("DC transfer of the modulator on transistors")
     axes.legend(fontsize=6)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, out)
 
 
 def build(run, doc, commit):
