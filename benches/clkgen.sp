@@ -11,6 +11,9 @@ vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
 
+* reset, released 100 ns before the first clock edge
+vrst rst_n 0 pwl(0 0 {start-100n} 0 {start-99n} {vdd})
+
 * clock, 2.56 MHz with 1 ns edges, held low through the supply ramp
 vclk clk0 0 pulse(0 {vdd} {start} 1n 1n {per/2-1n} {per})
 rclk clk0 clk 100
@@ -22,7 +25,7 @@ vsn snsource 0 {vcm-0.004}
 rsn snsource sn 1k
 
 * clock generator and the quantizer on STROBE
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xclk vdda 0 clk rst_n p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
 xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
 * switch gates of both integrators and the summer, plus about 30 fF of wire
@@ -31,6 +34,8 @@ cp1a p1a 0 40f
 cp2 p2 0 40f
 cp2a p2a 0 35f
 cp2d p2d 0 35f
+cch ch 0 40f
+cchb chb 0 40f
 * logic clock buffer and local gates on the complements
 cp1b p1b 0 10f
 cp1ab p1ab 0 10f

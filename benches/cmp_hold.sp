@@ -32,7 +32,7 @@ rx2p vcm x2p 100
 rx2n vcm x2n 100
 
 * clock generator, summer and quantizer
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xclk vdda 0 clk vdda p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
 xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
 xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
@@ -42,6 +42,8 @@ cp1a p1a 0 40f
 cp2 p2 0 40f
 cp2a p2a 0 35f
 cp2d p2d 0 35f
+cch ch 0 40f
+cchb chb 0 40f
 cd7 d7 0 5f
 cd6 d6 0 5f
 cd5 d5 0 5f

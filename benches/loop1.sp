@@ -21,6 +21,10 @@ vp2a p2a 0 {vdd}
 vp2d p2d 0 {vdd}
 vclk clk 0 0
 
+* chopper state, CH low first and then high
+vch ch 0 0
+vchb chb 0 {vdd}
+
 * input at mid-scale, code 4
 vinp vin0 0 {vcm}
 rinp vin0 vinp 100
@@ -31,7 +35,7 @@ vsel0 sel0 0 0
 rsel0 sel0 s0 100
 
 * open the first integrator at the OTA inputs and the CMFB gate
-xint1 vdda 0 vinp vinn vrefp vrefn vcm s1 s0 s1 s0 s1 s0 s1 s0 p1 p1a p2 p2a p2d vdda vbp1 x1p x1n
+xint1 vdda 0 vinp vinn vrefp vrefn vcm s1 s0 s1 s0 s1 s0 s1 s0 p1 p1a p2 p2a p2d ch chb vdda vbp1 x1p x1n
 + sump sumn gatep gaten cmnet cmgate nemsd_int1_core
 
 * insert Tian probes between the network side (x) and the amplifier side (y)
@@ -57,18 +61,28 @@ xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
 xquant vdda 0 sp sn vrefp vrefn clk d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
 * place an idle copy of the whole cell so that its file is supplied
-xidle vdda 0 vcm vcm vrefp vrefn vcm 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda vbp1 idp idn nemsd_int1
+xidle vdda 0 vcm vcm vrefp vrefn vcm 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda vdda vbp1 idp idn nemsd_int1
 
 * Floating plates behind the held switches get 1 TOhm to ground, so the operating point exists.
 .options rshunt=1e12
+
+.csparam vdd_level={vdd}
 
 .control
 let dm_pm_deg = 180
 let cm_pm_deg = 180
 let state = 0
-while state < 2
-  if state = 1
+while state < 4
+
+  * states 0 and 1 integrate and wake with CH low, states 2 and 3 with CH high
+  if state = 0 | state = 2
+    alter vp2d dc=$&vdd_level
+  else
     alter vp2d dc=0
+  end
+  if state = 2
+    alter vch dc=$&vdd_level
+    alter vchb dc=0
   end
 
   * differential: voltage injection, then current injection

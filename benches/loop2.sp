@@ -27,7 +27,7 @@ vsel0 sel0 0 0
 rsel0 sel0 s0 100
 
 * first integrator, idle, drives the Cs2 bottom plates
-xint1 vdda 0 vinp vinn vrefp vrefn vcm s1 s0 s1 s0 s1 s0 s1 s0 p1 p1a p2 p2a p2d vdda vbp1 x1p x1n nemsd_int1
+xint1 vdda 0 vinp vinn vrefp vrefn vcm s1 s0 s1 s0 s1 s0 s1 s0 p1 p1a p2 p2a p2d 0 vdda vdda vbp1 x1p x1n nemsd_int1
 
 * open the second integrator at the OTA inputs and the CMFB gate
 xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n

@@ -39,9 +39,9 @@ rs1 selc sel1 100
 rs0 selc sel0 100
 
 * clocks, bias and the first integrator
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xclk vdda 0 clk vdda p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
-xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d vdda vbp1 x1p x1n nemsd_int1
+xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d ch chb vdda vbp1 x1p x1n nemsd_int1
 
 * next stages
 xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n nemsd_int2

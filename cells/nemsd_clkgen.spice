@@ -78,7 +78,7 @@ XI2 M K VDDA VSS nemsd_clkgen_inv wn=2 wp=4
 XI3 K OUT VDDA VSS nemsd_clkgen_inv wn=4 wp=8
 .ends nemsd_clkgen_strobe
 
-.subckt nemsd_clkgen VDDA VSS CLK P1 P1A P2 P2A P2D P1B P1AB P2B P2AB P2DB STROBE
+.subckt nemsd_clkgen VDDA VSS CLK RST_N P1 P1A P2 P2A P2D P1B P1AB P2B P2AB P2DB STROBE CH CHB
 
 * Buffer input
 * minimum first stage keeps the load on CLK small
@@ -139,5 +139,18 @@ XR4 CLRB RESET RESETB VDDA VSS nemsd_clkgen_nand2
 
 * Drive the comparator clock
 XDS RESET STROBE VDDA VSS nemsd_clkgen_strobe
+
+* Toggle the chopper clock
+* The flop is clocked by D1, the internal P1 phase delayed by the gap, so CH changes about 5 ns
+* after P1 rises. OTA1 is off then, and the edge never races the driven P1 line at P1 rise.
+XCHF D1 CHD RST_N VSS VSS VDDA VDDA CHQ sky130_fd_sc_hd__dfrtp_1
+XCHI CHQ CHD VDDA VSS nemsd_clkgen_inv
+
+* Drive CH and CHB
+* Each line carries four chopper gates of about 5 um, some 40 fF with wire.
+XCH1 CHD CHM VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+XCH2 CHM CH VDDA VSS nemsd_clkgen_inv wn=1.5 wp=3
+XCB1 CHQ CHN VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+XCB2 CHN CHB VDDA VSS nemsd_clkgen_inv wn=1.5 wp=3
 
 .ends nemsd_clkgen

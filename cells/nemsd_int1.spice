@@ -1,6 +1,9 @@
 * First integrator
 .include sizes.spice
 
+* chopper switch widths, input and output
+.param int1_chi_w=4.5 int1_cho_w=4
+
 * LVT transmission gate, on while EN is high
 .subckt nemsd_int1_tg A B EN ENB VDDA VSS wn=0.42 wp=0.84
 XN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -9,7 +12,7 @@ XP A ENB B VDDA sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.
 
 * OTA1 unit currents are 7 uA from VBP1: tail 8 units, each output 6 fixed and 2 under CMFB.
 * Current-mirror OTA with series power switches, OUTP = A*(INP - INN)
-.subckt nemsd_int1_ota VDDA VSS INP INN OUTP OUTN VBP CMFB VCM ON ONB
+.subckt nemsd_int1_ota VDDA VSS INP INN OUTP OUTN VBP CMFB VCM ON ONB CH CHB
 
 * switch the tail
 * The PMOS power switches sit on the drain side, so the sources never leave VDDA and
@@ -19,8 +22,18 @@ XMtailsw tail ONB st VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 
 * steer the tail
 * The pair is long and wide because its offset adds straight to the DC error.
-XMinp da INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} ad={int1_in_w*0.29} as={int1_in_w*0.29} pd={2*(int1_in_w+0.29)} ps={2*(int1_in_w+0.29)}
-XMinn db INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} ad={int1_in_w*0.29} as={int1_in_w*0.29} pd={2*(int1_in_w+0.29)} ps={2*(int1_in_w+0.29)}
+XMinp pa INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} ad={int1_in_w*0.29} as={int1_in_w*0.29} pd={2*(int1_in_w+0.29)} ps={2*(int1_in_w+0.29)}
+XMinn pb INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} ad={int1_in_w*0.29} as={int1_in_w*0.29} pd={2*(int1_in_w+0.29)} ps={2*(int1_in_w+0.29)}
+
+* chop the pair currents into the mirror
+* CHB high wires each pair drain to its own side, CH high crosses them. The cut sits exactly at the
+* pair drains, because a cut further into da or db latches the diodes or reverses the loop.
+* The switches pass 28 uA near 0.84 V, where an LVT device at 4.5 um has a few hundred ohms, and are
+* sized for the pole that they make with the pair's drain, not for their drop.
+XMchia pa CHB da VSS sky130_fd_pr__nfet_01v8_lvt w={int1_chi_w} l=0.15 ad={int1_chi_w*0.29} as={int1_chi_w*0.29} pd={2*(int1_chi_w+0.29)} ps={2*(int1_chi_w+0.29)}
+XMchib pb CHB db VSS sky130_fd_pr__nfet_01v8_lvt w={int1_chi_w} l=0.15 ad={int1_chi_w*0.29} as={int1_chi_w*0.29} pd={2*(int1_chi_w+0.29)} ps={2*(int1_chi_w+0.29)}
+XMchxa pa CH db VSS sky130_fd_pr__nfet_01v8_lvt w={int1_chi_w} l=0.15 ad={int1_chi_w*0.29} as={int1_chi_w*0.29} pd={2*(int1_chi_w+0.29)} ps={2*(int1_chi_w+0.29)}
+XMchxb pb CH da VSS sky130_fd_pr__nfet_01v8_lvt w={int1_chi_w} l=0.15 ad={int1_chi_w*0.29} as={int1_chi_w*0.29} pd={2*(int1_chi_w+0.29)} ps={2*(int1_chi_w+0.29)}
 
 * mirror into low-voltage cascoded diodes, cascode gates on VCM
 * The mirror and sinks are standard VT at gm/ID 10, which halves their share of the offset against LVT at gm/ID 15.
@@ -33,11 +46,19 @@ XMswdb sb ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 
 * sink twice the diode current at each output
 XMcasp OUTP VCM fa VSS sky130_fd_pr__nfet_01v8_lvt w={int1_cas_w} l={int1_cas_l} ad={int1_cas_w*0.29} as={int1_cas_w*0.29} pd={2*(int1_cas_w+0.29)} ps={2*(int1_cas_w+0.29)}
-XMsinkp fa da ga VSS sky130_fd_pr__nfet_01v8 w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
+XMsinkp ka da ga VSS sky130_fd_pr__nfet_01v8 w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
 XMswsp ga ON VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcasn OUTN VCM fb VSS sky130_fd_pr__nfet_01v8_lvt w={int1_cas_w} l={int1_cas_l} ad={int1_cas_w*0.29} as={int1_cas_w*0.29} pd={2*(int1_cas_w+0.29)} ps={2*(int1_cas_w+0.29)}
-XMsinkn fb db gb VSS sky130_fd_pr__nfet_01v8 w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
+XMsinkn kb db gb VSS sky130_fd_pr__nfet_01v8 w={2*int1_dio_w} l={int1_dio_l} ad={2*int1_dio_w*0.29} as={2*int1_dio_w*0.29} pd={2*(2*int1_dio_w+0.29)} ps={2*(2*int1_dio_w+0.29)}
 XMswsn gb ON VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* chop the sink currents back to their outputs
+* The output chopper flips with the input chopper, so the loop keeps its sign in both states.
+* Its switches sit near 0.25 V with the full gate drive and add little to the cascode source.
+XMcoa ka CHB fa VSS sky130_fd_pr__nfet_01v8 w={int1_cho_w} l=0.15 ad={int1_cho_w*0.29} as={int1_cho_w*0.29} pd={2*(int1_cho_w+0.29)} ps={2*(int1_cho_w+0.29)}
+XMcob kb CHB fb VSS sky130_fd_pr__nfet_01v8 w={int1_cho_w} l=0.15 ad={int1_cho_w*0.29} as={int1_cho_w*0.29} pd={2*(int1_cho_w+0.29)} ps={2*(int1_cho_w+0.29)}
+XMcoxa ka CH fb VSS sky130_fd_pr__nfet_01v8 w={int1_cho_w} l=0.15 ad={int1_cho_w*0.29} as={int1_cho_w*0.29} pd={2*(int1_cho_w+0.29)} ps={2*(int1_cho_w+0.29)}
+XMcoxb kb CH fa VSS sky130_fd_pr__nfet_01v8 w={int1_cho_w} l=0.15 ad={int1_cho_w*0.29} as={int1_cho_w*0.29} pd={2*(int1_cho_w+0.29)} ps={2*(int1_cho_w+0.29)}
 
 * source the output current, part fixed and part under common-mode control
 XMfixp ua VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w={6*int1_src_w} l={int1_src_l} ad={6*int1_src_w*0.29} as={6*int1_src_w*0.29} pd={2*(6*int1_src_w+0.29)} ps={2*(6*int1_src_w+0.29)}
@@ -92,7 +113,7 @@ XMrpn bn onb VREFP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * First integrator with the loop opened at the OTA inputs and the CMFB gate
 * SUMP and SUMN are the summing nodes, GATEP and GATEN the input pair gates on their side,
 * CMNET the CMFB capacitors and CMGATE the controlled sources. nemsd_int1 joins each pair.
-.subckt nemsd_int1_core VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D RST_N VBP1 OUTP OUTN SUMP SUMN GATEP GATEN CMNET CMGATE
+.subckt nemsd_int1_core VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D CH CHB RST_N VBP1 OUTP OUTN SUMP SUMN GATEP GATEN CMNET CMGATE
 
 * make local phase complements
 * OTA1 stays idle while RST_N is low. The clock generator rests in P2 through the supply ramp,
@@ -151,7 +172,7 @@ XCin7 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * close the loop around OTA1
 * SUMP drives the inverting input for OUTP.
-Xota VDDA VSS GATEN GATEP OUTP OUTN VBP1 CMGATE VCM on p2b nemsd_int1_ota
+Xota VDDA VSS GATEN GATEP OUTP OUTN VBP1 CMGATE VCM on p2b CH CHB nemsd_int1_ota
 Xcmfb OUTP OUTN CMNET VCM VBP1 on p2b P1 p1b VDDA VSS nemsd_int1_cmfb
 
 * hold the idle outputs at VCM
@@ -169,6 +190,6 @@ XMrsn SUMN rstb VREFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 .ends nemsd_int1_core
 
-.subckt nemsd_int1 VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D RST_N VBP1 OUTP OUTN
-Xcore VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D RST_N VBP1 OUTP OUTN sump sumn sump sumn cmfb cmfb nemsd_int1_core
+.subckt nemsd_int1 VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D CH CHB RST_N VBP1 OUTP OUTN
+Xcore VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D CH CHB RST_N VBP1 OUTP OUTN sump sumn sump sumn cmfb cmfb nemsd_int1_core
 .ends nemsd_int1

@@ -3,11 +3,11 @@
 .subckt nemsd_mod VDDA VDDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST_N CODE3 CODE2 CODE1 CODE0
 
 * clocks and bias
-xclkgen VDDA VSS CLK P1 P1A P2 P2A P2D P1B P1AB P2B P2AB P2DB STROBE nemsd_clkgen
+xclkgen VDDA VSS CLK RST_N P1 P1A P2 P2A P2D P1B P1AB P2B P2AB P2DB STROBE CH CHB nemsd_clkgen
 xbias VDDA VSS IBIAS VBP1 VBP2 nemsd_bias
 
 * loop filter
-xint1 VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D RST_N VBP1 X1P X1N nemsd_int1
+xint1 VDDA VSS VINP VINN VREFP VREFN VCM SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2 P2A P2D CH CHB RST_N VBP1 X1P X1N nemsd_int1
 xint2 VDDA VSS X1P X1N VREFN VCM P1 P1A P2 P2A RST_N VBP2 X2P X2N nemsd_int2
 xsum VDDA VSS VINP VINN X1P X1N X2P X2N VCM P1 P2 P2A SP SN nemsd_sum
 
