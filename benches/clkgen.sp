@@ -51,7 +51,7 @@ cd d7 0 5f
 
 .control
 set num_threads=1
-save p1 p1a p2a p2d strobe vdda
+save p1 p1a p2a p2d strobe ch chb vdda
 tran 0.1n $&tstop 0 0.5n
 let half = v(vdda)[length(v(vdda))-1]/2
 let low = 0.2*half
@@ -131,6 +131,56 @@ while k le cycles
 end
 echo clkgen: $&cycles cycles checked
 
+* check that CH and CHB change exactly once a cycle, between P1 rise and P1 fall
+let ch_toggle = abs((v(ch)[1,n-1] gt half) - (v(ch)[0,n-2] gt half)) gt 0.5
+let chb_toggle = abs((v(chb)[1,n-1] gt half) - (v(chb)[0,n-2] gt half)) gt 0.5
+let chop = 0
+let delay_ns = 0
+meas tran ch_start find v(ch) at=$&settled
+meas tran chb_start find v(chb) at=$&settled
+echo clkgen: CH and CHB at the end of reset $&ch_start V and $&chb_start V
+if ch_start gt low | chb_start lt high
+  echo clkgen: CH is not cleared by the reset
+  let chop = chop + 1
+end
+let k = 1
+while k le cycles
+  let tr = -1
+  let tf = -1
+  let tn = -1
+  meas tran tr when v(p1)=$&half rise=$&k td=$&start
+  if tr gt 0
+    meas tran tf when v(p1)=$&half fall=1 td=$&tr
+  end
+  if tf gt 0
+    meas tran tn when v(p1)=$&half rise=1 td=$&tf
+  end
+  if tr lt 0 | tf lt tr | tn lt tf
+    echo clkgen: P1 edges of cycle $&k not found
+    let chop = chop + 1
+    let delay_ns = 1000
+    let k = k + 1
+    continue
+  end
+  let cycle = (edge_time ge tr) & (edge_time lt tn)
+  let window = (edge_time ge tr) & (edge_time le tf)
+  let ch_all = floor(mean(ch_toggle*cycle)*n1 + 0.5)
+  let ch_in = floor(mean(ch_toggle*window)*n1 + 0.5)
+  let chb_all = floor(mean(chb_toggle*cycle)*n1 + 0.5)
+  let chb_in = floor(mean(chb_toggle*window)*n1 + 0.5)
+  if ch_all = 1 & ch_in = 1 & chb_all = 1 & chb_in = 1
+    let dc = (mean(ch_toggle*window*edge_time)*n1 - tr)*1e9
+    if dc gt delay_ns
+      let delay_ns = dc
+    end
+  else
+    echo clkgen: cycle $&k has $&ch_all CH changes ($&ch_in in P1) and $&chb_all CHB changes ($&chb_in in P1)
+    let chop = chop + 1
+    let delay_ns = 1000
+  end
+  let k = k + 1
+end
+
 * edge times in the last cycle, 10 to 90 %
 meas tran strobe_rise_time trig v(strobe) val=$&low rise=$&cycles td=$&start targ v(strobe) val=$&high rise=$&cycles td=$&start
 meas tran strobe_fall_time trig v(strobe) val=$&high fall=$&cycles td=$&start targ v(strobe) val=$&low fall=$&cycles td=$&start
@@ -143,7 +193,9 @@ let strobe_misses = misses
 let strobe_rise_ns = rise_ns
 let strobe_fall_ns = fall_ns
 let strobe_edge_ns = edge_ns
-print strobe_misses strobe_rise_ns strobe_fall_ns strobe_edge_ns
+let chop_misses = chop
+let chop_delay_ns = delay_ns
+print strobe_misses strobe_rise_ns strobe_fall_ns strobe_edge_ns chop_misses chop_delay_ns
 quit
 .endc
 .end

@@ -148,9 +148,9 @@ XCHI CHQ CHD VDDA VSS nemsd_clkgen_inv
 
 * Drive CH and CHB
 * Each line carries four chopper gates of about 5 um, some 40 fF with wire.
-XCH1 CHD CHM VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+XCH1 CHQ CHM VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
 XCH2 CHM CH VDDA VSS nemsd_clkgen_inv wn=1.5 wp=3
-XCB1 CHQ CHN VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+XCB1 CHD CHN VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
 XCB2 CHN CHB VDDA VSS nemsd_clkgen_inv wn=1.5 wp=3
 
 .ends nemsd_clkgen
