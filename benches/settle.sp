@@ -49,10 +49,11 @@ xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
 xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
 .control
-save x1p x1n p2 p2a p2d vdda vcm
+save x1p x1n p2 p2a p2d ch vdda vcm
 let half = 0
 let fast = vector(4)
 let slow = vector(4)
+let chop = vector(4)
 let p2d_delay_ns = 1000
 let out_cm_mv = 1000
 
@@ -62,9 +63,9 @@ while run < 2
   if run = 1
     alterparam stretch=2
     reset
-    tran 0.2n 6.5u
+    tran 0.2n 6.5u 0 10n
   else
-    tran 0.2n 4.3u
+    tran 0.2n 4.3u 0 10n
   end
   let half = v(vdda)[0]/2
   let x1 = v(x1p) - v(x1n)
@@ -91,8 +92,17 @@ while run < 2
     meas tran xk find x1 at=$&tk
     if run = 0
       let fast[k] = xk
+      let chk = -1
+      meas tran chk find v(ch) at=$&tk
+      let chop[k] = chk gt half
     else
       let slow[k] = xk
+      let chk = -1
+      meas tran chk find v(ch) at=$&tk
+      if (chk gt half) ne chop[k]
+        echo settle: CH differs between the runs at P2A fall $&fall
+        quit 1
+      end
 
     end
     let k = k + 1
@@ -117,6 +127,7 @@ while run < 2
 end
 
 * settling error of the last two full-scale steps, in percent of the settled step
+echo CH at P2A fall, real clock: $&chop
 echo x1 at P2A fall, real clock: $&fast
 echo x1 at P2A fall, P2 twice as long: $&slow
 let error_pct = 0

@@ -147,7 +147,7 @@ XCHF D1 CHD RST_N VSS VSS VDDA VDDA CHQ sky130_fd_sc_hd__dfrtp_1
 XCHI CHQ CHD VDDA VSS nemsd_clkgen_inv
 
 * Drive CH and CHB
-* Each line carries four chopper gates of about 5 um, some 40 fF with wire.
+* Each line carries four chopper gates, 20 um in all, some 40 fF with wire.
 XCH1 CHQ CHM VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
 XCH2 CHM CH VDDA VSS nemsd_clkgen_inv wn=1.5 wp=3
 XCB1 CHD CHN VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68

@@ -2,7 +2,10 @@
 .include sizes.spice
 
 * chopper switch widths, input and output
-.param int1_chi_w=4.5 int1_cho_w=4
+* The input switches see about 0.08 V of overdrive at ss, 1.7 V, -40 C, where 8 um is about 600 ohm
+* and wider adds more mirror-node capacitance than it saves. The output switches stay at 2 um,
+* because their junctions load the cascode source, and 1 um drops the sink drain out of saturation.
+.param int1_chi_w=8 int1_cho_w=2
 
 * LVT transmission gate, on while EN is high
 .subckt nemsd_int1_tg A B EN ENB VDDA VSS wn=0.42 wp=0.84
@@ -28,8 +31,6 @@ XMinn pb INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w={int1_in_w} l={int1_in_l} a
 * chop the pair currents into the mirror
 * CHB high wires each pair drain to its own side, CH high crosses them. The cut sits exactly at the
 * pair drains, because a cut further into da or db latches the diodes or reverses the loop.
-* The switches pass 28 uA near 0.84 V, where an LVT device at 4.5 um has a few hundred ohms, and are
-* sized for the pole that they make with the pair's drain, not for their drop.
 XMchia pa CHB da VSS sky130_fd_pr__nfet_01v8_lvt w={int1_chi_w} l=0.15 ad={int1_chi_w*0.29} as={int1_chi_w*0.29} pd={2*(int1_chi_w+0.29)} ps={2*(int1_chi_w+0.29)}
 XMchib pb CHB db VSS sky130_fd_pr__nfet_01v8_lvt w={int1_chi_w} l=0.15 ad={int1_chi_w*0.29} as={int1_chi_w*0.29} pd={2*(int1_chi_w+0.29)} ps={2*(int1_chi_w+0.29)}
 XMchxa pa CH db VSS sky130_fd_pr__nfet_01v8_lvt w={int1_chi_w} l=0.15 ad={int1_chi_w*0.29} as={int1_chi_w*0.29} pd={2*(int1_chi_w+0.29)} ps={2*(int1_chi_w+0.29)}
@@ -178,6 +179,12 @@ Xcmfb OUTP OUTN CMNET VCM VBP1 on p2b P1 p1b VDDA VSS nemsd_int1_cmfb
 * hold the idle outputs at VCM
 Xidp OUTP VCM p2b on VDDA VSS nemsd_int1_tg wn=1 wp=2
 Xidn OUTN VCM p2b on VDDA VSS nemsd_int1_tg wn=1 wp=2
+
+* load the outputs to lower the crossover
+* The input chopper's resistance with the pair's drain costs about 5 deg with C1 open. About 0.13 pF a
+* side lowers that crossover by some 10 % and keeps 60 deg at ss, 1.7 V, -40 C with low capacitors.
+XClp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCln OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * preset CC and the summing nodes during reset
 * With the outputs idle at VCM, holding the CMFB gate at VBP1 and the summing nodes at VREFN leaves
