@@ -29,7 +29,7 @@ Name every crossing in `--corner`, because a row with samples otherwise runs at 
 | `ss_1v7_m40_low` | 0, 0.81 / 0.089 | 0, 4.30 | 0 | 4.09, −58.3 | 61.4 / 85.9 | 89.6 / 88.5 | 0.0061, 22.9 |
 | `ff_1v9_105_high` | 0, 0.63 / 0.060 | 0, 6.76 | 0 | 3.99, −43.4 | 78.2 / 89.3 | 87.2 / 88.8 | no value, see below |
 
-Every block works at every crossing and meets the rows of its locked corners there. The smallest margin is the differential loop of OTA1 in its wake-up state (C1 open) at slow silicon, low supply, cold and low passives, 61.4° against 60°, the worse of both chopper states. There the input chopper's switches see only about 80 mV of overdrive, and their resistance with the pair's drain capacitance took the margin from 63.7° without the chopper to 56.2° with 4.5 µm switches. The switches were widened to 8 µm, the output switches narrowed to 2 µm, and each output was loaded with about 0.13 pF, which lowers the wake-up crossover from 137 MHz to 122 MHz and gives the 61.4°. Both chopper states give the same margins in these runs, which have no mismatch. The shortest P2D delay, 20.4 ns at fast silicon, high supply and cold, is still above the 20 ns that OTA1's settling budget assumes. CH changes 3.5 to 7.4 ns after P1 rises, well inside P1 and while OTA1 is off.
+Every run that gave a value meets the rows of the locked corners. The smallest margin is the differential loop of OTA1 in its wake-up state (C1 open) at slow silicon, low supply, cold and low passives, 61.4° against 60°, the worse of both chopper states. There the input chopper's switches see only about 80 mV of overdrive, and their resistance with the pair's drain capacitance took the margin from 63.7° without the chopper to 56.2° with 4.5 µm switches. The switches were widened to 8 µm, the output switches narrowed to 2 µm, and each output was loaded with about 0.13 pF, which lowers the wake-up crossover from 137 MHz to 122 MHz and gives the 61.4°. Both chopper states give the same margins in these runs, which have no mismatch. The shortest P2D delay, 20.4 ns at fast silicon, high supply and cold, is still above the 20 ns that OTA1's settling budget assumes. CH changes 3.5 to 7.4 ns after P1 rises, well inside P1 and while OTA1 is off.
 
 The `clkgen`, `loop1` and `settle` columns come from runs on the cells of commit 36dcc37, with OTA1's mirror chopped at fs/2. `settle` there steps by its tolerances, with a 10 ns maximum step. The `settle` run at `ff_1v9_105_high` gave no value. Its reference run, with P2 twice as long, had CH low at the last P2A fall where the real-clock run had it high, so the chopper flop missed a toggle there and the bench stopped. The chopper flop feeds its own inverted output back to D, and with steps of up to 10 ns both can change within one time step. The clock generator alone, run with the `mod` bench's tolerances (reltol of 1e-3 and a 10 ns maximum step), missed 15 toggles in 101 cycles, against none in `clkgen` with its 0.5 ns maximum step at every corner. Until this is resolved, a chopped run must check CH in every cycle, as `settle` and `clkgen` do.
 
