@@ -631,6 +631,11 @@ def build(args):
             drain, gate, source, bulk = device["nets"]
             row.place_fingers(device["model"], pair_w, pair_l, pair_unit, source, drain, gate, bulk)
             placed.add(device["name"])
+
+    # input chopper beside the pair, the straight switches outside the crossed ones
+    for name in ("xmchia", "xmchxb", "xmchxa", "xmchib"):
+        place(ota + name)
+
     for name in ("xmfixp", "xmcmp", "xmswup", "xmfixn", "xmcmn", "xmswun"):
         place(ota + name)
 
@@ -638,9 +643,14 @@ def build(args):
     for side in "ab":
         for name in (f"xmcasd{side}", f"xmdio{side}", f"xmswd{side}"):
             place(ota + name)
-    for side in "pn":
-        for name in (f"xmcas{side}", f"xmsink{side}", f"xmsws{side}"):
-            place(ota + name)
+    for name in ("xmcasp", "xmsinkp", "xmswsp"):
+        place(ota + name)
+
+    # output chopper between the two sinks, mirrored like the input chopper
+    for name in ("xmcoa", "xmcoxb", "xmcoxa", "xmcob"):
+        place(ota + name)
+    for name in ("xmswsn", "xmsinkn", "xmcasn"):
+        place(ota + name)
 
     # CMFB, idle and reset switches
     gates = ["xcore/xcmfb/" + g for g in ("xtop", "xton", "xtgp", "xtgn", "xtrop", "xtron", "xtrgp", "xtrgn")]
