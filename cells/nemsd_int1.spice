@@ -181,10 +181,10 @@ Xidp OUTP VCM p2b on VDDA VSS nemsd_int1_tg wn=1 wp=2
 Xidn OUTN VCM p2b on VDDA VSS nemsd_int1_tg wn=1 wp=2
 
 * load the outputs to lower the crossover
-* The input chopper's resistance with the pair's drain costs about 5 deg with C1 open. About 0.13 pF a
+* The input chopper's resistance with the pair's drain costs about 5 deg with C1 open. One 125 fF unit a
 * side lowers that crossover by some 10 % and keeps 60 deg at ss, 1.7 V, -40 C with low capacitors.
-XClp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCln OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XClp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+XCln OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * preset CC and the summing nodes during reset
 * With the outputs idle at VCM, holding the CMFB gate at VBP1 and the summing nodes at VREFN leaves

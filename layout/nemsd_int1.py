@@ -669,24 +669,26 @@ def build(args):
     # MIM array over the channel
     c1 = {"p": [], "n": []}
     ci = {"p": [], "n": []}
-    cmfb = []
+    cmfb, loads = [], []
     for d in caps:
         top_net, bottom_net = d["nets"]
         if "/xu" in d["name"]:
             c1["p" if d["name"].endswith("xc1p") else "n"].append((top_net, bottom_net))
         elif "/xci" in d["name"]:
             ci["p" if "/xcip" in d["name"] else "n"].append((top_net, bottom_net))
+        elif "/xcl" in d["name"]:
+            loads.append((top_net, bottom_net))
         else:
             cmfb.append((top_net, bottom_net))
     kinds = [c1["p"], c1["n"], ci["p"], ci["n"]]
-    if any(len(k) != 8 for k in kinds) or len(cmfb) != 4 or len(caps) != 36:
-        raise RuntimeError("expected 8 + 8 C1 units, 8 + 8 Ci1 units and 4 CMFB units")
+    if any(len(k) != 8 for k in kinds) or len(cmfb) != 4 or len(loads) != 2 or len(caps) != 38:
+        raise RuntimeError("expected 8 + 8 C1 units, 8 + 8 Ci1 units, 4 CMFB units and 2 output loads")
     order = []
     taken = [0, 0, 0, 0]
     for kind in common_centroid(32):
         order.append(kinds[kind][taken[kind]])
         taken[kind] += 1
-    order += sorted(cmfb)
+    order += sorted(cmfb) + sorted(loads)
 
     # channel height depends on the MIM leads, so lay the array out once to count tracks
     trial = Pins()
