@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,33 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - High
      - ``mod`` applies the sinc² weights to the model's codes without the stuck-loop check, which stays on the transistor codes. A test runs the comparison on the ideal parameter set at 0 FS.
      - ``tests/test_mod.py``; ``mod`` at 0 FS at tt_1v8_27 (``signoff sim``, after the fix)
+   * - K1
+     - An input chopper at the pair gates, with 0.6 pF of gate reset to VREFN in every idle phase, samples kT·Cg/C1² a side per cycle. At ff_1v9_105 with C1 = 0.855 pF that is 10.6 % of the in-band budget, and about 7 % more when the chopper opens.
+     - High
+     - No chopper switch touches a gate. The gates stay wired to the summing nodes and are preset only while RST_N is low.
+     - ``model`` sndr_db with the split noise estimate at every corner and sample (row sndr)
+   * - K2
+     - Gates that float in idle and join the other summing node carry each cycle's summing-node voltage across, so every unchopped error and OTA1's white noise reach the input scaled by 1 + 2Cg/C1, 4.8 to 5.8 in power (84.4 dB at ff_1v9_105).
+     - High
+     - The input chopper sits at the pair drains and the output chopper at the sink drains. The mirror diodes, their cascodes and the sinks are chopped, and the pair is not.
+     - ``model`` sndr_db at every corner and sample; ``loop1`` in both chopper states
+   * - K3
+     - The chopped offset Vc alternates at the summing node, and x1 steps by about ±(2 + C1/Ci1 + 2Cp/Ci1)·Vc each cycle, so the tone at fs/2 reaches y several times larger than Vc. The sinc² DC test nulls it.
+     - Low
+     - The model applies Vc at the summing node with that equation and the sign of CH, and the residual constant offset separately, both from the same sample's amplifier deck.
+     - ``tests/test_model.py`` (the fs/2 tone against the equation); ``model`` sndr_db in every mismatch sample
+   * - K4
+     - The chopper switches cost OTA1 about 1.8° at the C1-open crossover and 0.5° at the cascode source, against 3.7° to spare at ss, 1.7 V, −40 °C with low passives.
+     - Medium
+     - The switches are sized for their drop and for the capacitance they add to the mirror node, and ``loop1`` prints the worse of both chopper states in both the integrating and the wake-up state.
+     - ``loop1`` at every corner and at the crossings of doc/crossings.md
+   * - K5
+     - A chopper cut between the cascode drain and the diode gate makes the two diodes a cross-coupled latch in the swapped state, and sink gates left with the pair drains reverse the loop.
+     - Medium
+     - The input chopper has the pair drains (pa, pb) on one side and da, db (cascode drain, diode gate and sink gate) on the other.
+     - ``loop1`` in both chopper states; ``mod`` at every corner
+   * - K6
+     - An ``nfet_01v8_lvt`` switch at 0.84 V with its gate at 1.7 V has about 0.15 V of overdrive, and with the pair's drain capacitance it costs 2.2 to 5.1° in the wake-up state, which with K4 leaves about 59.8° at ss, 1.7 V, −40 °C with low passives.
+     - Medium-high
+     - The input switches are 8 µm wide, the pair's drains are drawn in fingers, and one 125 fF MIM unit on each output lowers the wake-up crossover by about 10 %.
+     - ``loop1`` at ss_1v7_m40_low in both chopper states; ``settle`` and settling_ss_hot
