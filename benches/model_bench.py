@@ -17,7 +17,7 @@ import measure  # noqa: E402
 import model_params  # noqa: E402
 from model import budget, spectrum  # noqa: E402
 from model import run as model_run  # noqa: E402
-from model.modulator import EFFECTS, NOISE, dc_codes, simulate  # noqa: E402
+from model.modulator import EFFECTS, NOISE, chop_signs, dc_codes, simulate, summing_gains  # noqa: E402
 from model.params import ParamsError, load  # noqa: E402
 
 DISCARD = 32
@@ -69,7 +69,7 @@ def main():
     # Run the signal with every effect and keep its spectrum
     start = time.monotonic()
     u, signal_bin = spectrum.sine(params, fin, amplitude)
-    codes = simulate(params, u, seed=1)
+    codes, x1, x2 = simulate(params, u, seed=1, states=True)
     figure = spectrum.sndr_db(codes, signal_bin, params)
     power = spectrum.power_spectrum(spectrum.volts(codes, params.reference_v))
     frequency = np.arange(len(power)) * params.clock_hz / len(codes)
@@ -79,6 +79,17 @@ def main():
     print(f"model: {len(codes)} points, Hann window, tone at bin {signal_bin} ({signal_bin * params.clock_hz / len(codes):.1f} Hz),"
           f" {time.monotonic() - start:.0f} s", flush=True)
     print(f"sndr_db = {figure:.2f}")
+
+    # Show what the chopper leaves in the SNDR run
+    present, before = summing_gains(params)
+    y = u + np.concatenate([[0.0], x1[:-1]]) + x2
+    signs = chop_signs(len(u))
+    print(f"model: OTA1 noise, a .noise estimate with the amplifier held on: {params.int1.noise_v2:.3e} V^2 in band outside "
+          f"the choppers, {params.int1.chopped_noise_v2:.3e} V^2 in-band equivalent of the chopped devices")
+    print(f"model: chopped offset {1e3 * params.int1.chopped_offset_v:+.3f} mV steps x1 by "
+          f"{1e3 * (present + before) * params.int1.chopped_offset_v:+.3f} mV a cycle (Cp {1e15 * params.int1.summing_cap_f:.0f} fF); "
+          f"fs/2 tone {1e3 * np.mean(x1 * signs):+.3f} mV at x1 and {1e3 * np.mean(y * signs):+.3f} mV at y, "
+          f"largest |y| {np.max(np.abs(y)):.4f} V against the 1.125 V overload bound")
 
     # Run the supply tone
     print(f"psrr_db = {model_run.psrr_db(params, fin, amplitude):.2f}", flush=True)

@@ -68,6 +68,17 @@ SWING = 0.6
 NOISE_BAND = (39.0, 10e3)
 NOISE_POINTS = 20
 
+# OTA1's chopped devices
+# The mirror diodes, their cascodes, the sinks and the switches in their sources sit between the
+# input chopper at the pair drains and the output chopper at the sink drains, so their noise counts
+# at its density near fs/2. The chopper switches themselves count in band: each conducts in one
+# state only, so its noise is gated rather than moved, and half of it stays near DC.
+CHOP_HZ = 1.28e6
+CHOPPED = ("XMcasda", "XMdioa", "XMswda", "XMcasdb", "XMdiob", "XMswdb", "XMsinkp", "XMswsp", "XMsinkn", "XMswsn")
+NOISE1_HIGH = 2e6
+NOISE_SUM_TOLERANCE = 0.02
+GATE_PHASE_DEG = (80.0, 100.0)
+
 # Quantizer staircase
 # Only the S reset and the comparator reset work in P2 there, so P2 is halved to save time. The
 # warm-up lets the common-mode loops of OTA2 settle, which move the outer thresholds by up to 50 mV.
@@ -385,6 +396,69 @@ def band_power(frequency, density, low=NOISE_BAND[0], high=NOISE_BAND[1]):
     return float(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2))
 
 
+def density_at(frequency, density, at):
+    """Squared density (V^2/Hz) at one frequency, interpolated on log scales."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a noise spectrum needs two or more points ascending in frequency")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the spectrum spans {frequency[0]:g} to {frequency[-1]:g} Hz, not {at:g} Hz")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise MeasureError("a noise density is not finite and positive")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density ** 2))))
+
+
+def device_noise_names(subckt_text, instance):
+    """Instance name and ngspice noise vector of every kit device of a subcircuit placed as instance."""
+    names = {}
+    for line in subckt_text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        models = [word for word in words[1:] if word.startswith("sky130_fd_pr__")]
+        if len(models) != 1:
+            raise MeasureError(f"no single kit model on the line of {words[0]}")
+        names[words[0]] = f"onoise.m.{instance}.{words[0].lower()}.m{models[0]}"
+    if not names:
+        raise MeasureError(f"no devices found for {instance}")
+    return names
+
+
+def noise_split(table, devices, chopped, band=NOISE_BAND, chop_hz=CHOP_HZ, tolerance=NOISE_SUM_TOLERANCE):
+    """In-band input noise outside the choppers, its chopped equivalent, and each device's share.
+
+    table holds the frequency, inoise_spectrum, onoise_spectrum and one output density per device
+    (all V/sqrt(Hz)), devices maps instance names to their columns, and chopped names the devices
+    between the choppers. Each device is referred to the input by the gain onoise/inoise. The
+    chopped devices count at their input density at chop_hz over the band; everything else in the
+    total, other circuits' devices included, counts over the band. The devices may not add up to
+    more than the total, beyond the tolerance.
+    """
+    missing = [name for name in chopped if name not in devices]
+    if missing:
+        raise MeasureError(f"the chopped devices {', '.join(missing)} are not in the amplifier")
+    frequency = np.asarray(table["frequency"], dtype=float)
+    total_in = np.asarray(table["inoise_spectrum"], dtype=float)
+    total_out = np.asarray(table["onoise_spectrum"], dtype=float)
+    if not (np.all(np.isfinite(total_in)) and np.all(total_in > 0) and np.all(np.isfinite(total_out))):
+        raise MeasureError("the total noise densities are not finite and positive")
+    gain = total_out / total_in
+    referred = {name: np.asarray(table[column], dtype=float) / gain for name, column in devices.items()}
+
+    # check that the devices add up to no more than the total
+    summed = np.sum([values ** 2 for values in referred.values()], axis=0)
+    excess = float(np.max(summed / total_in ** 2)) - 1
+    if not math.isfinite(excess) or excess > tolerance:
+        raise MeasureError(f"the devices add up to {100 * excess:+.1f} % over the total noise")
+
+    width = band[1] - band[0]
+    shares = {name: band_power(frequency, values, *band) for name, values in referred.items()}
+    inside = sum(shares[name] for name in chopped)
+    chopped_v2 = width * sum(density_at(frequency, referred[name], chop_hz) for name in chopped)
+    total = band_power(frequency, total_in, *band)
+    return total - inside, chopped_v2, shares, total
+
+
 def decisions(levels, high):
     """Comparator outputs as booleans; a level between 20 % and 80 % of high is garbled."""
     levels = np.asarray(levels, dtype=float)
@@ -534,9 +608,9 @@ def check_params(params):
         if kind is float:
             number(key, params[key])
     for group, keys in {"int1": ("dac_unit_gain", "input_gain", "dc_gain", "transfer", "slew_v_per_s", "settle_error",
-                                 "offset_v", "noise_v2", "c1_f"),
+                                 "offset_v", "chopped_offset_v", "summing_cap_f", "noise_v2", "chopped_noise_v2", "c1_f"),
                         "int2": ("gain", "dc_gain", "transfer", "settle_error", "noise_v2"),
-                        "summer": ("gain",), "quantizer": ("thresholds_v",), "supply": ("coefficient",)}.items():
+                        "summer": ("gain",), "quantizer": ("thresholds_v",), "supply": ("u_v", "coefficient")}.items():
         if not isinstance(params.get(group), dict):
             raise MeasureError(f"{group} is missing")
         for key in keys:
@@ -550,6 +624,12 @@ def check_params(params):
                 numbers(path, value, length=8)
                 if any(b <= a for a, b in zip(value, value[1:])):
                     raise MeasureError(f"{path} is not ascending")
+            elif key == "u_v":
+                numbers(path, value, least=5)
+                if any(b <= a for a, b in zip(value, value[1:])):
+                    raise MeasureError(f"{path} is not ascending")
+            elif key == "coefficient":
+                numbers(path, value, length=len(params[group]["u_v"]))
             elif key in ("input_gain", "transfer"):
                 first, second = ("u_v", "step_v") if key == "input_gain" else ("vin_v", "vout_v")
                 if not isinstance(value, dict) or first not in value or second not in value:
@@ -560,6 +640,8 @@ def check_params(params):
                     raise MeasureError(f"{path}.{first} is not ascending")
             else:
                 number(path, value)
+                if key in ("summing_cap_f", "chopped_noise_v2", "noise_v2") and value < 0:
+                    raise MeasureError(f"{path} is negative")
     return params
 
 
@@ -724,8 +806,8 @@ def measure_int1(folder, corner, params, supply=True):
     log(f"int1.slew_v_per_s = {slowest(rates):.4e}")
 
     if not supply:
-        params["supply"] = {"coefficient": 0.0}
-        log("supply.coefficient = 0.0, not measured; the caller leaves the supply effect off")
+        params["supply"] = {"u_v": [-0.71, -0.355, 0.0, 0.355, 0.71], "coefficient": [0.0] * 5}
+        log("supply.coefficient = 0.0 at every input, not measured; the caller leaves the supply effect off")
         log(f"int1: input slope {slope:.6f} with the summing nodes held, not compared in the integrator without the supply runs")
         return
 
@@ -748,8 +830,9 @@ def measure_int1(folder, corner, params, supply=True):
     log(f"int1: input slope {slope:.6f} with the summing nodes held, {loop_slope:.6f} in the integrator "
         f"at the mean of the supply runs ({100 * (slope / loop_slope - 1):+.3f} %)")
     coefficient = supply_coefficient(supply_steps[0], supply_steps[1], 2 * SUPPLY_STEP, slope)
-    params["supply"] = {"coefficient": coefficient}
-    log(f"supply.coefficient = {coefficient:.4e} V/V, input-referred and quasi-static")
+    params["supply"] = {"u_v": [-0.71, -0.355, 0.0, 0.355, 0.71], "coefficient": [coefficient] * 5}
+    log(f"supply.coefficient = {coefficient:.4e} V/V, input-referred and quasi-static, the mean of the two inputs held "
+        "across +-0.71 V")
 
 
 def measure_int2(folder, corner, params):
@@ -801,33 +884,63 @@ def measure_otas(folder, corner, params):
     netlist = Path(corner["netlist"]).read_text(errors="replace")
     units = c1_units(netlist)
     lines = [f"xunit{index} units 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}" for index, (w, l) in enumerate(units)]
+    ota1 = subcircuit((ROOT / "cells" / "nemsd_int1.spice").read_text(), "nemsd_int1_ota")
+    devices = device_noise_names(ota1, "xota1")
     text = fill((DECKS / "ota.sp").read_text(), {
-        "HEADER": corner["header"], "NETLIST": corner["netlist"],
-        "OTA1": subcircuit((ROOT / "cells" / "nemsd_int1.spice").read_text(), "nemsd_int1_ota"),
+        "HEADER": corner["header"], "NETLIST": corner["netlist"], "OTA1": ota1,
         "UNITS": "\n".join(lines), "DRIVE_START": DRIVE[0], "DRIVE_STOP": DRIVE[1], "DRIVE_STEP": DRIVE[2],
         "TRANSFER": "ota_transfer.txt", "NOISE1": "ota1_noise.txt", "NOISE2": "ota2_noise.txt",
-        "NOISE_POINTS": NOISE_POINTS, "NOISE_LOW": NOISE_BAND[0], "NOISE_HIGH": 1.2 * NOISE_BAND[1]})
-    log("ota: operating point, transfer sweep and .noise of OTA1 and OTA2")
+        "NOISE_POINTS": NOISE_POINTS, "NOISE_LOW": NOISE_BAND[0], "NOISE_HIGH": 1.2 * NOISE_BAND[1],
+        "NOISE1_HIGH": NOISE1_HIGH, "DEVICES": " ".join(devices.values())})
+    log("ota: operating points in both chopper states, transfer sweep, input capacitance and .noise of OTA1 and OTA2")
     lines = run(folder, "ota", text)
     c1 = printed(lines, "c1_f")
     log(f"int1.c1_f = {c1:.5e} F per side, {len(units)} units of {units[0][0]:g} x {units[0][1]:g} um from the netlist, "
         "capacitance from the kit's MIM model at this corner")
 
+    # summing-node capacitance from one OTA1 input
+    gate, phase = printed(lines, "gate_f"), printed(lines, "gate_phase")
+    if not GATE_PHASE_DEG[0] <= phase <= GATE_PHASE_DEG[1]:
+        raise MeasureError(f"the OTA1 input current leads its drive by {phase:.1f} degrees, not a capacitance")
+    params["int1"]["summing_cap_f"] = gate
+    log(f"int1.summing_cap_f = {gate:.4e} F, one OTA1 input at 1 MHz driven differentially with the pair on and CH high "
+        f"(current leads by {phase:.1f} degrees); the summing net's switch junctions and wiring are not in it")
+
     waves = read_table(folder / "ota_transfer.txt", ["v(i1p,i1n)", "v(o1p,o1n)", "v(i2p,i2n)", "v(o2p,o2n)"])
     for group, index in (("int1", 1), ("int2", 2)):
-        offset = printed(lines, f"offset{index}")
         vin, vout, gain = open_loop(waves[f"v(i{index}p,i{index}n)"], waves[f"v(o{index}p,o{index}n)"])
-        spectrum = read_table(folder / f"ota{index}_noise.txt", ["frequency", "inoise_spectrum"])
-        noise = band_power(spectrum["frequency"], spectrum["inoise_spectrum"])
-        params[group].update({"dc_gain": gain, "transfer": {"vin_v": vin.tolist(), "vout_v": vout.tolist()}, "noise_v2": noise})
-        if group == "int1":
-            params[group]["offset_v"] = offset * (1 + 1 / gain)
-            params[group]["c1_f"] = c1
-            log(f"int1.offset_v = {params[group]['offset_v']:.4e}")
+        params[group].update({"dc_gain": gain, "transfer": {"vin_v": vin.tolist(), "vout_v": vout.tolist()}})
         log(f"{group}.dc_gain = {gain:.1f} ({20 * math.log10(gain):.1f} dB)")
         log(f"{group}.transfer spans {vout.min():+.3f} to {vout.max():+.3f} V over {len(vin)} points")
-        log(f"{group}.noise_v2 = {noise:.4e} V^2 input-referred, {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz "
-            "(.noise of the amplifier held on, an estimate only for a clocked circuit)")
+
+    # offsets of OTA1 in both chopper states
+    gain = params["int1"]["dc_gain"]
+    high, low = printed(lines, "offset1_high"), printed(lines, "offset1_low")
+    params["int1"]["offset_v"] = (high + low) / 2 * (1 + 1 / gain)
+    params["int1"]["chopped_offset_v"] = (high - low) / 2 * (1 + 1 / gain)
+    log(f"int1: output offset in unity feedback {1e3 * high:+.4f} mV with CH high, {1e3 * low:+.4f} mV with CH low")
+    log(f"int1.offset_v = {params['int1']['offset_v']:.4e} V, the mean of both states")
+    log(f"int1.chopped_offset_v = {params['int1']['chopped_offset_v']:.4e} V, half the difference, sign of CH high")
+
+    # noise of OTA1 split at the choppers
+    spectrum = read_table(folder / "ota1_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum", *devices.values()])
+    outside, chopped, shares, total = noise_split(spectrum, {name: column for name, column in devices.items()}, CHOPPED)
+    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+        log(f"int1: {name:10s} {share:.3e} V^2 in band unchopped{', chopped' if name in CHOPPED else ''}")
+    log(f"int1: whole .noise estimate {total:.4e} V^2 in band with nothing chopped, CH high")
+    params["int1"]["noise_v2"] = outside
+    params["int1"]["chopped_noise_v2"] = chopped
+    log(f"int1.noise_v2 = {outside:.4e} V^2, the devices outside the choppers and the bias, {NOISE_BAND[0]:g} Hz to "
+        f"{NOISE_BAND[1]:g} Hz (.noise estimate with the amplifier held on, CH high)")
+    log(f"int1.chopped_noise_v2 = {chopped:.4e} V^2, the devices between the choppers at their density at "
+        f"{CHOP_HZ / 1e6:g} MHz over the same band (.noise estimate with the amplifier held on, CH high)")
+
+    # noise of OTA2
+    spectrum = read_table(folder / "ota2_noise.txt", ["frequency", "inoise_spectrum"])
+    noise = band_power(spectrum["frequency"], spectrum["inoise_spectrum"])
+    params["int2"]["noise_v2"] = noise
+    log(f"int2.noise_v2 = {noise:.4e} V^2 input-referred, {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz "
+        "(.noise estimate with the amplifier held on)")
 
 
 def x1_points(timing, vcm, levels):
@@ -974,7 +1087,7 @@ def main():
 
     # figures for the table
     print(f"settle_error_pct = {100 * params['int1']['settle_error']:.5f}")
-    print(f"supply_coefficient = {params['supply']['coefficient']:.4e}")
+    print(f"supply_coefficient = {max(params['supply']['coefficient'], key=abs):.4e}")
 
 
 if __name__ == "__main__":

@@ -15,13 +15,14 @@ IDEAL_UNIT_GAIN = 1 / UNITS
 # OTA1 has from P2D rise to P2A fall for the DAC step. The file gives no slew rate for OTA2, so int2 is not slewed.
 P2_ACTIVE_S = 145e-9
 
-NOISE = ("ktc", "ota1_noise", "ota2_noise")
+NOISE = ("ktc", "ota1_noise", "ota2_noise", "chopped_noise")
 EFFECTS = (*NOISE, "finite_gain", "swing", "slew", "settling", "thresholds", "dac_mismatch",
-           "input_gain", "offset", "supply", "int2_gain")
+           "input_gain", "offset", "chopped_offset", "supply", "int2_gain")
 LABELS = {
     "ktc": "kT/C of C1",
-    "ota1_noise": "OTA1 noise (.noise estimate)",
+    "ota1_noise": "OTA1 unchopped noise (.noise estimate)",
     "ota2_noise": "int2 noise (.noise estimate)",
+    "chopped_noise": "OTA1 chopped noise (.noise estimate)",
     "finite_gain": "finite DC gain",
     "swing": "output-swing curve",
     "slew": "slewing of OTA1",
@@ -30,6 +31,7 @@ LABELS = {
     "dac_mismatch": "DAC unit mismatch",
     "input_gain": "int1 input charge curve",
     "offset": "OTA1 offset",
+    "chopped_offset": "OTA1 chopped offset (fs/2)",
     "supply": "supply coupling",
     "int2_gain": "int2 coefficient",
 }
@@ -120,6 +122,33 @@ class Integrator:
         return output + reached, charge + fraction * (target_charge - charge)
 
 
+def summing_gains(params, ratio=None):
+    """x1 step per volt at the summing node in the same cycle and in the cycle before.
+
+    Charge at the summing node gives x1[n+1] = x1[n] + (C1/Ci1)(u - v) + (1 + (C1 + Cp)/Ci1) VS[n+1]
+    - (1 + Cp/Ci1) VS[n], where VS is the summing node's error voltage and Cp its own capacitance.
+    A VS that alternates every cycle therefore steps x1 by (2 + C1/Ci1 + 2 Cp/Ci1) VS. ratio is the
+    C1/Ci1 of the loop, by default the sum of the measured unit gains, and Ci1 is always c1_f over
+    that sum.
+    """
+    measured = float(np.sum(params.int1.dac_unit_gain))
+    ratio = measured if ratio is None else ratio
+    parasitic = params.int1.summing_cap_f * measured / params.int1.c1_f
+    return 1 + ratio + parasitic, 1 + parasitic
+
+
+def chop_signs(count, first=1):
+    """Sign of CH in the P2 of each cycle, toggled at every P1 rise."""
+    if first not in (1, -1):
+        raise ValueError(f"the first chopper state must be 1 or -1, not {first}")
+    return first * (1 - 2 * (np.arange(count) % 2))
+
+
+def supply_coefficient(params, u):
+    """Input-referred supply coefficient at each input u, held at the ends of the measured curve."""
+    return np.interp(u, params.supply.u_v, params.supply.coefficient)
+
+
 def _input_charge(params, u, on):
     """The x1 step that int1 integrates for an input u, without the DAC."""
     if "input_gain" in on:
@@ -152,13 +181,15 @@ def _dac_tables(params, on, dwa):
     return levels, following
 
 
-def simulate(params, u, effects=None, seed=1, supply=None, dwa=True, feedforward=(1.0, 1.0, 1.0), states=False):
+def simulate(params, u, effects=None, seed=1, supply=None, dwa=True, feedforward=(1.0, 1.0, 1.0), states=False,
+             chop_first=1):
     """Output codes 0 to 8 for an input u in volts, differential, one value a cycle.
 
     effects names the effects that are on (None for all of EFFECTS, () for the ideal loop). supply is the
     VDDA deviation in volts, one value a cycle. With dwa False the units are taken in thermometer order
     from unit 0. feedforward is (a0, a1, a2) of the summer. With states True, x1 and x2 are returned too.
-    summer.gain is not used, because the file refers every threshold to y.
+    chop_first is the sign of CH in the first cycle (1 for high). summer.gain is not used, because the
+    file refers every threshold to y.
     """
     on = _selected(effects)
     u = np.asarray(u, dtype=float)
@@ -175,6 +206,7 @@ def simulate(params, u, effects=None, seed=1, supply=None, dwa=True, feedforward
         "ktc": math.sqrt(ktc_variance(params)),
         "ota1_noise": math.sqrt(int1.noise_v2 * osr),
         "ota2_noise": math.sqrt(int2.noise_v2 * osr),
+        "chopped_noise": math.sqrt(int1.chopped_noise_v2 * osr),
     }
     noise = {name: (scale[name] if name in on else 0.0) * white[index] for index, name in enumerate(NOISE)}
 
@@ -186,8 +218,17 @@ def simulate(params, u, effects=None, seed=1, supply=None, dwa=True, feedforward
         supply = np.asarray(supply, dtype=float)
         if supply.shape != u.shape:
             raise ValueError(f"the supply waveform holds {supply.size} values and u {count}")
-        referred = referred + params.supply.coefficient * supply
-    drive = _input_charge(params, referred, on).tolist()
+        referred = referred + supply_coefficient(params, u) * supply
+    drive = _input_charge(params, referred, on)
+
+    # Put the chopped offset and noise on the summing node, the offset with the sign of CH
+    summing = noise["chopped_noise"]
+    if "chopped_offset" in on:
+        summing = summing + int1.chopped_offset_v * chop_signs(count, chop_first)
+    # Take C1/Ci1 as the DAC does, so that a slow VS stays equal to the same change of u
+    present, before = summing_gains(params, None if "dac_mismatch" in on else UNITS * IDEAL_UNIT_GAIN)
+    drive = drive + present * summing - before * np.concatenate([[0.0], summing[:-1]])
+    drive = drive.tolist()
     int2_noise = noise["ota2_noise"].tolist()
 
     # Set up the quantizer, the DAC and both integrators

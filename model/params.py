@@ -37,7 +37,10 @@ class Int1:
     slew_v_per_s: float
     settle_error: float
     offset_v: float
+    chopped_offset_v: float
+    summing_cap_f: float
     noise_v2: float
+    chopped_noise_v2: float
     c1_f: float
 
 
@@ -62,7 +65,8 @@ class Quantizer:
 
 @dataclass(frozen=True)
 class Supply:
-    coefficient: float
+    u_v: np.ndarray
+    coefficient: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -172,15 +176,22 @@ def _transfer(block):
     return Transfer(vin, vout)
 
 
+def _supply(top):
+    section, u, coefficient = top.curve("supply", "u_v", "coefficient", least=5)
+    if u[0] > -INPUT_SPAN_V or u[-1] < INPUT_SPAN_V:
+        raise ParamsError(f"{section.key('u_v')} spans {u[0]:g} to {u[-1]:g} V, short of +-{INPUT_SPAN_V} V")
+    return Supply(u, coefficient)
+
+
 def _parse(data):
     top = _Section(data, "", ("corner", "sample", "temperature_c", "clock_hz", "reference_v",
                               "int1", "int2", "summer", "quantizer", "supply"))
     int1 = top.section("int1", ("dac_unit_gain", "input_gain", "dc_gain", "transfer", "slew_v_per_s",
-                                "settle_error", "offset_v", "noise_v2", "c1_f"))
+                                "settle_error", "offset_v", "chopped_offset_v", "summing_cap_f", "noise_v2",
+                                "chopped_noise_v2", "c1_f"))
     int2 = top.section("int2", ("gain", "dc_gain", "transfer", "settle_error", "noise_v2"))
     summer = top.section("summer", ("gain",))
     quantizer = top.section("quantizer", ("thresholds_v",))
-    supply = top.section("supply", ("coefficient",))
 
     temperature = top.number("temperature_c")
     if temperature <= -273.15:
@@ -207,7 +218,10 @@ def _parse(data):
             slew_v_per_s=int1.number("slew_v_per_s", positive=True),
             settle_error=int1.number("settle_error"),
             offset_v=int1.number("offset_v"),
+            chopped_offset_v=int1.number("chopped_offset_v"),
+            summing_cap_f=int1.number("summing_cap_f", nonnegative=True),
             noise_v2=int1.number("noise_v2", nonnegative=True),
+            chopped_noise_v2=int1.number("chopped_noise_v2", nonnegative=True),
             c1_f=int1.number("c1_f", positive=True),
         ),
         int2=Int2(
@@ -219,7 +233,7 @@ def _parse(data):
         ),
         summer=Summer(gain=summer.number("gain", positive=True)),
         quantizer=Quantizer(thresholds_v=thresholds),
-        supply=Supply(coefficient=supply.number("coefficient")),
+        supply=_supply(top),
     )
 
 
@@ -264,13 +278,16 @@ def ideal_data():
             "slew_v_per_s": 1e12,
             "settle_error": 0.0,
             "offset_v": 0.0,
+            "chopped_offset_v": 0.0,
+            "summing_cap_f": 0.0,
             "noise_v2": 0.0,
+            "chopped_noise_v2": 0.0,
             "c1_f": 1e-12,
         },
         "int2": {"gain": 1.0, "dc_gain": 1e9, "transfer": linear(), "settle_error": 0.0, "noise_v2": 0.0},
         "summer": {"gain": 1.0},
         "quantizer": {"thresholds_v": [-0.875, -0.625, -0.375, -0.125, 0.125, 0.375, 0.625, 0.875]},
-        "supply": {"coefficient": 0.0},
+        "supply": {"u_v": [-0.71, -0.355, 0.0, 0.355, 0.71], "coefficient": [0.0] * 5},
     }
 
 

@@ -61,6 +61,18 @@ def garble(tmp_path, change):
     (lambda data: data["summer"].update(gain=True), "summer.gain"),
     (lambda data: data["int1"].update(transfer=[0.0, 1.0]), "int1.transfer"),
     (lambda data: data["quantizer"]["thresholds_v"].reverse(), "quantizer.thresholds_v"),
+    (lambda data: data["int1"].pop("chopped_offset_v"), "int1.chopped_offset_v"),
+    (lambda data: data["int1"].pop("summing_cap_f"), "int1.summing_cap_f"),
+    (lambda data: data["int1"].pop("chopped_noise_v2"), "int1.chopped_noise_v2"),
+    (lambda data: data["int1"].update(chopped_offset_v="1e-3"), "int1.chopped_offset_v"),
+    (lambda data: data["int1"].update(summing_cap_f=-3e-13), "int1.summing_cap_f"),
+    (lambda data: data["int1"].update(chopped_noise_v2=float("nan")), "int1.chopped_noise_v2"),
+    (lambda data: data.update(supply={"coefficient": 1e-3}), "supply.u_v"),
+    (lambda data: data["supply"]["coefficient"].pop(), "supply.coefficient"),
+    (lambda data: data["supply"].update(coefficient=1e-3), "supply.coefficient"),
+    (lambda data: data["supply"]["u_v"].reverse(), "supply.u_v"),
+    (lambda data: data["supply"].update(u_v=[-0.5, -0.25, 0.0, 0.25, 0.5]), "supply.u_v"),
+    (lambda data: data["supply"].update(u_v=[-0.71, 0.0, 0.71], coefficient=[0.0] * 3), "supply.u_v"),
 ])
 def test_garbled_file_fails_naming_the_key(tmp_path, change, key):
     path = garble(tmp_path, change)
@@ -202,6 +214,106 @@ def test_dwa_moves_mismatch_harmonics_out_of_band():
     assert figures[False] - figures[True] >= 40
 
 
+# Chopper
+
+def chopped(ratio=0.9, summing_cap=0.3e-12, offset=2e-3, noise=0.0):
+    """The ideal set with C1/Ci1 = ratio, Ci1 = 1 pF, Cp and a chopped offset and noise."""
+    ideal = params.ideal()
+    return with_int1(ideal, dac_unit_gain=np.full(8, ratio / 8), c1_f=ratio * 1e-12, summing_cap_f=summing_cap,
+                     chopped_offset_v=offset, chopped_noise_v2=noise)
+
+
+@pytest.mark.parametrize("first", [1, -1])
+def test_chopped_offset_steps_x1_by_the_summing_node_equation(first):
+    # With C1/Ci1 = 0.9 and Cp/Ci1 = 0.3, the step is (2 + 0.9 + 0.6) Vc = 3.5 Vc
+    case = chopped()
+    step = 3.5 * 2e-3
+    codes, x1, _ = modulator.simulate(case, np.zeros(2 ** 14), effects=("chopped_offset", "dac_mismatch"), states=True,
+                                      chop_first=first)
+
+    # The code holds at 4 for the first cycles, so x1 moves by the chopped offset alone
+    assert list(codes[:4]) == [4] * 4
+    assert x1[0] == pytest.approx(first * 2.2 * 2e-3, rel=1e-9)
+    assert x1[1] - x1[0] == pytest.approx(-first * step, rel=1e-9)
+    assert x1[2] - x1[1] == pytest.approx(first * step, rel=1e-9)
+
+    print(f"model: CH first {first:+d}, x1 steps by {1e3 * (x1[1] - x1[0]):+.3f} mV against {-first * 1e3 * step:+.3f} mV")
+
+
+def test_chopped_offset_tone_at_x1_in_the_running_loop():
+    # In the loop x1 = (1 - 1/z)(D - E) with C1/Ci1 = 1, so at fs/2 the tone at x1 is twice the step,
+    # 2 x (2 + 1 + 0.6) Vc, in phase with CH whichever state comes first
+    case = chopped()
+    u, _ = spectrum.sine(case, 1e3, -3, POINTS)
+    expected = 2 * 3.6 * 2e-3
+    for first in (1, -1):
+        _, x1, _ = modulator.simulate(case, u, effects=("chopped_offset",), states=True, chop_first=first)
+        tone = float(np.mean(x1 * modulator.chop_signs(POINTS, first)))
+        print(f"model: CH first {first:+d}, fs/2 tone at x1 {1e3 * tone:+.3f} mV against {1e3 * expected:.3f} mV")
+        assert tone == pytest.approx(expected, rel=0.1)
+
+
+def test_chopped_offset_step_follows_the_loop_ratio():
+    # Cp = 0 and C1 = Ci1 leave a step of 3 Vc, which tells a dropped 2Cp/Ci1 term from a kept one
+    case = chopped(ratio=1.0, summing_cap=0.0, offset=-1e-3)
+    _, x1, _ = modulator.simulate(case, np.zeros(8), effects=("chopped_offset",), states=True)
+    assert x1[1] - x1[0] == pytest.approx(3e-3, rel=1e-9)
+
+    # Without the DAC mismatch effect C1/Ci1 is 1, while Cp/Ci1 stays 0.3 pF over Ci1 = 1 pF
+    _, x1, _ = modulator.simulate(chopped(), np.zeros(8), effects=("chopped_offset",), states=True)
+    assert x1[1] - x1[0] == pytest.approx(-3.6 * 2e-3, rel=1e-9)
+
+
+def test_sndr_does_not_depend_on_the_first_chopper_state():
+    noisy = params.load(CASES / "noisy.json")
+    u, signal_bin = spectrum.sine(noisy, 1e3, -3, POINTS)
+    figures = [spectrum.sndr_db(modulator.simulate(noisy, u, chop_first=first), signal_bin, noisy) for first in (1, -1)]
+    print(f"model: SNDR {figures[0]:.2f} dB with CH high first, {figures[1]:.2f} dB with CH low first")
+    assert abs(figures[0] - figures[1]) <= 0.3
+
+
+def test_chopped_noise_gives_its_inband_power():
+    case = chopped(offset=0.0, noise=1e-10)
+    points = 2 ** 18
+    u, signal_bin = spectrum.sine(case, 1e3, -3, points)
+    _, quiet = inband(case, u, signal_bin, effects=())
+    _, noisy = inband(case, u, signal_bin, effects=("chopped_noise",))
+    ratio_db = 10 * math.log10((noisy - quiet) / 1e-10)
+    print(f"model: chopped noise in band {noisy - quiet:.3e} V^2 against 1e-10 V^2 ({ratio_db:+.2f} dB)")
+    assert abs(ratio_db) <= 1
+
+
+# Supply
+
+def test_supply_coefficient_that_varies_with_u_modulates_the_gain():
+    ideal = params.ideal()
+    u, signal_bin = spectrum.sine(ideal, 1e3, -3, POINTS)
+    supply_bin = spectrum.tone_bin(3.7e3, POINTS, ideal.clock_hz)
+    disturbance = 0.010 * np.sin(2 * np.pi * supply_bin * np.arange(POINTS) / POINTS)
+    inputs = np.linspace(-0.71, 0.71, 5)
+    amplitude = 10 ** (-3 / 20)
+
+    # A 10 mV tone at 3.7 kHz with a coefficient of 1e-3 + 0.05 u puts sidebands of 0.05 A (10 mV) / 2
+    # at 1 kHz - 3.7 kHz and 1 kHz + 3.7 kHz
+    sidebands = {}
+    for name, slope in (("flat", 0.0), ("sloped", 0.05)):
+        coupled = dataclasses.replace(ideal, supply=params.Supply(inputs, 1e-3 + slope * inputs))
+        codes = modulator.simulate(coupled, u, effects=("supply",), supply=disturbance)
+        power = spectrum.power_spectrum(spectrum.volts(codes, ideal.reference_v))
+        sidebands[name] = [math.sqrt(2 * spectrum.tone_power(power, abs(signal_bin + side * supply_bin))) for side in (-1, 1)]
+        print(f"model: {name} coefficient, sidebands {sidebands[name][0]:.3e} and {sidebands[name][1]:.3e} V")
+    expected = 0.05 * amplitude * 0.010 / 2
+    assert sidebands["sloped"] == pytest.approx([expected, expected], rel=0.1)
+    assert max(sidebands["flat"]) < 0.01 * expected
+
+
+def test_supply_coefficient_is_interpolated_at_each_input():
+    inputs = np.array([-0.71, -0.3, 0.0, 0.4, 0.71])
+    coupled = dataclasses.replace(params.ideal(), supply=params.Supply(inputs, np.array([3.0, 2.0, 1.0, 5.0, 7.0])))
+    found = modulator.supply_coefficient(coupled, np.array([-0.15, 0.2, 0.9, -1.0]))
+    assert found == pytest.approx([1.5, 3.0, 7.0, 3.0])
+
+
 # Spectrum and figures
 
 def test_spectrum_reads_a_tone_and_white_noise():
@@ -223,9 +335,14 @@ def test_spectrum_refuses_bad_codes():
         spectrum.volts(np.array([[4, 5]] * 10), 1.0)
 
 
+def flat_supply(coefficient):
+    inputs = np.linspace(-0.71, 0.71, 5)
+    return params.Supply(inputs, np.full(5, coefficient))
+
+
 @pytest.mark.parametrize("coefficient, expected", [(1e-3, 60.0), (-3e-4, 70.46)])
 def test_psrr_reads_back_the_supply_coefficient(coefficient, expected):
-    coupled = dataclasses.replace(params.ideal(), supply=params.Supply(coefficient))
+    coupled = dataclasses.replace(params.ideal(), supply=flat_supply(coefficient))
     figure = model_run.psrr_db(coupled, 1e3, -3, POINTS)
     print(f"model: supply coefficient {coefficient:g} reads back as {figure:.2f} dB")
     assert figure == pytest.approx(expected, abs=0.2)
@@ -241,7 +358,18 @@ def test_budget_ranks_the_largest_effect_first(ota1_noise, first):
     assert names[0] == first
     assert shares["ota1_noise"] == pytest.approx(ota1_noise, rel=0.3)
     assert shares["ktc"] == pytest.approx(modulator.ktc_inband(noisy), rel=0.3)
-    assert any(line.lstrip().startswith("OTA1 noise (.noise estimate)") for line in budget.table(result))
+    assert any(line.lstrip().startswith("OTA1 unchopped noise (.noise estimate)") for line in budget.table(result))
+
+
+def test_budget_has_a_line_for_each_chopper_effect():
+    case = chopped(offset=3e-3, noise=1e-10)
+    result = budget.budget(case, points=POINTS, effects=("chopped_offset", "chopped_noise"))
+    lines = budget.table(result)
+    shares = dict(result["rows"])
+    print("\n".join(lines))
+    assert any(line.lstrip().startswith("OTA1 chopped offset (fs/2)") for line in lines)
+    assert any(line.lstrip().startswith("OTA1 chopped noise (.noise estimate)") for line in lines)
+    assert shares["chopped_noise"] == pytest.approx(1e-10, rel=0.3)
 
 
 def test_unknown_effect_fails():

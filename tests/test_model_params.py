@@ -16,12 +16,13 @@ def ideal_params():
         "int1": {"dac_unit_gain": [0.125] * 8,
                  "input_gain": {"u_v": [-0.71, -0.355, 0.0, 0.355, 0.71], "step_v": [-0.71, -0.355, 0.0, 0.355, 0.71]},
                  "dc_gain": 1e9, "transfer": {"vin_v": [-1.0, -0.5, 0.0, 0.5, 1.0], "vout_v": [-1.0, -0.5, 0.0, 0.5, 1.0]},
-                 "slew_v_per_s": 1e12, "settle_error": 0.0, "offset_v": 0.0, "noise_v2": 0.0, "c1_f": 1e-12},
+                 "slew_v_per_s": 1e12, "settle_error": 0.0, "offset_v": 0.0, "chopped_offset_v": 0.0, "summing_cap_f": 0.0,
+                 "noise_v2": 0.0, "chopped_noise_v2": 0.0, "c1_f": 1e-12},
         "int2": {"gain": 1.0, "dc_gain": 1e9, "transfer": {"vin_v": [-1.0, -0.5, 0.0, 0.5, 1.0], "vout_v": [-1.0, -0.5, 0.0, 0.5, 1.0]},
                  "settle_error": 0.0, "noise_v2": 0.0},
         "summer": {"gain": 1.0},
         "quantizer": {"thresholds_v": [0.25 * k - 0.875 for k in range(8)]},
-        "supply": {"coefficient": 0.0}}
+        "supply": {"u_v": [-0.71, -0.355, 0.0, 0.355, 0.71], "coefficient": [0.0] * 5}}
 
 
 # Deck text
@@ -257,6 +258,70 @@ def test_band_power_needs_the_whole_band():
         mp.band_power(frequency, density)
 
 
+def test_density_at_interpolates_on_log_scales():
+    frequency = np.logspace(3, 7, 9)
+    flicker = 1e-6 * np.sqrt(1e3 / frequency)
+    assert mp.density_at(frequency, flicker, 1.28e6) == pytest.approx(1e-12 * 1e3 / 1.28e6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        mp.density_at(frequency, flicker, 2e7)
+    with pytest.raises(MeasureError):
+        mp.density_at(frequency[::-1], flicker, 1e5)
+
+
+OTA_TEXT = """.subckt amp VDDA VSS INP INN
+* pair
+XMinp da INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XMdioa da da VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+.ends amp"""
+
+
+def test_device_noise_names_follow_ngspice():
+    names = mp.device_noise_names(OTA_TEXT, "xota1")
+    assert names == {"XMinp": "onoise.m.xota1.xminp.msky130_fd_pr__pfet_01v8_lvt",
+                     "XMdioa": "onoise.m.xota1.xmdioa.msky130_fd_pr__nfet_01v8"}
+    with pytest.raises(MeasureError):
+        mp.device_noise_names(".subckt amp A\nXbad a b c\n.ends amp", "xota1")
+
+
+def noise_table(pair_scale=1.0, diode_scale=1.0, gain=2.0):
+    """Output densities of a pair with 10 nV/sqrt(Hz) white and a diode with flicker of 100 nV/sqrt(Hz) at 1 kHz."""
+    frequency = np.logspace(np.log10(39), np.log10(2e6), 120)
+    pair = pair_scale * np.full_like(frequency, 10e-9)
+    diode = diode_scale * 100e-9 * np.sqrt(1e3 / frequency)
+    total = np.sqrt(pair ** 2 + diode ** 2)
+    return {"frequency": frequency, "inoise_spectrum": total, "onoise_spectrum": gain * total,
+            "pair": gain * pair, "diode": gain * diode}
+
+
+def test_noise_split_counts_chopped_devices_at_fs_over_2():
+    devices = {"XMinp": "pair", "XMdioa": "diode"}
+    outside, chopped, shares, total = mp.noise_split(noise_table(), devices, ("XMdioa",))
+    width = 10e3 - 39
+    assert outside == pytest.approx(1e-16 * width, rel=1e-3)
+    assert chopped == pytest.approx(1e-14 * 1e3 / 1.28e6 * width, rel=1e-3)
+    assert shares["XMdioa"] == pytest.approx(1e-14 * 1e3 * math.log(10e3 / 39), rel=1e-3)
+    assert total == pytest.approx(outside + shares["XMdioa"], rel=1e-6)
+
+    # the other way round, the pair is the chopped one
+    outside, chopped, _, _ = mp.noise_split(noise_table(), devices, ("XMinp",))
+    assert chopped == pytest.approx(1e-16 * width, rel=1e-3)
+    assert outside == pytest.approx(1e-14 * 1e3 * math.log(10e3 / 39), rel=1e-3)
+
+
+def test_noise_split_refuses_a_missing_device_or_a_sum_over_the_total():
+    devices = {"XMinp": "pair", "XMdioa": "diode"}
+    with pytest.raises(MeasureError, match="XMsinkp"):
+        mp.noise_split(noise_table(), devices, ("XMdioa", "XMsinkp"))
+    table = noise_table()
+    table["diode"] = 2 * table["diode"]
+    with pytest.raises(MeasureError, match="over the total"):
+        mp.noise_split(table, devices, ("XMdioa",))
+    table = noise_table()
+    table["inoise_spectrum"] = np.zeros_like(table["inoise_spectrum"])
+    with pytest.raises(MeasureError):
+        mp.noise_split(table, devices, ("XMdioa",))
+
+
 def test_read_table_by_column_name(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text(" frequency inoise_spectrum\n 1.0e1 2.0e-6\n 1.0e2 1.0e-6\n")
@@ -487,7 +552,8 @@ def test_ideal_parameter_set_passes():
 
 
 @pytest.mark.parametrize("path", [("corner",), ("int1", "c1_f"), ("int2", "noise_v2"), ("quantizer",), ("supply", "coefficient"),
-                                  ("int1", "input_gain", "step_v")])
+                                  ("int1", "input_gain", "step_v"), ("int1", "chopped_offset_v"), ("int1", "summing_cap_f"),
+                                  ("int1", "chopped_noise_v2"), ("supply", "u_v")])
 def test_missing_key_fails_with_its_name(path):
     params = ideal_params()
     holder = params
@@ -505,7 +571,14 @@ def test_wrong_type_length_or_value_fails():
                lambda p: p["quantizer"].update(thresholds_v=[0.1] * 8),
                lambda p: p["int1"]["transfer"].update(vout_v=[0.0] * 4),
                lambda p: p["int2"]["transfer"].update(vin_v=[1.0, 0.5, 0.0, -0.5, -1.0]),
-               lambda p: p["summer"].update(gain=True)]
+               lambda p: p["summer"].update(gain=True),
+               lambda p: p["int1"].update(chopped_offset_v="1e-3"),
+               lambda p: p["int1"].update(summing_cap_f=-3e-13),
+               lambda p: p["int1"].update(chopped_noise_v2=math.inf),
+               lambda p: p.update(supply={"coefficient": 1e-3}),
+               lambda p: p["supply"].update(coefficient=[0.0] * 4),
+               lambda p: p["supply"].update(coefficient=1e-3),
+               lambda p: p["supply"].update(u_v=[0.71, 0.355, 0.0, -0.355, -0.71])]
     for change in changes:
         params = copy.deepcopy(ideal_params())
         change(params)
