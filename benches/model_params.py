@@ -895,6 +895,7 @@ def measure_otas(folder, corner, params):
     log("ota: operating points in both chopper states, transfer sweep, input capacitance and .noise of OTA1 and OTA2")
     lines = run(folder, "ota", text)
     c1 = printed(lines, "c1_f")
+    params["int1"]["c1_f"] = c1
     log(f"int1.c1_f = {c1:.5e} F per side, {len(units)} units of {units[0][0]:g} x {units[0][1]:g} um from the netlist, "
         "capacitance from the kit's MIM model at this corner")
 

@@ -649,3 +649,67 @@ def test_environment_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(SystemExit):
         model_params.environment_corner()
+
+
+# Amplifier deck
+
+def fake_ota_run(folder, high=1.2e-3, low=-0.4e-3, gate_phase=90.0):
+    """A stand-in for ngspice that writes the amplifier deck's tables and prints its figures."""
+    def run(where, name, text):
+        assert name == "ota" and "@" not in text
+        drive = np.linspace(-1.5, 1.5, 61)
+        out = 1.4 * np.tanh(drive / 1.4)
+        (where / "ota_transfer.txt").write_text(
+            " v(i1p,i1n) v(o1p,o1n) v(i2p,i2n) v(o2p,o2n)\n"
+            + "\n".join(f" {o / 1000:.9e} {o:.9e} {o / 1000:.9e} {o:.9e}" for o in out) + "\n")
+        ota1 = mp.subcircuit((mp.ROOT / "cells" / "nemsd_int1.spice").read_text(), "nemsd_int1_ota")
+        columns = list(mp.device_noise_names(ota1, "xota1").values())
+        frequency = np.logspace(np.log10(39), np.log10(2e6), 60)
+        each = 1e-9 / math.sqrt(len(columns))
+        rows = [[f, 1e-9, 1e-9] + [each] * len(columns) for f in frequency]
+        (where / "ota1_noise.txt").write_text(" frequency inoise_spectrum onoise_spectrum " + " ".join(columns) + "\n"
+                                              + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+        (where / "ota2_noise.txt").write_text(" frequency inoise_spectrum\n"
+                                              + "\n".join(f" {f:.9e} 2e-9" for f in np.logspace(np.log10(39), np.log10(12e3), 20)) + "\n")
+        return [f"offset1_high = {high}", f"offset1_low = {low}", "offset2 = 0", "c1_f = 1.0e-12", "gate_f = 3.2e-13",
+                f"gate_phase = {gate_phase}"]
+    return run
+
+
+def fake_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+    return {"name": "tt_1v8_27", "header": str(tmp_path / "header.spice"), "netlist": str(netlist), "vdd": 1.8, "temp": 27.0,
+            "vrefp": 1.4, "vrefn": 0.4, "vcm": 0.9, "sample": 0}
+
+
+def test_amplifier_deck_writes_every_key_of_its_part(tmp_path, monkeypatch):
+    monkeypatch.setattr(mp, "run", fake_ota_run(tmp_path))
+    params = {"int1": {}, "int2": {}}
+    mp.measure_otas(tmp_path, fake_corner(tmp_path), params)
+    gain = params["int1"]["dc_gain"]
+    assert set(params["int1"]) == {"c1_f", "summing_cap_f", "dc_gain", "transfer", "offset_v", "chopped_offset_v", "noise_v2",
+                                   "chopped_noise_v2"}
+    assert set(params["int2"]) == {"dc_gain", "transfer", "noise_v2"}
+    assert params["int1"]["offset_v"] == pytest.approx(0.4e-3 * (1 + 1 / gain))
+    assert params["int1"]["chopped_offset_v"] == pytest.approx(0.8e-3 * (1 + 1 / gain))
+    assert params["int1"]["summing_cap_f"] == pytest.approx(3.2e-13)
+
+    # every device carries an equal share of 1 nV/sqrt(Hz), so the chopped part is its count over the whole
+    devices = mp.device_noise_names(mp.subcircuit((mp.ROOT / "cells" / "nemsd_int1.spice").read_text(), "nemsd_int1_ota"), "x")
+    part = len(mp.CHOPPED) / len(devices)
+    assert params["int1"]["chopped_noise_v2"] == pytest.approx(1e-18 * (10e3 - 39) * part, rel=1e-6)
+    assert params["int1"]["noise_v2"] == pytest.approx(1e-18 * (10e3 - 39) * (1 - part), rel=1e-6)
+
+
+def test_amplifier_deck_swapped_states_swap_the_chopped_sign(tmp_path, monkeypatch):
+    monkeypatch.setattr(mp, "run", fake_ota_run(tmp_path, high=-0.4e-3, low=1.2e-3))
+    params = {"int1": {}, "int2": {}}
+    mp.measure_otas(tmp_path, fake_corner(tmp_path), params)
+    assert params["int1"]["chopped_offset_v"] < 0 < params["int1"]["offset_v"]
+
+
+def test_amplifier_deck_refuses_an_input_that_is_not_a_capacitance(tmp_path, monkeypatch):
+    monkeypatch.setattr(mp, "run", fake_ota_run(tmp_path, gate_phase=45.0))
+    with pytest.raises(MeasureError, match="not a capacitance"):
+        mp.measure_otas(tmp_path, fake_corner(tmp_path), {"int1": {}, "int2": {}})

@@ -30,7 +30,7 @@ e1p g1p 0 vol={v(vrefn) + (v(o1n) - v(o1p))/2 + v(drive)/2}
 e1n i1n 0 vol={v(vrefn) + (v(o1p) - v(o1n))/2 - v(drive)/2}
 vn1 i1p g1p dc 0 ac 0
 e1cm cm1 vbp1 vol={10*((v(o1p) + v(o1n))/2 - v(vcm))}
-xota1 vdda 0 i1p i1n o1p o1n vbp1 cm1 vcm on onb nemsd_int1_ota
+xota1 vdda 0 i1p i1n o1p o1n vbp1 cm1 vcm on onb ch chb nemsd_int1_ota
 
 * close OTA2's loop the same way
 e2p g2p 0 vol={v(vrefn) + (v(o2n) - v(o2p))/2 + v(drive)/2}
@@ -51,7 +51,7 @@ l3n f3n g3n 1g
 c3n g3n 0 1
 v3n i3n g3n dc 0 ac 0.5 180
 e3cm cm3 vbp1 vol={10*((v(o3p) + v(o3n))/2 - v(vcm))}
-xota3 vdda 0 i3p i3n o3p o3n vbp1 cm3 vcm on onb nemsd_int1_ota
+xota3 vdda 0 i3p i3n o3p o3n vbp1 cm3 vcm on onb ch chb nemsd_int1_ota
 
 * C1 units of the first integrator, sizes from the netlist
 vunits units 0 dc 0 ac 1
