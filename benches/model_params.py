@@ -76,7 +76,7 @@ NOISE_POINTS = 20
 CHOP_HZ = 1.28e6
 CHOPPED = ("XMcasda", "XMdioa", "XMswda", "XMcasdb", "XMdiob", "XMswdb", "XMsinkp", "XMswsp", "XMsinkn", "XMswsn")
 NOISE1_HIGH = 2e6
-NOISE_SUM_TOLERANCE = 0.02
+NOISE_SUM_TOLERANCE = 1e-3
 GATE_PHASE_DEG = (80.0, 100.0)
 
 # Quantizer staircase
