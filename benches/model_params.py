@@ -24,19 +24,35 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|
                      r"|could not find a valid modelname|[Uu]nknown subckt|no such (vector|command)|doAnalyses: "
                      r"|[Uu]ndefined parameter|Unable to open|Too (few|many) parameters")
 
-# First-integrator sequences
-# Units 0 to 3 high is the half code of every unit cycle. The unit flips alternate in sign so that
-# x1 stays within 0 to 0.25 V.
+# First-integrator sequence
+# Units 0 to 3 high is the half code of every unit cycle. Each unit that is high at half code is
+# flipped low and then one that is low is flipped high, so x1 stays within 0 to 0.25 V. The inputs
+# sit at DAC levels, where a code holds x1 near zero.
 HALF_CODE = (1, 1, 1, 1, 0, 0, 0, 0)
-WARMUP = 2
-FLIP_ORDER = (0, 4, 1, 5, 2, 6, 3, 7)
+FLIP_PAIRS = ((0, 4), (1, 5), (2, 6), (3, 7))
 STRETCH = 2
-SUPPLY_STEP = 0.02
-SUPPLY_WARMUP = 3
-SUPPLY_INPUTS_V = (0.355, -0.355)
+RESET_CYCLES = 2
+SETTLE_CYCLES = 4
+CM_TOLERANCE = 0.010
+INPUTS_V = (-0.75, -0.5, 0.0, 0.5, 0.75)
+INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
+INPUT_REPEAT = 4
+INPUT_AGREE = 50e-6
 INT1_RELTOL = 1e-3
-SUPPLY_RELTOL = 1e-4
+INT2_RELTOL = 1e-3
 SLEW_WINDOW = 2e-9
+
+# Supply step within the first-integrator deck
+# VDDA moves by 100 mV towards 1.8 V, so it stays inside the supply range at every corner, and the
+# step changes it gives were the same as those of 20 mV in earlier runs. The ramp lies inside P1,
+# and OTA1's common mode takes about four cycles to return within 2 mV after it. Chopper pairs
+# must agree within 10 % of their figure, or of 1e-3 V/V (60 dB) where the figure is smaller,
+# because a step at reltol 1e-3 scatters by about 10 uV.
+SUPPLY_STEP = 0.1
+SUPPLY_RAMP = (20e-9, 150e-9)
+SUPPLY_SETTLE = 5
+SUPPLY_AGREE = 0.1
+SUPPLY_FLOOR = 1e-3
 
 # Input charge deck
 # Inputs alternate in sign so that the integrator outputs stay within 1.5 V differential, because
@@ -55,6 +71,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_h
 # Second-integrator sequence, x1 per cycle after the warm-up
 # The zero after the first step holds x2 near 0.25 V, which gives the part of x2 lost each cycle.
 # The steps with P1 doubled follow the same two steps as the fast ones that they are compared with.
+INT2_RESET = 3
 INT2_WARMUP = 3
 INT2_STEPS_V = (0.25, 0.0, -0.5, 0.5, -0.5, 0.5, -0.5, 0.5, -0.25)
 INT2_HOLD = 1
@@ -69,6 +86,8 @@ NOISE_BAND = (39.0, 10e3)
 NOISE_POINTS = 20
 
 # Quantizer staircase
+# The decisions are read 90 ns after each strobe, in the next P2 and before its input change has
+# reached S, where the latches have held them through the comparator reset.
 # Only the S reset and the comparator reset work in P2 there, so P2 is halved to save time. The
 # warm-up lets the common-mode loops of OTA2 settle, which move the outer thresholds by up to 50 mV.
 QUANT_WARMUP = 8
@@ -76,7 +95,7 @@ QUANT_RAMP = (-1.05, 1.05, 0.05)
 QUANT_P2 = 0.5
 QUANT_RELTOL = 1e-3
 QUANT_FINE = 1
-QUANT_READ = 30e-9
+QUANT_READ = 90e-9
 QUANT_DRIFT = 4
 IDEAL_THRESHOLDS = tuple(0.25 * k - 0.875 for k in range(8))
 
@@ -393,6 +412,33 @@ def decisions(levels, high):
     return levels > high / 2
 
 
+def resolved(levels, high):
+    """Comparator outputs as booleans, with a mask of those still between 20 % and 80 % of high."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise MeasureError("a comparator output is missing or not finite")
+    return levels > high / 2, (levels > 0.2 * high) & (levels < 0.8 * high)
+
+
+def comparator_threshold(inputs, decided, unsettled):
+    """Threshold of one comparator along an ascending ramp, and the index of the step it was taken at.
+
+    A comparator that has not resolved at a step sits within its metastable window of the threshold,
+    so that step's input is the threshold. The other steps must still bracket it.
+    """
+    inputs, decided, unsettled = (np.asarray(values) for values in (inputs, decided, unsettled))
+    if unsettled.shape != inputs.shape or np.count_nonzero(unsettled) > 1:
+        raise MeasureError(f"the comparator did not resolve at {np.count_nonzero(unsettled)} steps of one ramp")
+    if not np.any(unsettled):
+        threshold, low, _ = flip_point(inputs, decided)
+        return threshold, int(np.searchsorted(inputs, low))
+    index = int(np.argmax(unsettled))
+    _, low, high = flip_point(inputs[~unsettled], decided[~unsettled])
+    if not low < inputs[index] < high:
+        raise MeasureError(f"the comparator did not resolve at {inputs[index]:+.4f} V, outside its flip from {low:+.4f} to {high:+.4f} V")
+    return float(inputs[index]), index
+
+
 def flip_point(inputs, decided):
     """Midpoint between the last input that decides 0 and the first that decides 1, on an ascending ramp."""
     inputs, decided = np.asarray(inputs, dtype=float), np.asarray(decided, dtype=bool)
@@ -414,16 +460,6 @@ def summer_gain(y, s):
     if not slope > 0:
         raise MeasureError(f"the summer gain is {slope:g}")
     return float(slope), float(intercept)
-
-
-def supply_coefficient(high_steps, low_steps, delta, gain):
-    """Input-referred step change per volt of supply, from runs delta apart."""
-    high_steps, low_steps = np.asarray(high_steps, dtype=float), np.asarray(low_steps, dtype=float)
-    if high_steps.shape != low_steps.shape or high_steps.size == 0 or not delta > 0 or not gain > 0:
-        raise MeasureError("the supply coefficient needs equal step lists, a supply step and a gain")
-    if not (np.all(np.isfinite(high_steps)) and np.all(np.isfinite(low_steps))):
-        raise MeasureError("a step of the supply runs is not finite")
-    return float(np.mean(high_steps - low_steps) / delta / gain)
 
 
 # C1 from the netlist
@@ -536,7 +572,7 @@ def check_params(params):
     for group, keys in {"int1": ("dac_unit_gain", "input_gain", "dc_gain", "transfer", "slew_v_per_s", "settle_error",
                                  "offset_v", "noise_v2", "c1_f"),
                         "int2": ("gain", "dc_gain", "transfer", "settle_error", "noise_v2"),
-                        "summer": ("gain",), "quantizer": ("thresholds_v",), "supply": ("coefficient",)}.items():
+                        "summer": ("gain",), "quantizer": ("thresholds_v",), "supply": ("u_v", "coefficient")}.items():
         if not isinstance(params.get(group), dict):
             raise MeasureError(f"{group} is missing")
         for key in keys:
@@ -550,6 +586,12 @@ def check_params(params):
                 numbers(path, value, length=8)
                 if any(b <= a for a, b in zip(value, value[1:])):
                     raise MeasureError(f"{path} is not ascending")
+            elif path == "supply.u_v":
+                numbers(path, value, least=5)
+                if any(b <= a for a, b in zip(value, value[1:])):
+                    raise MeasureError(f"{path} is not ascending")
+            elif path == "supply.coefficient":
+                numbers(path, value, length=len(params[group]["u_v"]))
             elif key in ("input_gain", "transfer"):
                 first, second = ("u_v", "step_v") if key == "input_gain" else ("vin_v", "vout_v")
                 if not isinstance(value, dict) or first not in value or second not in value:
@@ -570,50 +612,112 @@ def code(count):
     return tuple(1 if unit < count else 0 for unit in range(UNITS))
 
 
-def int1_sequence():
-    """Cycles of the unit and settling deck as (role, input, SEL of units 0 to 7, P2 scale).
+@dataclass(frozen=True)
+class Cycle:
+    """One clock cycle of the first-integrator deck; supply is VDDA's offset from the corner's level."""
+    role: str
+    u: float
+    sel: tuple
+    scale: float = 1
+    supply: float = 0.0
 
-    The hold cycle keeps half code while x1 sits at about 0.25 V, which gives the part of x1 that
-    is lost each cycle, so that every step can be referred to x1 at zero before it. The reference
-    step with P2 doubled follows the same two steps as the fast step that it is compared with,
-    because a step keeps a trace of about 0.1 mV of the full-scale steps before it.
+
+def input_code(u):
+    """The code whose DAC level equals the input, so that x1 holds near zero."""
+    count = (u / 0.25 + 4)
+    if abs(count - round(count)) > 1e-9 or not 0 <= round(count) <= UNITS:
+        raise MeasureError(f"no code has the DAC level of u = {u:g} V")
+    return code(int(round(count)))
+
+
+def input_block(supply):
+    """An entry cycle and two chopper pairs at each input, with VDDA offset by supply.
+
+    The entry cycle is dropped, because its step keeps about 0.5 mV per volt of the input before it.
     """
-    cycles = [("warmup", 0.0, HALF_CODE, 1)] * WARMUP + [("zero", 0.0, HALF_CODE, 1)]
-    for unit in FLIP_ORDER:
-        sel = list(HALF_CODE)
-        sel[unit] = 1 - sel[unit]
-        cycles.append((f"flip{unit}", 0.0, tuple(sel), 1))
-        if unit == FLIP_ORDER[0]:
-            cycles.append(("hold", 0.0, HALF_CODE, 1))
-    cycles.append(("base", 0.0, HALF_CODE, 1))
-    cycles += [("lead", 0.0, code(2), 1), ("fill-", 0.0, code(8), 1), ("fill+", 0.0, code(0), 1),
-               ("fast-", 0.0, code(8), 1), ("fast+", 0.0, code(0), 1), ("slow-", 0.0, code(8), STRETCH),
-               ("slow+", 0.0, code(0), STRETCH)]
+    cycles = []
+    for u in INPUT_ORDER_V:
+        cycles += [Cycle(f"entry{u:+.2f}", u, input_code(u), 1, supply)]
+        cycles += [Cycle(f"input{u:+.2f}", u, input_code(u), 1, supply)] * INPUT_REPEAT
     return cycles
 
 
-def supply_sequence():
-    """Cycles of the supply runs: warm-up, then two inputs of opposite sign at half code."""
-    return [("warmup", 0.0, HALF_CODE, 1)] * SUPPLY_WARMUP + [("input", u, HALF_CODE, 1) for u in SUPPLY_INPUTS_V]
+def int1_sequence(supply_step=0.0):
+    """Cycles of the first-integrator deck, in order.
+
+    Reset and settling come first, then the full-scale steps, the unit flips and the input steps at
+    the corner's supply, and with a supply step the input steps again after VDDA has moved. Every
+    unit flip falls in the chopper state of the base cycles that it is compared with, and the hold
+    cycles in that of the other base cycles. The full-scale swing and its reference with P2 doubled
+    start in the same state, so the swings see the same chopped offset.
+    """
+    cycles = [Cycle("reset", 0.0, HALF_CODE)] * RESET_CYCLES + [Cycle("settle", 0.0, HALF_CODE)] * SETTLE_CYCLES
+
+    # full-scale steps, then back to x1 near zero
+    cycles += [Cycle("lead", 0.0, code(2)), Cycle("fill-", 0.0, code(8)), Cycle("fill+", 0.0, code(0)),
+               Cycle("fast-", 0.0, code(8)), Cycle("fast+", 0.0, code(0)), Cycle("slow-", 0.0, code(8), STRETCH),
+               Cycle("slow+", 0.0, code(0), STRETCH), Cycle("return", 0.0, code(6))]
+
+    # unit flips, each up flip followed by a hold and a down flip back to zero
+    cycles += [Cycle("base", 0.0, HALF_CODE), Cycle("base-other", 0.0, HALF_CODE)]
+    for up, down in FLIP_PAIRS:
+        for unit, after in ((up, "hold"), (down, "base-other")):
+            sel = list(HALF_CODE)
+            sel[unit] = 1 - sel[unit]
+            cycles += [Cycle(f"flip{unit}", 0.0, tuple(sel)), Cycle(after, 0.0, HALF_CODE)]
+    cycles += [Cycle("base", 0.0, HALF_CODE)]
+
+    # input steps, at the corner's supply and after the supply step
+    cycles += input_block(0.0)
+    if supply_step:
+        cycles += [Cycle("ramp", 0.0, HALF_CODE, 1, 0.0)] + [Cycle("resettle", 0.0, HALF_CODE, 1, supply_step)] * (SUPPLY_SETTLE - 1)
+        cycles += input_block(supply_step)
+    return cycles
 
 
-def int1_deck(corner, cycles, vdda, output, reltol, maxstep):
-    timing = clock([scale for *_, scale in cycles])
+def chopper_states(cycles):
+    """0 or 1 for each cycle from the reset release on, and -1 in reset.
+
+    The chopper flop is cleared while RST_N is low and toggles at every P1 rise, and the release falls
+    in the last P1 of reset, so the first cycle after it works in state 0.
+    """
+    released = [index - RESET_CYCLES for index in range(len(cycles))]
+    return [-1 if count < 0 else count % 2 for count in released]
+
+
+def supply_points(timing, vdd, cycles):
+    """VDDA, moved linearly in P1 of the cycle before each change, while OTA1 idles."""
+    points = [(0.0, vdd + cycles[0].supply)]
+    for index in range(len(cycles) - 1):
+        level, following = cycles[index].supply, cycles[index + 1].supply
+        if following != level:
+            start = timing.rises[index] + SUPPLY_RAMP[0]
+            points += [(start, vdd + level), (start + SUPPLY_RAMP[1], vdd + following)]
+    return points
+
+
+def reset_points(timing, vdd):
+    release = timing.rises[RESET_CYCLES - 1] + timing.highs[RESET_CYCLES - 1] / 2
+    return [(0.0, 0.0), (release, 0.0), (release + EDGE, vdd)]
+
+
+def int1_deck(corner, cycles, output, reltol, maxstep):
+    timing = clock([cycle.scale for cycle in cycles])
     vdd, vcm = corner["vdd"], corner["vcm"]
 
     # Change the input in the middle of each P2 and SEL late in each P1, for the next cycle
     input_changes = timing.starts[:-1] + timing.lows[:-1] / 2
     sel_changes = timing.rises[:-1] + 0.8 * timing.highs[:-1]
-    inputs = [u for _, u, _, _ in cycles]
+    inputs = [cycle.u for cycle in cycles]
     sources = []
     for unit in range(UNITS):
-        levels = [vdd * sel[unit] for _, _, sel, _ in cycles]
+        levels = [vdd * cycle.sel[unit] for cycle in cycles]
         sources.append(f"vsel{unit} selsource{unit} 0 pwl({pwl(staircase(levels, sel_changes))})\nrsel{unit} selsource{unit} sel{unit} 100")
     stop = timing.starts[-1] + timing.lows[-1] + 25e-9
     template = (DECKS / "int1_steps.sp").read_text()
     return fill(template, {
-        "HEADER": corner["header"], "NETLIST": corner["netlist"], "ROOT": ROOT, "VDDA": f"{vdda:.6g}",
-        "CLOCK": pwl(clock_points(timing, vdd)),
+        "HEADER": corner["header"], "NETLIST": corner["netlist"], "VDDA": pwl(supply_points(timing, vdd, cycles)),
+        "CLOCK": pwl(clock_points(timing, vdd)), "RESET": pwl(reset_points(timing, vdd)),
         "INP": pwl(staircase([vcm + u / 2 for u in inputs], input_changes)),
         "INN": pwl(staircase([vcm - u / 2 for u in inputs], input_changes)),
         "SEL": "\n".join(sources), "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}",
@@ -664,53 +768,162 @@ def measure_input_charge(folder, corner, reltol=CHARGE_RELTOL, name="int1_charge
     return u_values, u_steps
 
 
-def int1_steps(folder, corner, name, cycles, vdda, reltol, maxstep):
-    """x1 at each P2A fall and the step of each cycle after the first, with the waveforms."""
-    text, timing = int1_deck(corner, cycles, vdda, f"{name}.txt", reltol, maxstep)
+def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxstep="2n"):
+    """Waveforms, P2A falls, x1 and OTA1's output common mode at each fall, one of each a cycle."""
+    text, timing = int1_deck(corner, cycles, f"{name}.txt", reltol, maxstep)
     run(folder, name, text)
     waves = read_waveforms(folder / f"{name}.txt", ["v(x1p)", "v(x1n)", "v(p2a)", "v(p2d)"])
     x1 = waves["v(x1p)"] - waves["v(x1n)"]
     falls, samples = phase_samples(waves["time"], x1, waves["v(p2a)"], corner["vdd"] / 2, len(cycles))
-    return waves, x1, falls, samples[:-1], np.diff(samples)
+    common = sample(waves["time"], (waves["v(x1p)"] + waves["v(x1n)"]) / 2, falls - 1e-9)
+    return waves, x1, falls, samples, common
+
+
+def settled(common, vcm, used, tolerance=CM_TOLERANCE, amplifier="OTA1"):
+    """Refuse a run in which any used cycle ends with the common mode more than tolerance from VCM."""
+    common = np.asarray(common, dtype=float)
+    used = np.asarray(used, dtype=int)
+    if common.ndim != 1 or used.size == 0 or np.any(used < 0) or np.any(used >= common.size) or not np.all(np.isfinite(common)):
+        raise MeasureError(f"the common-mode check of {amplifier} needs a finite level for every used cycle")
+    outside = [int(index) for index in used if abs(common[index] - vcm) > tolerance]
+    if outside:
+        worst = max(outside, key=lambda index: abs(common[index] - vcm))
+        raise MeasureError(f"{amplifier}'s output common mode is more than {1e3 * tolerance:g} mV from VCM in used cycles "
+                           f"{outside} (cycle {worst}: {1e3 * (common[worst] - vcm):+.2f} mV)")
+
+
+def dac_level(sel, gains, reference):
+    """DAC level of a SEL pattern from the unit gains, each unit +1 when high and -1 when low."""
+    signs = np.where(np.asarray(sel) == 1, 1.0, -1.0)
+    return float(np.dot(signs, gains) * reference)
+
+
+def agreeing_mean(values, tolerance, what):
+    """Mean of two chopper pairs, which must agree within tolerance."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 4 or values.size % 2 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what} needs two or more whole chopper pairs of finite values")
+    pairs = values.reshape(-1, 2).mean(axis=1)
+    if np.ptp(pairs) > tolerance:
+        raise MeasureError(f"{what}: chopper pairs spread by {np.ptp(pairs):.3g} against {tolerance:.3g}")
+    return float(pairs.mean())
+
+
+def supply_coefficients(nominal, moved, delta, gain, agree=SUPPLY_AGREE, floor=SUPPLY_FLOOR):
+    """Input-referred step change per volt of VDDA at each input, per cycle and as a figure.
+
+    nominal and moved hold the corrected steps of one input per row, cycle by cycle in the same chopper
+    states, before and after the supply moved by delta. The figure of a row is the mean of its chopper
+    pairs, taken only when the pairs agree within agree of the larger, or of floor when both are smaller.
+    """
+    nominal, moved = np.asarray(nominal, dtype=float), np.asarray(moved, dtype=float)
+    if nominal.ndim != 2 or nominal.shape != moved.shape or nominal.shape[1] < 4 or nominal.shape[1] % 2:
+        raise MeasureError("the supply coefficient needs equal rows of two or more chopper pairs before and after the step")
+    if not (np.all(np.isfinite(nominal)) and np.all(np.isfinite(moved))) or not delta or not gain > 0:
+        raise MeasureError("the supply coefficient needs finite steps, a supply step and a positive gain")
+    cycles = (moved - nominal) / delta / gain
+    pairs = cycles.reshape(cycles.shape[0], -1, 2).mean(axis=2)
+    for row, values in enumerate(pairs):
+        bound = agree * max(np.max(np.abs(values)), floor)
+        if np.ptp(values) > bound:
+            raise MeasureError(f"the supply coefficients of input {row} spread over chopper pairs "
+                               f"{' '.join(f'{value:+.3e}' for value in values)}, more than {bound:.2e}")
+    return cycles, pairs.mean(axis=1)
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("the largest value needs one or more finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def supply_step(vdd):
+    """The supply step, towards 1.8 V."""
+    return SUPPLY_STEP if vdd < 1.85 else -SUPPLY_STEP
 
 
 def measure_int1(folder, corner, params, supply=True):
-    reference = corner["vrefp"] - corner["vrefn"]
-    cycles = int1_sequence()
-    log(f"int1: {len(cycles)} cycles of the extracted first integrator, reltol {INT1_RELTOL:g}")
-    waves, x1, falls, before, raw = int1_steps(folder, corner, "int1_steps", cycles, corner["vdd"], INT1_RELTOL, "2n")
-    roles = [role for role, *_ in cycles][1:]
-    for role, (_, u, sel, _), level, step in zip(roles, cycles[1:], before, raw):
-        log(f"int1: {role:7s} u {u:+.3f} V SEL {''.join(map(str, sel[::-1]))} from x1 {level * 1e3:+8.2f} mV, step {step * 1e3:+9.3f} mV")
+    reference, vcm = corner["vrefp"] - corner["vrefn"], corner["vcm"]
+    delta = supply_step(corner["vdd"]) if supply else 0.0
+    cycles = int1_sequence(delta)
+    states = chopper_states(cycles)
+    log(f"int1: {len(cycles)} cycles of the first integrator, RST_N low for {RESET_CYCLES}, reltol {INT1_RELTOL:g}"
+        + (f", VDDA {delta:+g} V from cycle {next(i for i, c in enumerate(cycles) if c.supply)}" if delta else ""))
+    waves, x1, falls, samples, common = int1_run(folder, corner, cycles)
 
-    # refer every step to x1 at zero before it
-    bases = [raw[roles.index("zero")], raw[roles.index("base")]]
-    hold = roles.index("hold")
-    lost = leak(bases, raw[hold], before[hold])
-    steps = corrected(raw, before, lost)
-    log(f"int1: x1 loses {lost:.3e} of itself each cycle at half code (hold cycle)")
+    # Print every cycle: x1 before it, its step and OTA1's output common mode at its end
+    before = np.concatenate([[math.nan], samples[:-1]])
+    raw = np.concatenate([[math.nan], np.diff(samples)])
+    for index, cycle in enumerate(cycles):
+        log(f"int1: cycle {index:3d} {cycle.role:12s} chopper {states[index]:+d} u {cycle.u:+.3f} V "
+            f"SEL {''.join(map(str, cycle.sel[::-1]))} VDDA {corner['vdd'] + cycle.supply:.3f} "
+            f"from x1 {1e3 * before[index]:+8.3f} mV step {1e3 * raw[index]:+9.4f} mV cm {1e3 * (common[index] - vcm):+7.2f} mV")
 
-    # unit gains against the half-code cycles at zero input
-    flips = [steps[roles.index(f"flip{unit}")] for unit in range(UNITS)]
+    # Check that every used cycle ends with the common mode settled
+    roles = [cycle.role for cycle in cycles]
+    used = [index for index, role in enumerate(roles) if role not in ("reset", "settle", "ramp", "resettle")]
+    settled(common, vcm, used)
+    log(f"int1: OTA1's output common mode within {1e3 * CM_TOLERANCE:g} mV of VCM in all {len(used)} used cycles, "
+        f"{1e3 * (min(common[used]) - vcm):+.2f} to {1e3 * (max(common[used]) - vcm):+.2f} mV")
+
+    # Refer every step to x1 at zero before it, from the hold and base cycles of one chopper state
+    holds = [index for index, role in enumerate(roles) if role == "hold"]
+    others = [index for index, role in enumerate(roles) if role == "base-other"]
+    if {states[index] for index in holds + others} != {states[holds[0]]}:
+        raise MeasureError("the hold and base cycles of the leak are not all in one chopper state")
+    lost = float(np.mean([leak(raw[others], raw[index], before[index]) for index in holds]))
+    steps = corrected(raw[1:], before[1:], lost)
+    steps = np.concatenate([[math.nan], steps])
+    log(f"int1: x1 loses {lost:.3e} of itself each cycle at half code ({len(holds)} hold cycles, chopper state {states[holds[0]]})")
+
+    # unit gains against the base cycles of the flips' chopper state
+    bases = [index for index, role in enumerate(roles) if role == "base"]
+    flips = [roles.index(f"flip{unit}") for unit in range(UNITS)]
+    if {states[index] for index in bases + flips} != {states[bases[0]]}:
+        raise MeasureError("the unit flips and their base cycles are not all in one chopper state")
     changes = [-2 if HALF_CODE[unit] else 2 for unit in range(UNITS)]
-    gains = unit_gains([steps[roles.index("zero")], steps[roles.index("base")]], flips, changes, reference)
+    gains = unit_gains(steps[bases], steps[flips], changes, reference)
+    log("int1: base steps " + " ".join(f"{1e3 * steps[index]:+.4f}" for index in bases) + f" mV, chopper state {states[bases[0]]}")
     for unit, gain in enumerate(gains):
         log(f"int1.dac_unit_gain[{unit}] = {gain:.6f}")
 
-    # input gain at half code, from the input network alone
-    u_values, u_steps = measure_input_charge(folder, corner)
+    # input curve from the same run, each input's step plus the DAC level of its code
+    def input_steps(offset):
+        rows = []
+        for u in INPUTS_V:
+            found = [index for index, cycle in enumerate(cycles) if cycle.role == f"input{u:+.2f}" and cycle.supply == offset]
+            if len(found) != INPUT_REPEAT:
+                raise MeasureError(f"{len(found)} input cycles at u = {u:+.2f} V")
+            rows.append(found)
+        return rows
+
+    nominal = input_steps(0.0)
+    curve = []
+    for u, found in zip(INPUTS_V, nominal):
+        level = dac_level(cycles[found[0]].sel, gains, reference)
+        curve.append(agreeing_mean(steps[found], INPUT_AGREE, f"the input step at u = {u:+.2f} V") + level)
+        log(f"int1: input {u:+.2f} V, chopper states {[states[index] for index in found]}, steps "
+            + " ".join(f"{1e3 * steps[index]:+.4f}" for index in found) + f" mV, DAC level {level:+.6f} V")
+    u_values, u_steps = input_gain(INPUTS_V, curve)
     slope = gain_slope(u_values, u_steps)
+    log("int1.input_gain " + " ".join(f"{u:+.4f}:{step:+.7f}" for u, step in zip(u_values, u_steps)) + f" V, slope {slope:.6f}")
+    log(f"int1: input slope {slope:.6f} against the sum of unit gains {np.sum(gains):.6f} "
+        f"({100 * (slope / np.sum(gains) - 1):+.4f} %), input curve within {1e6 * fit_residual(u_values, u_steps):.2f} uV of a straight line")
 
     # settling and slew of the full-scale steps
     # The swing from a negative to a positive step is compared, so that the part of a step that
     # does not depend on the DAC (offset and injection, which P2 doubled also changes) drops out.
     fast = raw[roles.index("fast+")] - raw[roles.index("fast-")]
     slow = raw[roles.index("slow+")] - raw[roles.index("slow-")]
+    if states[roles.index("fast-")] != states[roles.index("slow-")]:
+        raise MeasureError("the full-scale swing and its reference start in different chopper states")
     error = settling_error(fast, slow)
     enables = edges(waves["time"], waves["v(p2d)"], corner["vdd"] / 2, rising=True)
     rates = []
     for role in ("fast-", "fast+"):
-        cycle = roles.index(role) + 1
+        cycle = roles.index(role)
         enable = enables[(enables > falls[cycle - 1]) & (enables < falls[cycle])]
         if len(enable) != 1:
             raise MeasureError(f"{len(enable)} P2D rises in the {role} cycle")
@@ -724,37 +937,36 @@ def measure_int1(folder, corner, params, supply=True):
     log(f"int1.slew_v_per_s = {slowest(rates):.4e}")
 
     if not supply:
-        params["supply"] = {"coefficient": 0.0}
-        log("supply.coefficient = 0.0, not measured; the caller leaves the supply effect off")
-        log(f"int1: input slope {slope:.6f} with the summing nodes held, not compared in the integrator without the supply runs")
+        params["supply"] = {"u_v": list(INPUTS_V), "coefficient": [0.0] * len(INPUTS_V)}
+        log("supply.coefficient = 0.0 at every input, not measured; the caller leaves the supply effect off")
         return
 
-    # supply runs, quasi-static
-    # A 1 kHz tone is 2560 times slower than the clock, so runs at fixed supplies give its coefficient.
-    # These runs keep the header's reltol of 1e-4, because at 1e-3 a step moves by up to 0.7 mV
-    # between runs that differ only by 40 mV of supply.
-    cycles = supply_sequence()
-    supply_steps, loop_steps = [], []
-    for name, sign in (("high", 1), ("low", -1)):
-        vdda = corner["vdd"] + sign * SUPPLY_STEP
-        log(f"int1: supply run at VDDA {vdda:g} V, {len(cycles)} cycles, reltol {SUPPLY_RELTOL:g}")
-        *_, before, steps = int1_steps(folder, corner, f"int1_supply_{name}", cycles, vdda, SUPPLY_RELTOL, "5n")
-        supply_steps.append(steps[SUPPLY_WARMUP - 1:])
-        loop_steps.append(corrected(steps, before, lost)[SUPPLY_WARMUP - 1:])
-        log("int1: input steps " + " ".join(f"{1e3 * step:+.4f}" for step in supply_steps[-1]) + " mV")
+    # supply coefficient, cycle by cycle in matching chopper states
+    # A 1 kHz tone is 2560 times slower than the clock, so the settled steps after the supply step
+    # give its coefficient. Each input's cycles are compared with those of the same input before the step.
+    moved = input_steps(delta)
+    for before_step, after_step in zip(nominal, moved):
+        if [states[index] for index in before_step] != [states[index] for index in after_step]:
+            raise MeasureError("the input cycles before and after the supply step are in different chopper states")
+    per_cycle, figures = supply_coefficients([steps[row] for row in nominal], [steps[row] for row in moved], delta, slope)
+    for u, row, found, figure in zip(INPUTS_V, per_cycle, moved, figures):
+        log(f"int1: supply at u {u:+.2f} V, chopper states {[states[index] for index in found]}, per cycle "
+            + " ".join(f"{value:+.3e}" for value in row) + f", figure {figure:+.3e} V/V")
+    params["supply"] = {"u_v": list(INPUTS_V), "coefficient": [float(value) for value in figures]}
+    log("supply.coefficient = " + " ".join(f"{u:+.2f}:{value:+.3e}" for u, value in zip(INPUTS_V, figures))
+        + " V/V, input-referred and quasi-static")
 
-    # compare the input slope with the integrator's own
-    loop_slope = gain_slope(SUPPLY_INPUTS_V, np.mean(loop_steps, axis=0))
-    log(f"int1: input slope {slope:.6f} with the summing nodes held, {loop_slope:.6f} in the integrator "
-        f"at the mean of the supply runs ({100 * (slope / loop_slope - 1):+.3f} %)")
-    coefficient = supply_coefficient(supply_steps[0], supply_steps[1], 2 * SUPPLY_STEP, slope)
-    params["supply"] = {"coefficient": coefficient}
-    log(f"supply.coefficient = {coefficient:.4e} V/V, input-referred and quasi-static")
+
+def int2_reset_points(timing, vdd):
+    """RST_N released in mid-P2, while OTA2 idles, ahead of the first P1 that it works in."""
+    release = timing.starts[INT2_RESET] + timing.lows[INT2_RESET] / 2
+    return [(0.0, 0.0), (release, 0.0), (release + EDGE, vdd)]
 
 
 def measure_int2(folder, corner, params):
-    x1_levels = [0.0] * INT2_WARMUP + list(INT2_STEPS_V)
-    highs = [STRETCH if index - INT2_WARMUP in INT2_SLOW else 1 for index in range(len(x1_levels))]
+    x1_levels = [0.0] * (INT2_RESET + INT2_WARMUP) + list(INT2_STEPS_V)
+    first = INT2_RESET + INT2_WARMUP
+    highs = [STRETCH if index - first in INT2_SLOW else 1 for index in range(len(x1_levels))]
     timing = clock([1] * len(x1_levels), highs)
     vcm = corner["vcm"]
 
@@ -763,26 +975,35 @@ def measure_int2(folder, corner, params):
     stop = timing.stop + 15e-9
     text = fill((DECKS / "int2_steps.sp").read_text(), {
         "HEADER": corner["header"], "NETLIST": corner["netlist"], "ROOT": ROOT,
-        "CLOCK": pwl(clock_points(timing, corner["vdd"])), "X1P": pwl(points["X1P"]), "X1N": pwl(points["X1N"]),
-        "RELTOL": f"{INT1_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n", "OUTPUT": "int2_steps.txt"})
-    log(f"int2: {len(x1_levels)} cycles of the second integrator")
+        "CLOCK": pwl(clock_points(timing, corner["vdd"])), "RESET": pwl(int2_reset_points(timing, corner["vdd"])),
+        "X1P": pwl(points["X1P"]), "X1N": pwl(points["X1N"]),
+        "RELTOL": f"{INT2_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n", "OUTPUT": "int2_steps.txt"})
+    log(f"int2: {len(x1_levels)} cycles of the second integrator, RST_N low for {INT2_RESET}")
     run(folder, "int2_steps", text)
     waves = read_waveforms(folder / "int2_steps.txt", ["v(x2p)", "v(x2n)", "v(p1a)", "v(p2a)"])
     x2 = waves["v(x2p)"] - waves["v(x2n)"]
 
-    # x2 at each P1A fall, which ends the P1 of each cycle
+    # x2 and OTA2's output common mode at each P1A fall, which ends the P1 of each cycle
     found = edges(waves["time"], waves["v(p1a)"], corner["vdd"] / 2, rising=False)
     found = found[found > timing.rises[0]]
     if len(found) != len(x1_levels):
         raise MeasureError(f"{len(found)} P1A falls in {len(x1_levels)} cycles")
     samples = sample(waves["time"], x2, found)
+    common = sample(waves["time"], (waves["v(x2p)"] + waves["v(x2n)"]) / 2, found - 1e-9)
     before, raw = samples[:-1], np.diff(samples)
     levels = np.array(x1_levels[1:])
-    for level, held, step, high in zip(levels, before, raw, highs[1:]):
-        log(f"int2: x1 {level:+.3f} V from x2 {1e3 * held:+8.2f} mV, P1 x{high}, x2 step {1e3 * step:+9.3f} mV")
+    for index, (level, held, step, high) in enumerate(zip(levels, before, raw, highs[1:]), start=1):
+        log(f"int2: cycle {index:2d} x1 {level:+.3f} V from x2 {1e3 * held:+8.2f} mV, P1 x{high}, x2 step {1e3 * step:+9.3f} mV, "
+            f"cm {1e3 * (common[index] - vcm):+7.2f} mV")
+
+    # Check that every used cycle, from the base step on, ends with the common mode settled
+    offset = first - 1
+    used = list(range(offset, len(x1_levels)))
+    settled(common, vcm, used, amplifier="OTA2")
+    log(f"int2: OTA2's output common mode within {1e3 * CM_TOLERANCE:g} mV of VCM from cycle {offset}, "
+        f"{1e3 * (min(common[used]) - vcm):+.2f} to {1e3 * (max(common[used]) - vcm):+.2f} mV")
 
     # refer the steps to x2 at zero, then compare the fast and doubled steps
-    offset = INT2_WARMUP - 1
     lost = leak(raw[offset - 1:offset], raw[offset + INT2_HOLD], before[offset + INT2_HOLD])
     steps = corrected(raw, before, lost)
     slow = [offset + index for index in INT2_SLOW]
@@ -867,8 +1088,10 @@ def quantizer_readings(waves, inputs, cycles, high, x1=0.0):
     before = strobes - 0.2e-9
     s = sample(waves["time"], waves["v(sp)"] - waves["v(sn)"], before)
     x2 = sample(waves["time"], waves["v(x2p)"] - waves["v(x2n)"], before)
-    decided = np.array([decisions(sample(waves["time"], waves[f"v(d{k})"], strobes + QUANT_READ), high) for k in range(8)])
-    return np.asarray(inputs) + x1 + x2, s, x2, decided
+    readings = [resolved(sample(waves["time"], waves[f"v(d{k})"], strobes + QUANT_READ), high) for k in range(8)]
+    decided = np.array([said for said, _ in readings])
+    unsettled = np.array([left for _, left in readings])
+    return np.asarray(inputs) + x1 + x2, s, x2, decided, unsettled
 
 
 def drift(x2):
@@ -884,7 +1107,11 @@ def quant_pass(folder, corner, name, inputs, x1=0.0, warmup=QUANT_WARMUP):
     log(f"quantizer: {name}, {len(inputs)} comparisons from u = {inputs[0]:+.4f} to {inputs[-1]:+.4f} V, x1 {1e3 * x1:+.2f} mV")
     lines = run(folder, name, text)
     waves = read_waveforms(folder / f"{name}.txt", ["v(sp)", "v(sn)", "v(x2p)", "v(x2n)", "v(strobe)", *(f"v(d{k})" for k in range(8))])
-    return lines, quantizer_readings(waves, inputs, cycles, corner["vdd"], x1)
+    readings = quantizer_readings(waves, inputs, cycles, corner["vdd"], x1)
+    for k, row in enumerate(readings[4]):
+        for index in np.nonzero(row)[0]:
+            log(f"quantizer: comparator {k} not resolved {1e9 * QUANT_READ:g} ns after the strobe at u = {inputs[index]:+.4f} V")
+    return lines, readings
 
 
 def fine_inputs(brackets, points=QUANT_FINE):
@@ -895,32 +1122,47 @@ def fine_inputs(brackets, points=QUANT_FINE):
 
 def measure_quantizer(folder, corner, params):
     # Cancel the drift of x2 with x1, from a few cycles at zero input
-    _, (_, _, x2, _) = quant_pass(folder, corner, "quant_drift", np.zeros(QUANT_DRIFT), warmup=2)
+    _, (_, _, x2, _, _) = quant_pass(folder, corner, "quant_drift", np.zeros(QUANT_DRIFT), warmup=2)
     x1 = -drift(x2)
     log(f"quantizer: x2 drifts by {1e3 * -x1:+.3f} mV a cycle with x1 at VCM")
 
     coarse = np.arange(QUANT_RAMP[0], QUANT_RAMP[1] + QUANT_RAMP[2] / 2, QUANT_RAMP[2])
-    lines, (y, s, x2, decided) = quant_pass(folder, corner, "quant_coarse", coarse, x1)
+    lines, (y, s, x2, decided, unsettled) = quant_pass(folder, corner, "quant_coarse", coarse, x1)
     log(f"quantizer: x2 runs from {1e3 * x2[0]:+.2f} to {1e3 * x2[-1]:+.2f} mV")
     gain, intercept = summer_gain(y, s)
     log(f"summer.gain = {gain:.5f}, S offset {1e3 * intercept:+.2f} mV")
-    brackets = [flip_point(coarse, decided[k])[1:] for k in range(8)]
+
+    # bracket each threshold, or take it where its comparator did not resolve
+    found, brackets = {}, {}
+    for k in range(8):
+        if np.any(unsettled[k]):
+            threshold, index = comparator_threshold(y, decided[k], unsettled[k])
+            found[k] = (threshold, s[index], "not resolved")
+        else:
+            brackets[k] = flip_point(coarse, decided[k])[1:]
 
     # second pass inside each bracket, read together with the first
-    fine = fine_inputs(brackets)
-    _, (y_fine, s_fine, _, decided_fine) = quant_pass(folder, corner, "quant_fine", fine, x1)
-    thresholds = []
-    for k, (low, high) in enumerate(brackets):
+    if brackets:
+        fine = fine_inputs(brackets.values())
+        _, (y_fine, s_fine, _, decided_fine, unsettled_fine) = quant_pass(folder, corner, "quant_fine", fine, x1)
+    for k, (low, high) in brackets.items():
         inside = (fine > low) & (fine < high)
         at = np.concatenate([y[coarse == low], y_fine[inside], y[coarse == high]])
         levels = np.concatenate([s[coarse == low], s_fine[inside], s[coarse == high]])
         said = np.concatenate([[False], decided_fine[k, inside], [True]])
-        threshold, _, above = flip_point(at, said)
-        index = int(np.searchsorted(at, above))
-        flip_s = (levels[index - 1] + levels[index]) / 2
+        left = np.concatenate([[False], unsettled_fine[k, inside], [False]])
+        threshold, index = comparator_threshold(at, said, left)
+        if np.any(left):
+            found[k] = (threshold, levels[index], "not resolved")
+        else:
+            found[k] = (threshold, (levels[index] + levels[index + 1]) / 2, "flip")
+
+    thresholds = []
+    for k in range(8):
+        threshold, flip_s, how = found[k]
         tap = printed(lines, f"tap{k}")
         thresholds.append(threshold)
-        log(f"quantizer: comparator {k} tap {1e3 * tap:+8.2f} mV, flips at S {1e3 * flip_s:+8.2f} mV "
+        log(f"quantizer: comparator {k} tap {1e3 * tap:+8.2f} mV, {how} at S {1e3 * flip_s:+8.2f} mV "
             f"({flip_s / tap:.3f} times its tap), y {threshold:+.4f} V against {IDEAL_THRESHOLDS[k]:+.3f} V")
     if np.any(np.diff(thresholds) <= 0):
         raise MeasureError(f"thresholds {thresholds} are not ascending")
@@ -974,7 +1216,7 @@ def main():
 
     # figures for the table
     print(f"settle_error_pct = {100 * params['int1']['settle_error']:.5f}")
-    print(f"supply_coefficient = {params['supply']['coefficient']:.4e}")
+    print(f"supply_coefficient = {largest(params['supply']['coefficient']):.4e}")
 
 
 if __name__ == "__main__":

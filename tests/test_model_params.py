@@ -21,7 +21,7 @@ def ideal_params():
                  "settle_error": 0.0, "noise_v2": 0.0},
         "summer": {"gain": 1.0},
         "quantizer": {"thresholds_v": [0.25 * k - 0.875 for k in range(8)]},
-        "supply": {"coefficient": 0.0}}
+        "supply": {"u_v": [-0.75, -0.5, 0.0, 0.5, 0.75], "coefficient": [0.0] * 5}}
 
 
 # Deck text
@@ -87,47 +87,141 @@ def test_printed_value_is_read_once():
 
 # First integrator
 
-def ideal_steps(cycles, gains, reference=1.0, offset=0.0):
-    """x1 step of each cycle after the first for ideal units, the input path at unity."""
+def ideal_steps(cycles, gains, reference=1.0, offset=0.0, chopped=0.0, supply=0.0):
+    """x1 step of each cycle for ideal units, the input path at the sum of the gains.
+
+    chopped adds with the sign of the chopper state, and supply is the step change per volt of VDDA.
+    """
     steps = []
-    for _, u, sel, _ in cycles[1:]:
-        signs = np.where(np.array(sel) == 1, 1.0, -1.0)
-        steps.append(offset + u * 8 * np.mean(gains) - reference * np.sum(signs * gains))
+    for cycle, state in zip(cycles, mp.chopper_states(cycles)):
+        signs = np.where(np.array(cycle.sel) == 1, 1.0, -1.0)
+        sign = 0 if state < 0 else 2 * state - 1
+        steps.append(offset + cycle.u * np.sum(gains) - reference * np.sum(signs * gains) + sign * chopped + supply * cycle.supply)
     return np.array(steps)
 
 
-def test_sequences_keep_x1_within_half_a_volt():
-    for cycles in (mp.int1_sequence(), mp.supply_sequence()):
+def test_sequence_keeps_x1_within_half_a_volt():
+    for step in (0.0, 0.1, -0.1):
+        cycles = mp.int1_sequence(step)
         x1 = np.cumsum(ideal_steps(cycles, np.full(8, 0.125)))
         assert np.max(np.abs(x1)) <= 0.5 + 1e-9
-    assert sum(u for _, u, _, _ in mp.supply_sequence()) == pytest.approx(0)
+        used = [index for index, cycle in enumerate(cycles) if cycle.role.startswith(("flip", "base", "hold", "input"))]
+        assert np.max(np.abs(x1[used])) <= 0.25 + 1e-9
+    assert [cycle.role for cycle in mp.int1_sequence()[:mp.RESET_CYCLES]] == ["reset"] * mp.RESET_CYCLES
+    assert not any(cycle.supply for cycle in mp.int1_sequence())
 
 
 def test_reference_step_has_the_history_of_the_fast_step():
     cycles = mp.int1_sequence()
-    roles = [role for role, *_ in cycles]
+    roles = [cycle.role for cycle in cycles]
     fast, slow = roles.index("fast-"), roles.index("slow-")
-    assert cycles[slow][3] == mp.STRETCH and cycles[fast][3] == 1
-    for back in (0, 1, 2):
-        assert cycles[fast - back][2] == cycles[slow - back][2]
+    assert cycles[slow].scale == mp.STRETCH and cycles[fast].scale == 1
+    for back in (1, 2):
+        assert cycles[fast - back].sel == cycles[slow - back].sel
+    states = mp.chopper_states(cycles)
+    assert states[fast] == states[slow]
     steps = ideal_steps(cycles, np.full(8, 0.125))
-    assert steps[fast - 1] == pytest.approx(-1.0) and steps[slow - 1] == pytest.approx(-1.0)
+    assert steps[fast - 1] == pytest.approx(1.0) and steps[slow - 1] == pytest.approx(1.0)
+
+
+def test_chopper_states_match_where_cycles_are_compared():
+    cycles = mp.int1_sequence(0.1)
+    states = mp.chopper_states(cycles)
+    assert states[:mp.RESET_CYCLES] == [-1] * mp.RESET_CYCLES
+    assert states[mp.RESET_CYCLES:mp.RESET_CYCLES + 3] == [0, 1, 0]
+    roles = [cycle.role for cycle in cycles]
+    flips = {states[index] for index, role in enumerate(roles) if role.startswith("flip") or role == "base"}
+    holds = {states[index] for index, role in enumerate(roles) if role in ("hold", "base-other")}
+    assert len(flips) == 1 and len(holds) == 1 and flips != holds
+    for u in mp.INPUTS_V:
+        before = [states[index] for index, cycle in enumerate(cycles) if cycle.role == f"input{u:+.2f}" and not cycle.supply]
+        after = [states[index] for index, cycle in enumerate(cycles) if cycle.role == f"input{u:+.2f}" and cycle.supply]
+        assert before == after and len(before) == mp.INPUT_REPEAT and sorted(before) == [0, 0, 1, 1]
+
+
+def test_input_code_holds_x1_at_each_input():
+    for u in mp.INPUTS_V:
+        sel = mp.input_code(u)
+        assert mp.dac_level(sel, np.full(8, 0.125), 1.0) == pytest.approx(u)
+    assert mp.input_code(-0.75) == (1, 0, 0, 0, 0, 0, 0, 0)
+    for wrong in (0.3, 1.25):
+        with pytest.raises(MeasureError):
+            mp.input_code(wrong)
+
+
+def test_dac_level_weighs_each_unit():
+    gains = np.array([0.13, 0.12, 0.125, 0.125, 0.125, 0.125, 0.125, 0.125])
+    assert mp.dac_level((1, 0, 0, 0, 0, 0, 0, 0), gains, 1.0) == pytest.approx(0.13 - 0.87)
+    assert mp.dac_level((0, 1, 0, 0, 0, 0, 0, 0), gains, 2.0) == pytest.approx(2 * (0.12 - 0.88))
+
+
+def test_supply_moves_only_inside_p1_of_the_ramp_cycle():
+    cycles = mp.int1_sequence(0.1)
+    timing = mp.clock([cycle.scale for cycle in cycles])
+    points = mp.supply_points(timing, 1.8, cycles)
+    ramp = [cycle.role for cycle in cycles].index("ramp")
+    times, levels = zip(*points)
+    assert len(points) == 3
+    assert timing.rises[ramp] < times[1] < times[2] < timing.rises[ramp] + timing.highs[ramp]
+    assert levels[0] == levels[1] == pytest.approx(1.8) and levels[2] == pytest.approx(1.9)
+    assert all(cycle.supply == pytest.approx(0.1) for cycle in cycles[ramp + 1:])
+    assert mp.supply_step(1.9) == -mp.supply_step(1.7) == -mp.SUPPLY_STEP
+
+
+def test_reset_is_released_while_the_amplifier_idles():
+    timing = mp.clock([1] * 8)
+    times, levels = zip(*mp.reset_points(timing, 1.8))
+    last = mp.RESET_CYCLES - 1
+    assert timing.rises[last] < times[1] < timing.rises[last] + timing.highs[last] and levels[-1] == 1.8
+    times, levels = zip(*mp.int2_reset_points(timing, 1.8))
+    first = mp.INT2_RESET
+    assert timing.starts[first] < times[1] < timing.rises[first] and levels[1] == 0.0
+
+
+def test_settled_refuses_a_used_cycle_off_vcm():
+    common = np.array([0.5, 0.8, 0.905, 0.895, 0.9])
+    mp.settled(common, 0.9, [2, 3, 4])
+    with pytest.raises(MeasureError, match="cycles \\[1\\]"):
+        mp.settled(common, 0.9, [1, 2, 3])
+    with pytest.raises(MeasureError):
+        mp.settled(common + 0.0101, 0.9, [4])
+    with pytest.raises(MeasureError):
+        mp.settled(np.where(common > 0.9, math.nan, common), 0.9, [2, 3])
+    with pytest.raises(MeasureError):
+        mp.settled(common, 0.9, [])
+    with pytest.raises(MeasureError):
+        mp.settled(common, 0.9, [5])
+
+
+def test_agreeing_mean_of_chopper_pairs():
+    # An alternating chopped offset cancels in each pair.
+    assert mp.agreeing_mean([1e-3 + 5e-4, 1e-3 - 5e-4, 1e-3 + 5e-4, 1e-3 - 5e-4], 1e-6, "x") == pytest.approx(1e-3)
+    with pytest.raises(MeasureError):
+        mp.agreeing_mean([1e-3, 1e-3, 1.1e-3, 1e-3], 20e-6, "x")
+    with pytest.raises(MeasureError):
+        mp.agreeing_mean([1e-3, 1e-3, 1e-3], 20e-6, "x")
+    with pytest.raises(MeasureError):
+        mp.agreeing_mean([1e-3, math.nan, 1e-3, 1e-3], 20e-6, "x")
 
 
 def test_unit_gains_recover_each_unit_from_its_flip():
     gains = np.array([0.124, 0.125, 0.126, 0.1255, 0.1245, 0.125, 0.1252, 0.1248])
     cycles = mp.int1_sequence()
-    steps = ideal_steps(cycles, gains, offset=2e-4)
-    roles = [role for role, *_ in cycles][1:]
+    steps = ideal_steps(cycles, gains, offset=2e-4, chopped=3e-4)
+    roles = [cycle.role for cycle in cycles]
     flips = [steps[roles.index(f"flip{unit}")] for unit in range(8)]
     changes = [-2 if mp.HALF_CODE[unit] else 2 for unit in range(8)]
-    base = [steps[roles.index("base")]]
+    base = [steps[index] for index, role in enumerate(roles) if role == "base"]
     assert mp.unit_gains(base, flips, changes, 1.0) == pytest.approx(gains, abs=1e-9)
 
     # A reference of 2 V halves every gain, and a swapped sign of change fails.
     assert mp.unit_gains(base, flips, changes, 2.0) == pytest.approx(gains / 2, abs=1e-9)
     with pytest.raises(MeasureError):
         mp.unit_gains(base, flips, [-change for change in changes], 1.0)
+
+    # Bases of the other chopper state carry the chopped offset into every gain.
+    other = [steps[index] for index, role in enumerate(roles) if role == "base-other"]
+    assert mp.unit_gains(other, flips, changes, 1.0) != pytest.approx(gains, abs=1e-5)
 
 
 def test_unit_gains_refuse_garbled_input():
@@ -279,6 +373,34 @@ def test_decisions_refuse_a_level_near_mid_rail():
         mp.decisions([0.0, 0.9], 1.8)
 
 
+def test_resolved_flags_mid_rail_levels():
+    said, left = mp.resolved([0.0, 1.8, 0.9, 0.3, 1.5], 1.8)
+    assert said.tolist() == [False, True, False, False, True]
+    assert left.tolist() == [False, False, True, False, False]
+    with pytest.raises(MeasureError):
+        mp.resolved([0.0, math.nan], 1.8)
+    with pytest.raises(MeasureError):
+        mp.resolved([], 1.8)
+
+
+def test_comparator_threshold_at_a_flip_or_where_it_did_not_resolve():
+    inputs = np.array([-0.2, -0.1, 0.0, 0.1])
+    assert mp.comparator_threshold(inputs, [False, False, True, True], [False] * 4) == pytest.approx((-0.05, 1))
+    assert mp.comparator_threshold(inputs, [False, True, True, True], [False] * 4) == pytest.approx((-0.15, 0))
+
+    # the step that did not resolve is the threshold, whichever way its level leans
+    assert mp.comparator_threshold(inputs, [False, False, True, True], [False, False, True, False]) == pytest.approx((0.0, 2))
+    assert mp.comparator_threshold(inputs, [False, True, True, True], [False, True, False, False]) == pytest.approx((-0.1, 1))
+
+    # outside the bracket of the others, twice in one ramp, or a garbled mask fails
+    with pytest.raises(MeasureError):
+        mp.comparator_threshold(inputs, [False, True, True, True], [False, False, True, False])
+    with pytest.raises(MeasureError):
+        mp.comparator_threshold(inputs, [False, False, True, True], [False, True, True, False])
+    with pytest.raises(MeasureError):
+        mp.comparator_threshold(inputs, [False, False, True, True], [False] * 3)
+
+
 def test_flip_point_is_the_midpoint_of_its_bracket():
     inputs = np.array([-0.2, -0.1, 0.0, 0.1])
     assert mp.flip_point(inputs, [False, False, True, True]) == pytest.approx((-0.05, -0.1, 0.0))
@@ -314,25 +436,67 @@ def test_quantizer_readings_at_each_strobe():
              "v(x2p)": np.full_like(time, 0.9), "v(x2n)": np.full_like(time, 0.9)}
     for k in range(8):
         waves[f"v(d{k})"] = np.where(s > 0.29 * (0.25 * k - 0.875), 1.8, 0.0)
-    y, s_read, x2, decided = mp.quantizer_readings(waves, inputs, cycles, 1.8)
+    y, s_read, x2, decided, unsettled = mp.quantizer_readings(waves, inputs, cycles, 1.8)
     assert y == pytest.approx(inputs)
     assert s_read == pytest.approx(0.29 * inputs)
     assert decided[3].tolist() == [False, True, True] and decided[4].tolist() == [False, False, True]
+    assert not np.any(unsettled)
+
+    # A latch that is still mid-rail 20 ns after the strobe but resolved by the read counts as decided,
+    # and one still mid-rail at the read is flagged.
+    phase = time % 300e-9
+    late = (phase > 100e-9) & (phase < 100e-9 + 0.5 * mp.QUANT_READ)
+    waves["v(d3)"] = np.where(late & (index == 1), 0.9, waves["v(d3)"])
+    waves["v(d4)"] = np.where((phase > 100e-9) & (index == 1), 0.9, waves["v(d4)"])
+    _, _, _, decided, unsettled = mp.quantizer_readings(waves, inputs, cycles, 1.8)
+    assert decided[3].tolist() == [False, True, True] and unsettled[4].tolist() == [False, True, False]
+    assert np.count_nonzero(unsettled) == 1
     with pytest.raises(MeasureError):
         mp.quantizer_readings(waves, inputs, cycles + 1, 1.8)
 
 
 # Supply
 
-def test_supply_coefficient_is_referred_to_the_input():
-    high, low = np.array([0.5001, -0.9999]), np.array([0.4999, -1.0001])
-    assert mp.supply_coefficient(high, low, 0.04, 1.0) == pytest.approx(5e-3)
-    assert mp.supply_coefficient(high, low, 0.04, 0.5) == pytest.approx(1e-2)
-    assert mp.supply_coefficient(low, high, 0.04, 1.0) == pytest.approx(-5e-3)
+def test_supply_coefficients_per_cycle_and_per_input():
+    # Two inputs, four cycles each; the chopped offset alternates and cancels in each pair.
+    chopped = np.array([1e-4, -1e-4, 1e-4, -1e-4])
+    nominal = np.array([0.01 + chopped, -0.02 + chopped])
+    moved = nominal + np.array([[0.1 * 1e-3], [0.1 * -2e-3]])
+    cycles, figures = mp.supply_coefficients(nominal, moved, 0.1, 1.0)
+    assert figures == pytest.approx([1e-3, -2e-3])
+    assert cycles[0] == pytest.approx([1e-3] * 4)
+    assert mp.supply_coefficients(nominal, moved, 0.1, 0.5)[1] == pytest.approx([2e-3, -4e-3])
+    assert mp.supply_coefficients(nominal, moved, -0.1, 1.0)[1] == pytest.approx([-1e-3, 2e-3])
+    assert mp.supply_coefficients(moved, nominal, 0.1, 1.0)[1] == pytest.approx([-1e-3, 2e-3])
+
+    # Pairs that disagree by more than 10 % fail, and within the floor they pass.
+    spread = moved.copy()
+    spread[0, 2:] += 0.1 * 0.2e-3
     with pytest.raises(MeasureError):
-        mp.supply_coefficient(high, low[:1], 0.04, 1.0)
+        mp.supply_coefficients(nominal, spread, 0.1, 1.0)
+    quiet = nominal + 0.1 * np.array([[1e-5, 1e-5, 1.5e-5, 1.5e-5], [0.0] * 4])
+    assert mp.supply_coefficients(nominal, quiet, 0.1, 1.0)[1] == pytest.approx([1.25e-5, 0.0])
+
+    # garbled input
     with pytest.raises(MeasureError):
-        mp.supply_coefficient(high, np.array([0.5, math.nan]), 0.04, 1.0)
+        mp.supply_coefficients(nominal, moved[:, :3], 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_coefficients(nominal[:, :2], moved[:, :2], 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_coefficients(nominal, np.where(moved > 0, math.nan, moved), 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_coefficients(nominal, moved, 0.0, 1.0)
+
+
+def test_largest_keeps_its_sign_in_either_order():
+    assert mp.largest([1e-4, -3e-4, 2e-4]) == -3e-4
+    assert mp.largest([2e-4, -3e-4, 1e-4][::-1]) == -3e-4
+    assert mp.largest([-1e-4, 3e-4]) == 3e-4
+    assert mp.largest([3e-4, -1e-4]) == 3e-4
+    with pytest.raises(MeasureError):
+        mp.largest([])
+    with pytest.raises(MeasureError):
+        mp.largest([1e-4, math.nan])
 
 
 # C1 from the netlist
@@ -487,6 +651,7 @@ def test_ideal_parameter_set_passes():
 
 
 @pytest.mark.parametrize("path", [("corner",), ("int1", "c1_f"), ("int2", "noise_v2"), ("quantizer",), ("supply", "coefficient"),
+                                  ("supply", "u_v"),
                                   ("int1", "input_gain", "step_v")])
 def test_missing_key_fails_with_its_name(path):
     params = ideal_params()
@@ -505,7 +670,11 @@ def test_wrong_type_length_or_value_fails():
                lambda p: p["quantizer"].update(thresholds_v=[0.1] * 8),
                lambda p: p["int1"]["transfer"].update(vout_v=[0.0] * 4),
                lambda p: p["int2"]["transfer"].update(vin_v=[1.0, 0.5, 0.0, -0.5, -1.0]),
-               lambda p: p["summer"].update(gain=True)]
+               lambda p: p["summer"].update(gain=True),
+               lambda p: p["supply"].update(coefficient=[0.0] * 4),
+               lambda p: p["supply"].update(coefficient=0.0),
+               lambda p: p["supply"].update(u_v=[-0.75, -0.5, 0.5, 0.0, 0.75]),
+               lambda p: p["supply"].update(u_v=[-0.5, 0.0, 0.5], coefficient=[0.0] * 3)]
     for change in changes:
         params = copy.deepcopy(ideal_params())
         change(params)

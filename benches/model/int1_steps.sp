@@ -1,10 +1,9 @@
 * First-integrator charge steps
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/nemsd_quant.spice
 
-* supplies and references
-vdda vdda 0 @VDDA@
+* supply, references and bias
+vdda vdda 0 pwl(@VDDA@)
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
@@ -13,6 +12,10 @@ ibias vdda ibias 5u
 * clock, 1 ns edges, low in P2
 vclk clk0 0 pwl(@CLOCK@)
 rclk clk0 clk 100
+
+* reset, released in mid-P1
+vrst rst0 0 pwl(@RESET@)
+rrst rst0 rst_n 100
 
 * input through 100 ohm a side
 vinp inp0 0 pwl(@INP@)
@@ -26,15 +29,22 @@ rinn inn0 vinn 100
 * clocks, bias and the first integrator
 xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
-xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d vdda vbp1 x1p x1n nemsd_int1
+xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d rst_n vbp1 x1p x1n nemsd_int1
 
 * next stages
-xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n nemsd_int2
+* Leave out the comparators, because S is held at VCM while OTA1 works. Their gates (eight of
+* 8 um by 0.5 um a side) stay as a load.
+xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a rst_n vbp2 x2p x2n nemsd_int2
 xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
-xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
+csp sp 0 270f
+csn sn 0 270f
 
-* Relax the header's tolerances, which would take several times longer. Steps are read at the
-* end of each phase, where a time step no longer matters.
+* wire loads between blocks
+cx1p x1p 0 10f
+cx1n x1n 0 10f
+cx2p x2p 0 10f
+cx2n x2n 0 10f
+
 .option klu reltol=@RELTOL@
 
 .control

@@ -14,6 +14,10 @@ ibias vdda ibias 5u
 vclk clk0 0 pwl(@CLOCK@)
 rclk clk0 clk 100
 
+* reset, released in mid-P1
+vrst rst0 0 pwl(@RESET@)
+rrst rst0 rst_n 100
+
 * input at mid-scale
 vin vin0 0 {vcm}
 rinp vin0 vinp 100
@@ -29,7 +33,7 @@ rx1n x1nsource x1n 100
 * clocks, bias, second integrator, summer and quantizer
 xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
-xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n nemsd_int2
+xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a rst_n vbp2 x2p x2n nemsd_int2
 xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
 xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
