@@ -34,6 +34,7 @@ STRETCH = 2
 RESET_CYCLES = 2
 SETTLE_CYCLES = 4
 CM_TOLERANCE = 0.010
+SETTLED_LAST = 4
 INPUTS_V = (-0.75, -0.5, 0.0, 0.5, 0.75)
 INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
 INPUT_REPEAT = 4
@@ -45,12 +46,13 @@ SLEW_WINDOW = 2e-9
 # Supply step within the first-integrator deck
 # VDDA moves by 100 mV towards 1.8 V, so it stays inside the supply range at every corner, and the
 # step changes it gives were the same as those of 20 mV in earlier runs. The ramp lies inside P1,
-# and OTA1's common mode takes about four cycles to return within 2 mV after it. Chopper pairs
+# and OTA1's common mode takes about eight cycles to return within 0.1 mV after it, which a step
+# follows at about 17 uV per mV. Chopper pairs
 # must agree within 10 % of their figure, or of 1e-3 V/V (60 dB) where the figure is smaller,
 # because a step at reltol 1e-3 scatters by about 10 uV.
 SUPPLY_STEP = 0.1
 SUPPLY_RAMP = (20e-9, 150e-9)
-SUPPLY_SETTLE = 5
+SUPPLY_SETTLE = 9
 SUPPLY_AGREE = 0.1
 SUPPLY_FLOOR = 1e-3
 
@@ -263,6 +265,16 @@ def unit_gains(base_steps, flip_steps, flip_changes, reference):
     if np.any(gains <= 0) or np.any(gains >= 1):
         raise MeasureError(f"unit gains {np.round(gains, 4).tolist()} lie outside 0 to 1")
     return gains
+
+
+def leak_slope(levels, steps):
+    """Fraction of x1 lost per cycle, from a straight line of the steps against x1 before them."""
+    levels, steps = np.asarray(levels, dtype=float), np.asarray(steps, dtype=float)
+    if levels.shape != steps.shape or levels.size < 3 or not (np.all(np.isfinite(levels)) and np.all(np.isfinite(steps))):
+        raise MeasureError("the leak needs three or more finite steps with their levels")
+    if np.ptp(levels) < 0.05:
+        raise MeasureError(f"the leak needs levels at least 50 mV apart, not {1e3 * np.ptp(levels):.1f} mV")
+    return float(-np.polyfit(levels, steps, 1)[0])
 
 
 def leak(base_steps, hold_step, held):
@@ -647,9 +659,9 @@ def int1_sequence(supply_step=0.0):
 
     Reset and settling come first, then the full-scale steps, the unit flips and the input steps at
     the corner's supply, and with a supply step the input steps again after VDDA has moved. Every
-    unit flip falls in the chopper state of the base cycles that it is compared with, and the hold
-    cycles in that of the other base cycles. The full-scale swing and its reference with P2 doubled
-    start in the same state, so the swings see the same chopped offset.
+    unit flip falls in the chopper state of the base cycles that it is compared with, the half-code
+    cycles at zero input. The full-scale swing and its reference with P2 doubled start in the same
+    state, so the swings see the same chopped offset.
     """
     cycles = [Cycle("reset", 0.0, HALF_CODE)] * RESET_CYCLES + [Cycle("settle", 0.0, HALF_CODE)] * SETTLE_CYCLES
 
@@ -659,12 +671,15 @@ def int1_sequence(supply_step=0.0):
                Cycle("slow+", 0.0, code(0), STRETCH), Cycle("return", 0.0, code(6))]
 
     # unit flips, each up flip followed by a hold and a down flip back to zero
-    cycles += [Cycle("base", 0.0, HALF_CODE), Cycle("base-other", 0.0, HALF_CODE)]
+    # A step keeps about 0.5 mV per volt of the step before it, so the cycle after a large step is
+    # not used, and the first flip is held for two more cycles that the leak is read from.
+    cycles += [Cycle("clear", 0.0, HALF_CODE), Cycle("clear", 0.0, HALF_CODE)]
     for up, down in FLIP_PAIRS:
-        for unit, after in ((up, "hold"), (down, "base-other")):
+        holds = ["hold", "hold-clean", "hold-clean"] if up == FLIP_PAIRS[0][0] else ["hold"]
+        for unit, after in ((up, holds), (down, ["clear"])):
             sel = list(HALF_CODE)
             sel[unit] = 1 - sel[unit]
-            cycles += [Cycle(f"flip{unit}", 0.0, tuple(sel)), Cycle(after, 0.0, HALF_CODE)]
+            cycles += [Cycle(f"flip{unit}", 0.0, tuple(sel))] + [Cycle(role, 0.0, HALF_CODE) for role in after]
     cycles += [Cycle("base", 0.0, HALF_CODE)]
 
     # input steps, at the corner's supply and after the supply step
@@ -683,6 +698,17 @@ def chopper_states(cycles):
     """
     released = [index - RESET_CYCLES for index in range(len(cycles))]
     return [-1 if count < 0 else count % 2 for count in released]
+
+
+def chopper_check(levels, states, high):
+    """Refuse a run in which CH, read in each cycle's P2, is not the state that the sequence assumes."""
+    levels, states = np.asarray(levels, dtype=float), np.asarray(states)
+    if levels.shape != states.shape or not np.all(np.isfinite(levels)):
+        raise MeasureError("the chopper check needs one finite CH level a cycle")
+    wrong = [index for index, (level, state) in enumerate(zip(levels, states))
+             if state >= 0 and not (level > 0.8 * high if state else level < 0.2 * high)]
+    if wrong:
+        raise MeasureError(f"CH is not in the expected state in cycles {wrong}")
 
 
 def supply_points(timing, vdd, cycles):
@@ -779,17 +805,25 @@ def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxs
     return waves, x1, falls, samples, common
 
 
-def settled(common, vcm, used, tolerance=CM_TOLERANCE, amplifier="OTA1"):
-    """Refuse a run in which any used cycle ends with the common mode more than tolerance from VCM."""
+def settled(common, level, used, tolerance=CM_TOLERANCE, amplifier="OTA1", against="VCM"):
+    """Refuse a run in which any used cycle ends with the common mode more than tolerance from level."""
     common = np.asarray(common, dtype=float)
     used = np.asarray(used, dtype=int)
-    if common.ndim != 1 or used.size == 0 or np.any(used < 0) or np.any(used >= common.size) or not np.all(np.isfinite(common)):
+    if common.ndim != 1 or used.size == 0 or np.any(used < 0) or np.any(used >= common.size) or not np.all(np.isfinite(common[used])):
         raise MeasureError(f"the common-mode check of {amplifier} needs a finite level for every used cycle")
-    outside = [int(index) for index in used if abs(common[index] - vcm) > tolerance]
+    outside = [int(index) for index in used if abs(common[index] - level) > tolerance]
     if outside:
-        worst = max(outside, key=lambda index: abs(common[index] - vcm))
-        raise MeasureError(f"{amplifier}'s output common mode is more than {1e3 * tolerance:g} mV from VCM in used cycles "
-                           f"{outside} (cycle {worst}: {1e3 * (common[worst] - vcm):+.2f} mV)")
+        worst = max(outside, key=lambda index: abs(common[index] - level))
+        raise MeasureError(f"{amplifier}'s output common mode is more than {1e3 * tolerance:g} mV from {against} in used cycles "
+                           f"{outside} (cycle {worst}: {1e3 * (common[worst] - level):+.2f} mV)")
+
+
+def settled_level(common, used, last=SETTLED_LAST):
+    """The settled common mode, the median of the last used cycles."""
+    common = np.asarray(common, dtype=float)[np.asarray(used, dtype=int)]
+    if common.size < last or not np.all(np.isfinite(common[-last:])):
+        raise MeasureError(f"the settled common mode needs {last} or more finite cycles")
+    return float(np.median(common[-last:]))
 
 
 def dac_level(sel, gains, reference):
@@ -809,26 +843,33 @@ def agreeing_mean(values, tolerance, what):
     return float(pairs.mean())
 
 
-def supply_coefficients(nominal, moved, delta, gain, agree=SUPPLY_AGREE, floor=SUPPLY_FLOOR):
-    """Input-referred step change per volt of VDDA at each input, per cycle and as a figure.
+def supply_per_cycle(nominal, moved, delta, gain):
+    """Input-referred step change per volt of VDDA, one row per input and one value per cycle.
 
-    nominal and moved hold the corrected steps of one input per row, cycle by cycle in the same chopper
-    states, before and after the supply moved by delta. The figure of a row is the mean of its chopper
-    pairs, taken only when the pairs agree within agree of the larger, or of floor when both are smaller.
+    nominal and moved hold the corrected steps of each input cycle by cycle, in the same chopper
+    states, before and after the supply moved by delta.
     """
     nominal, moved = np.asarray(nominal, dtype=float), np.asarray(moved, dtype=float)
     if nominal.ndim != 2 or nominal.shape != moved.shape or nominal.shape[1] < 4 or nominal.shape[1] % 2:
         raise MeasureError("the supply coefficient needs equal rows of two or more chopper pairs before and after the step")
     if not (np.all(np.isfinite(nominal)) and np.all(np.isfinite(moved))) or not delta or not gain > 0:
         raise MeasureError("the supply coefficient needs finite steps, a supply step and a positive gain")
-    cycles = (moved - nominal) / delta / gain
-    pairs = cycles.reshape(cycles.shape[0], -1, 2).mean(axis=2)
+    return (moved - nominal) / delta / gain
+
+
+def supply_figures(per_cycle, agree=SUPPLY_AGREE, floor=SUPPLY_FLOOR):
+    """Mean of each row's chopper pairs, taken only when the pairs agree within agree of the larger
+    pair, or of floor when both are smaller."""
+    per_cycle = np.asarray(per_cycle, dtype=float)
+    if per_cycle.ndim != 2 or per_cycle.shape[1] < 4 or per_cycle.shape[1] % 2 or not np.all(np.isfinite(per_cycle)):
+        raise MeasureError("the supply figures need rows of two or more whole chopper pairs")
+    pairs = per_cycle.reshape(per_cycle.shape[0], -1, 2).mean(axis=2)
     for row, values in enumerate(pairs):
         bound = agree * max(np.max(np.abs(values)), floor)
         if np.ptp(values) > bound:
             raise MeasureError(f"the supply coefficients of input {row} spread over chopper pairs "
                                f"{' '.join(f'{value:+.3e}' for value in values)}, more than {bound:.2e}")
-    return cycles, pairs.mean(axis=1)
+    return pairs.mean(axis=1)
 
 
 def largest(values):
@@ -868,24 +909,31 @@ def measure_int1(folder, corner, params, supply=True):
     log(f"int1: OTA1's output common mode within {1e3 * CM_TOLERANCE:g} mV of VCM in all {len(used)} used cycles, "
         f"{1e3 * (min(common[used]) - vcm):+.2f} to {1e3 * (max(common[used]) - vcm):+.2f} mV")
 
-    # Refer every step to x1 at zero before it, from the hold and base cycles of one chopper state
-    holds = [index for index, role in enumerate(roles) if role == "hold"]
-    others = [index for index, role in enumerate(roles) if role == "base-other"]
-    if {states[index] for index in holds + others} != {states[holds[0]]}:
-        raise MeasureError("the hold and base cycles of the leak are not all in one chopper state")
-    lost = float(np.mean([leak(raw[others], raw[index], before[index]) for index in holds]))
-    steps = corrected(raw[1:], before[1:], lost)
-    steps = np.concatenate([[math.nan], steps])
-    log(f"int1: x1 loses {lost:.3e} of itself each cycle at half code ({len(holds)} hold cycles, chopper state {states[holds[0]]})")
+    # Refer every step to x1 at zero before it
+    # The leak is the slope of the step against x1 over the clean half-code cycles at zero input, the
+    # held flip near 0.23 V and the bases near zero, fitted in each chopper state and averaged.
+    clean = [index for index, cycle in enumerate(cycles)
+             if cycle.role in ("hold-clean", "base") or (cycle.role == "input+0.00" and not cycle.supply)]
+    slopes = []
+    for state in (0, 1):
+        chosen = [index for index in clean if states[index] == state]
+        slopes.append(leak_slope(before[chosen], raw[chosen]))
+        log(f"int1: leak in chopper state {state} from cycles {chosen}: {slopes[-1]:.3e}")
+    lost = float(np.mean(slopes))
+    steps = np.concatenate([[math.nan], corrected(raw[1:], before[1:], lost)])
+    log(f"int1: x1 loses {lost:.3e} of itself each cycle at half code")
 
-    # unit gains against the base cycles of the flips' chopper state
-    bases = [index for index, role in enumerate(roles) if role == "base"]
+    # unit gains against the clean bases of the flips' chopper state
     flips = [roles.index(f"flip{unit}") for unit in range(UNITS)]
-    if {states[index] for index in bases + flips} != {states[bases[0]]}:
-        raise MeasureError("the unit flips and their base cycles are not all in one chopper state")
+    state = states[flips[0]]
+    if {states[index] for index in flips} != {state}:
+        raise MeasureError("the unit flips are not all in one chopper state")
+    bases = [index for index in clean if states[index] == state and cycles[index].role != "hold-clean"]
     changes = [-2 if HALF_CODE[unit] else 2 for unit in range(UNITS)]
+    log("int1: base steps " + " ".join(f"{1e3 * steps[index]:+.4f}" for index in bases) + f" mV, cycles {bases}, chopper state {state}")
+    if np.ptp(steps[bases]) > INPUT_AGREE:
+        raise MeasureError(f"the base steps spread by {1e6 * np.ptp(steps[bases]):.1f} uV")
     gains = unit_gains(steps[bases], steps[flips], changes, reference)
-    log("int1: base steps " + " ".join(f"{1e3 * steps[index]:+.4f}" for index in bases) + f" mV, chopper state {states[bases[0]]}")
     for unit, gain in enumerate(gains):
         log(f"int1.dac_unit_gain[{unit}] = {gain:.6f}")
 
@@ -948,10 +996,11 @@ def measure_int1(folder, corner, params, supply=True):
     for before_step, after_step in zip(nominal, moved):
         if [states[index] for index in before_step] != [states[index] for index in after_step]:
             raise MeasureError("the input cycles before and after the supply step are in different chopper states")
-    per_cycle, figures = supply_coefficients([steps[row] for row in nominal], [steps[row] for row in moved], delta, slope)
-    for u, row, found, figure in zip(INPUTS_V, per_cycle, moved, figures):
-        log(f"int1: supply at u {u:+.2f} V, chopper states {[states[index] for index in found]}, per cycle "
-            + " ".join(f"{value:+.3e}" for value in row) + f", figure {figure:+.3e} V/V")
+    per_cycle = supply_per_cycle([steps[row] for row in nominal], [steps[row] for row in moved], delta, slope)
+    for u, row, found in zip(INPUTS_V, per_cycle, moved):
+        log(f"int1: supply at u {u:+.2f} V, chopper states {[states[index] for index in found]}, cycles {found}, "
+            "per cycle " + " ".join(f"{value:+.3e}" for value in row) + " V/V")
+    figures = supply_figures(per_cycle)
     params["supply"] = {"u_v": list(INPUTS_V), "coefficient": [float(value) for value in figures]}
     log("supply.coefficient = " + " ".join(f"{u:+.2f}:{value:+.3e}" for u, value in zip(INPUTS_V, figures))
         + " V/V, input-referred and quasi-static")
@@ -997,11 +1046,15 @@ def measure_int2(folder, corner, params):
             f"cm {1e3 * (common[index] - vcm):+7.2f} mV")
 
     # Check that every used cycle, from the base step on, ends with the common mode settled
+    # OTA2's common mode settles up to about 30 mV from VCM (ff_1v9_105), so it is held against
+    # its own settled level, and its distance from VCM is printed.
     offset = first - 1
     used = list(range(offset, len(x1_levels)))
-    settled(common, vcm, used, amplifier="OTA2")
-    log(f"int2: OTA2's output common mode within {1e3 * CM_TOLERANCE:g} mV of VCM from cycle {offset}, "
-        f"{1e3 * (min(common[used]) - vcm):+.2f} to {1e3 * (max(common[used]) - vcm):+.2f} mV")
+    level = settled_level(common, used)
+    settled(common, level, used, amplifier="OTA2", against="its settled level")
+    log(f"int2: OTA2's output common mode within {1e3 * CM_TOLERANCE:g} mV of its settled level from cycle {offset}, "
+        f"which is {1e3 * (level - vcm):+.2f} mV from VCM; used cycles {1e3 * (min(common[used]) - vcm):+.2f} to "
+        f"{1e3 * (max(common[used]) - vcm):+.2f} mV")
 
     # refer the steps to x2 at zero, then compare the fast and doubled steps
     lost = leak(raw[offset - 1:offset], raw[offset + INT2_HOLD], before[offset + INT2_HOLD])

@@ -105,7 +105,7 @@ def test_sequence_keeps_x1_within_half_a_volt():
         cycles = mp.int1_sequence(step)
         x1 = np.cumsum(ideal_steps(cycles, np.full(8, 0.125)))
         assert np.max(np.abs(x1)) <= 0.5 + 1e-9
-        used = [index for index, cycle in enumerate(cycles) if cycle.role.startswith(("flip", "base", "hold", "input"))]
+        used = [index for index, cycle in enumerate(cycles) if cycle.role.startswith(("flip", "base", "hold", "input", "clear"))]
         assert np.max(np.abs(x1[used])) <= 0.25 + 1e-9
     assert [cycle.role for cycle in mp.int1_sequence()[:mp.RESET_CYCLES]] == ["reset"] * mp.RESET_CYCLES
     assert not any(cycle.supply for cycle in mp.int1_sequence())
@@ -131,12 +131,26 @@ def test_chopper_states_match_where_cycles_are_compared():
     assert states[mp.RESET_CYCLES:mp.RESET_CYCLES + 3] == [0, 1, 0]
     roles = [cycle.role for cycle in cycles]
     flips = {states[index] for index, role in enumerate(roles) if role.startswith("flip") or role == "base"}
-    holds = {states[index] for index, role in enumerate(roles) if role in ("hold", "base-other")}
-    assert len(flips) == 1 and len(holds) == 1 and flips != holds
+    holds = [states[index] for index, role in enumerate(roles) if role == "hold-clean"]
+    assert len(flips) == 1 and sorted(holds) == [0, 1]
     for u in mp.INPUTS_V:
         before = [states[index] for index, cycle in enumerate(cycles) if cycle.role == f"input{u:+.2f}" and not cycle.supply]
         after = [states[index] for index, cycle in enumerate(cycles) if cycle.role == f"input{u:+.2f}" and cycle.supply]
         assert before == after and len(before) == mp.INPUT_REPEAT and sorted(before) == [0, 0, 1, 1]
+
+
+def test_chopper_check_reads_ch_in_each_cycle():
+    states = mp.chopper_states(mp.int1_sequence())[:8]
+    levels = np.array([0.0 if state <= 0 else 1.8 for state in states])
+    mp.chopper_check(levels, states, 1.8)
+    with pytest.raises(MeasureError, match="cycles \\[3\\]"):
+        mp.chopper_check(np.where(np.arange(8) == 3, 1.8 - levels, levels), states, 1.8)
+    with pytest.raises(MeasureError):
+        mp.chopper_check(1.8 - levels, states, 1.8)
+    with pytest.raises(MeasureError):
+        mp.chopper_check(np.where(np.arange(8) == 4, 0.9, levels), states, 1.8)
+    with pytest.raises(MeasureError):
+        mp.chopper_check(levels[:7], states, 1.8)
 
 
 def test_input_code_holds_x1_at_each_input():
@@ -193,6 +207,19 @@ def test_settled_refuses_a_used_cycle_off_vcm():
         mp.settled(common, 0.9, [5])
 
 
+def test_settled_level_is_the_median_of_the_last_used_cycles():
+    common = np.array([0.95, 0.93, 0.931, 0.929, 0.93, 0.95])
+    assert mp.settled_level(common, [1, 2, 3, 4]) == pytest.approx(0.93)
+    assert mp.settled_level(common, [0, 1, 2, 3, 4, 5]) == pytest.approx(0.9305)
+    mp.settled(common, mp.settled_level(common, [1, 2, 3, 4]), [1, 2, 3, 4], against="its settled level")
+    with pytest.raises(MeasureError):
+        mp.settled(common, 0.9, [1, 2, 3, 4])
+    with pytest.raises(MeasureError):
+        mp.settled_level(common, [1, 2, 3])
+    with pytest.raises(MeasureError):
+        mp.settled_level(np.where(common > 0.94, math.nan, common), [2, 3, 4, 5])
+
+
 def test_agreeing_mean_of_chopper_pairs():
     # An alternating chopped offset cancels in each pair.
     assert mp.agreeing_mean([1e-3 + 5e-4, 1e-3 - 5e-4, 1e-3 + 5e-4, 1e-3 - 5e-4], 1e-6, "x") == pytest.approx(1e-3)
@@ -211,7 +238,9 @@ def test_unit_gains_recover_each_unit_from_its_flip():
     roles = [cycle.role for cycle in cycles]
     flips = [steps[roles.index(f"flip{unit}")] for unit in range(8)]
     changes = [-2 if mp.HALF_CODE[unit] else 2 for unit in range(8)]
-    base = [steps[index] for index, role in enumerate(roles) if role == "base"]
+    states = mp.chopper_states(cycles)
+    base = [steps[index] for index, role in enumerate(roles) if role == "base" or role == "input+0.00" and states[index] == states[flips_at := roles.index("flip0")]]
+    assert len(base) == 3 and states[flips_at] == 0
     assert mp.unit_gains(base, flips, changes, 1.0) == pytest.approx(gains, abs=1e-9)
 
     # A reference of 2 V halves every gain, and a swapped sign of change fails.
@@ -220,7 +249,7 @@ def test_unit_gains_recover_each_unit_from_its_flip():
         mp.unit_gains(base, flips, [-change for change in changes], 1.0)
 
     # Bases of the other chopper state carry the chopped offset into every gain.
-    other = [steps[index] for index, role in enumerate(roles) if role == "base-other"]
+    other = [steps[index] for index, role in enumerate(roles) if role == "input+0.00" and states[index] == 1]
     assert mp.unit_gains(other, flips, changes, 1.0) != pytest.approx(gains, abs=1e-5)
 
 
@@ -462,30 +491,38 @@ def test_supply_coefficients_per_cycle_and_per_input():
     chopped = np.array([1e-4, -1e-4, 1e-4, -1e-4])
     nominal = np.array([0.01 + chopped, -0.02 + chopped])
     moved = nominal + np.array([[0.1 * 1e-3], [0.1 * -2e-3]])
-    cycles, figures = mp.supply_coefficients(nominal, moved, 0.1, 1.0)
-    assert figures == pytest.approx([1e-3, -2e-3])
-    assert cycles[0] == pytest.approx([1e-3] * 4)
-    assert mp.supply_coefficients(nominal, moved, 0.1, 0.5)[1] == pytest.approx([2e-3, -4e-3])
-    assert mp.supply_coefficients(nominal, moved, -0.1, 1.0)[1] == pytest.approx([-1e-3, 2e-3])
-    assert mp.supply_coefficients(moved, nominal, 0.1, 1.0)[1] == pytest.approx([-1e-3, 2e-3])
+    cycles = mp.supply_per_cycle(nominal, moved, 0.1, 1.0)
+    assert cycles[0] == pytest.approx([1e-3] * 4) and cycles[1] == pytest.approx([-2e-3] * 4)
+    assert mp.supply_figures(cycles) == pytest.approx([1e-3, -2e-3])
+    assert mp.supply_figures(mp.supply_per_cycle(nominal, moved, 0.1, 0.5)) == pytest.approx([2e-3, -4e-3])
+    assert mp.supply_figures(mp.supply_per_cycle(nominal, moved, -0.1, 1.0)) == pytest.approx([-1e-3, 2e-3])
+    assert mp.supply_figures(mp.supply_per_cycle(moved, nominal, 0.1, 1.0)) == pytest.approx([-1e-3, 2e-3])
+
+    # A chopped supply coefficient alternates from cycle to cycle and its pairs still agree.
+    assert mp.supply_figures([[1.5e-3, 0.5e-3, 1.5e-3, 0.5e-3]]) == pytest.approx([1e-3])
 
     # Pairs that disagree by more than 10 % fail, and within the floor they pass.
-    spread = moved.copy()
-    spread[0, 2:] += 0.1 * 0.2e-3
     with pytest.raises(MeasureError):
-        mp.supply_coefficients(nominal, spread, 0.1, 1.0)
-    quiet = nominal + 0.1 * np.array([[1e-5, 1e-5, 1.5e-5, 1.5e-5], [0.0] * 4])
-    assert mp.supply_coefficients(nominal, quiet, 0.1, 1.0)[1] == pytest.approx([1.25e-5, 0.0])
+        mp.supply_figures([[2e-3, 2e-3, 2.3e-3, 2.3e-3]])
+    with pytest.raises(MeasureError):
+        mp.supply_figures([[2.3e-3, 2.3e-3, 2e-3, 2e-3]])
+    assert mp.supply_figures([[1e-4, 1e-4, 1.8e-4, 1.8e-4], [0.0] * 4]) == pytest.approx([1.4e-4, 0.0])
+    with pytest.raises(MeasureError):
+        mp.supply_figures([[1e-4, 1e-4, 2.2e-4, 2.2e-4]])
 
     # garbled input
     with pytest.raises(MeasureError):
-        mp.supply_coefficients(nominal, moved[:, :3], 0.1, 1.0)
+        mp.supply_per_cycle(nominal, moved[:, :3], 0.1, 1.0)
     with pytest.raises(MeasureError):
-        mp.supply_coefficients(nominal[:, :2], moved[:, :2], 0.1, 1.0)
+        mp.supply_per_cycle(nominal[:, :2], moved[:, :2], 0.1, 1.0)
     with pytest.raises(MeasureError):
-        mp.supply_coefficients(nominal, np.where(moved > 0, math.nan, moved), 0.1, 1.0)
+        mp.supply_per_cycle(nominal, np.where(moved > 0, math.nan, moved), 0.1, 1.0)
     with pytest.raises(MeasureError):
-        mp.supply_coefficients(nominal, moved, 0.0, 1.0)
+        mp.supply_per_cycle(nominal, moved, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_figures([[1e-3, 1e-3, 1e-3]])
+    with pytest.raises(MeasureError):
+        mp.supply_figures([[1e-3, math.nan, 1e-3, 1e-3]])
 
 
 def test_largest_keeps_its_sign_in_either_order():
@@ -695,6 +732,19 @@ def test_command_exits_non_zero_outside_signoff(monkeypatch):
 def test_deck_with_an_error_fails(tmp_path):
     with pytest.raises(MeasureError):
         mp.run(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+def test_leak_slope_from_steps_against_their_levels():
+    levels = np.array([-0.035, -0.036, 0.23, 0.231, -0.037])
+    steps = 1e-4 - 0.002 * levels
+    assert mp.leak_slope(levels, steps) == pytest.approx(0.002)
+    assert mp.leak_slope(levels, 1e-4 + 0.002 * levels) == pytest.approx(-0.002)
+    with pytest.raises(MeasureError):
+        mp.leak_slope(levels[:2], steps[:2])
+    with pytest.raises(MeasureError):
+        mp.leak_slope([0.0, 0.01, 0.02], [0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        mp.leak_slope(levels, np.where(levels > 0.2, math.nan, steps))
 
 
 def test_leak_and_correction_refer_steps_to_zero():
