@@ -11,6 +11,9 @@ vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
 
+* reset, released 100 ns before the first clock edge
+vrst rst_n 0 pwl(0 0 {start-100n} 0 {start-99n} {vdd})
+
 * clock, 2.56 MHz with 1 ns edges, held low through the supply ramp
 vclk clk0 0 pulse(0 {vdd} {start} 1n 1n {per/2-1n} {per})
 rclk clk0 clk 100
@@ -22,7 +25,7 @@ vsn snsource 0 {vcm-0.004}
 rsn snsource sn 1k
 
 * clock generator and the quantizer on STROBE
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xclk vdda 0 clk rst_n p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
 xquant vdda 0 sp sn vrefp vrefn strobe d7 d6 d5 d4 d3 d2 d1 d0 nemsd_quant
 
 * switch gates of both integrators and the summer, plus about 30 fF of wire
@@ -31,6 +34,8 @@ cp1a p1a 0 40f
 cp2 p2 0 40f
 cp2a p2a 0 35f
 cp2d p2d 0 35f
+cch ch 0 40f
+cchb chb 0 40f
 * logic clock buffer and local gates on the complements
 cp1b p1b 0 10f
 cp1ab p1ab 0 10f
@@ -46,7 +51,7 @@ cd d7 0 5f
 
 .control
 set num_threads=1
-save p1 p1a p2a p2d strobe vdda
+save p1 p1a p2a p2d strobe ch chb vdda
 tran 0.1n $&tstop 0 0.5n
 let half = v(vdda)[length(v(vdda))-1]/2
 let low = 0.2*half
@@ -126,6 +131,56 @@ while k le cycles
 end
 echo clkgen: $&cycles cycles checked
 
+* check that CH and CHB change exactly once a cycle, between P1 rise and P1 fall
+let ch_toggle = abs((v(ch)[1,n-1] gt half) - (v(ch)[0,n-2] gt half)) gt 0.5
+let chb_toggle = abs((v(chb)[1,n-1] gt half) - (v(chb)[0,n-2] gt half)) gt 0.5
+let chop = 0
+let delay_ns = 0
+meas tran ch_start find v(ch) at=$&settled
+meas tran chb_start find v(chb) at=$&settled
+echo clkgen: CH and CHB at the end of reset $&ch_start V and $&chb_start V
+if ch_start gt low | chb_start lt high
+  echo clkgen: CH is not cleared by the reset
+  let chop = chop + 1
+end
+let k = 1
+while k le cycles
+  let tr = -1
+  let tf = -1
+  let tn = -1
+  meas tran tr when v(p1)=$&half rise=$&k td=$&start
+  if tr gt 0
+    meas tran tf when v(p1)=$&half fall=1 td=$&tr
+  end
+  if tf gt 0
+    meas tran tn when v(p1)=$&half rise=1 td=$&tf
+  end
+  if tr lt 0 | tf lt tr | tn lt tf
+    echo clkgen: P1 edges of cycle $&k not found
+    let chop = chop + 1
+    let delay_ns = 1000
+    let k = k + 1
+    continue
+  end
+  let cycle = (edge_time ge tr) & (edge_time lt tn)
+  let window = (edge_time ge tr) & (edge_time le tf)
+  let ch_all = floor(mean(ch_toggle*cycle)*n1 + 0.5)
+  let ch_in = floor(mean(ch_toggle*window)*n1 + 0.5)
+  let chb_all = floor(mean(chb_toggle*cycle)*n1 + 0.5)
+  let chb_in = floor(mean(chb_toggle*window)*n1 + 0.5)
+  if ch_all = 1 & ch_in = 1 & chb_all = 1 & chb_in = 1
+    let dc = (mean(ch_toggle*window*edge_time)*n1 - tr)*1e9
+    if dc gt delay_ns
+      let delay_ns = dc
+    end
+  else
+    echo clkgen: cycle $&k has $&ch_all CH changes ($&ch_in in P1) and $&chb_all CHB changes ($&chb_in in P1)
+    let chop = chop + 1
+    let delay_ns = 1000
+  end
+  let k = k + 1
+end
+
 * edge times in the last cycle, 10 to 90 %
 meas tran strobe_rise_time trig v(strobe) val=$&low rise=$&cycles td=$&start targ v(strobe) val=$&high rise=$&cycles td=$&start
 meas tran strobe_fall_time trig v(strobe) val=$&high fall=$&cycles td=$&start targ v(strobe) val=$&low fall=$&cycles td=$&start
@@ -138,7 +193,9 @@ let strobe_misses = misses
 let strobe_rise_ns = rise_ns
 let strobe_fall_ns = fall_ns
 let strobe_edge_ns = edge_ns
-print strobe_misses strobe_rise_ns strobe_fall_ns strobe_edge_ns
+let chop_misses = chop
+let chop_delay_ns = delay_ns
+print strobe_misses strobe_rise_ns strobe_fall_ns strobe_edge_ns chop_misses chop_delay_ns
 quit
 .endc
 .end
