@@ -874,10 +874,11 @@ def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxs
     """Waveforms, P2A falls, x1 and OTA1's output common mode at each fall, one of each a cycle."""
     text, timing = int1_deck(corner, cycles, f"{name}.txt", reltol, maxstep)
     run(folder, name, text)
-    waves = read_waveforms(folder / f"{name}.txt", ["v(x1p)", "v(x1n)", "v(p2a)", "v(p2d)"])
+    waves = read_waveforms(folder / f"{name}.txt", ["v(x1p)", "v(x1n)", "v(p2a)", "v(p2d)", "v(ch)"])
     x1 = waves["v(x1p)"] - waves["v(x1n)"]
     falls, samples = phase_samples(waves["time"], x1, waves["v(p2a)"], corner["vdd"] / 2, len(cycles))
     common = sample(waves["time"], (waves["v(x1p)"] + waves["v(x1n)"]) / 2, falls - 1e-9)
+    chopper_check(sample(waves["time"], waves["v(ch)"], falls - 1e-9), chopper_states(cycles), corner["vdd"])
     return waves, x1, falls, samples, common
 
 

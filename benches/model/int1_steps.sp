@@ -27,9 +27,9 @@ rinn inn0 vinn 100
 @SEL@
 
 * clocks, bias and the first integrator
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xclk vdda 0 clk rst_n p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
-xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d rst_n vbp1 x1p x1n nemsd_int1
+xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d ch chb rst_n vbp1 x1p x1n nemsd_int1
 
 * next stages
 * Leave out the comparators, because S is held at VCM while OTA1 works. Their gates (eight of
@@ -50,8 +50,8 @@ cx2n x2n 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save x1p x1n p2a p2d
+save x1p x1n p2a p2d ch
 tran 0.2n @STOP@ 0 @MAXSTEP@
-wrdata @OUTPUT@ v(x1p) v(x1n) v(p2a) v(p2d)
+wrdata @OUTPUT@ v(x1p) v(x1n) v(p2a) v(p2d) v(ch)
 .endc
 .end

@@ -31,7 +31,7 @@ vx1n x1nsource 0 pwl(@X1N@)
 rx1n x1nsource x1n 100
 
 * clocks, bias, second integrator, summer and quantizer
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xclk vdda 0 clk rst_n p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
 xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a rst_n vbp2 x2p x2n nemsd_int2
 xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
