@@ -56,20 +56,6 @@ SUPPLY_SETTLE = 9
 SUPPLY_AGREE = 0.1
 SUPPLY_FLOOR = 1e-3
 
-# Input charge deck
-# Inputs alternate in sign so that the integrator outputs stay within 1.5 V differential, because
-# the tolerances scale with the largest node voltage. Every input holds for two cycles, of which the
-# first keeps a trace of a few microvolts of the input before it.
-CHARGE_INPUTS_V = (0.0, 0.71, -0.71, 0.5325, -0.5325, 0.355, -0.355, 0.1775, -0.1775)
-CHARGE_WARMUP = 1
-CHARGE_REPEAT = 2
-CHARGE_RELTOL = 1e-4
-CHARGE_AGREE = 20e-6
-CHARGE_CI = 1e-12
-NETWORK = ("Xdp1", "Xdte", "Xdtei", "Xdd1", "Xdd2", *(f"Xu{unit}" for unit in range(UNITS)),
-           "XMtrp", "XMtrn", "XMtsp", "XMtsn", *(f"XCip{unit}" for unit in range(UNITS)), *(f"XCin{unit}" for unit in range(UNITS)))
-KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1")
-
 # Second-integrator sequence, x1 per cycle after the warm-up
 # The zero after the first step holds x2 near 0.25 V, which gives the part of x2 lost each cycle.
 # The steps with P1 doubled follow the same two steps as the fast ones that they are compared with.
@@ -315,43 +301,6 @@ def input_gain(inputs, steps):
     return inputs[order], steps[order]
 
 
-def integrator_charges(time, outputs, instants, capacitance):
-    """Charge into a held node over each interval between successive instants, from its integrator output."""
-    time, outputs, instants = (np.asarray(values, dtype=float) for values in (time, outputs, instants))
-    if time.ndim != 1 or time.shape != outputs.shape or time.size < 2 or not np.all(np.isfinite(outputs)):
-        raise MeasureError("a charge needs a finite integrator output at every time point")
-    if instants.size < 2 or np.any(np.diff(instants) <= 0) or instants[0] < time[0] or instants[-1] > time[-1]:
-        raise MeasureError("the charge instants must ascend and lie inside the waveform")
-    if not capacitance > 0:
-        raise MeasureError("the integrator needs a positive capacitance")
-    return -capacitance * np.diff(np.interp(instants, time, outputs))
-
-
-def charge_steps(charges, levels, ci1, warmup=CHARGE_WARMUP, repeat=CHARGE_REPEAT, agree=CHARGE_AGREE):
-    """Inputs ascending with their x1 steps, from the differential charge into the summing nodes.
-
-    charges[n] is the charge of the P2 of cycle n + 1, which carries the input levels[n + 1].
-    After the warm-up each input holds for repeat cycles, which must agree within agree volts. The
-    first of them, which keeps a trace of the input before it, is dropped and the others are averaged.
-    """
-    charges, levels = np.asarray(charges, dtype=float), np.asarray(levels, dtype=float)
-    if charges.ndim != 1 or levels.shape != (charges.size + 1,) or not (np.all(np.isfinite(charges)) and np.all(np.isfinite(levels))):
-        raise MeasureError("the charges need one finite value per cycle after the first")
-    if not ci1 > 0 or warmup < 1 or repeat < 2 or (levels.size - warmup) % repeat:
-        raise MeasureError(f"{levels.size} cycles do not split into {warmup} warm-up cycles and groups of {repeat}")
-    steps = np.concatenate([[np.nan], -charges / ci1])
-    inputs, found = [], []
-    for first in range(warmup, levels.size, repeat):
-        group = levels[first:first + repeat]
-        if np.any(group != group[0]):
-            raise MeasureError(f"the input changes within the cycles from {first}")
-        if np.ptp(steps[first:first + repeat]) > agree:
-            raise MeasureError(f"the steps at u = {group[0]:+.4f} V spread by {1e6 * np.ptp(steps[first:first + repeat]):.1f} uV")
-        inputs.append(group[0])
-        found.append(float(np.mean(steps[first + 1:first + repeat])))
-    return input_gain(inputs, found)
-
-
 def fit_residual(inputs, steps, degree=1):
     """Largest distance of the steps from their least-squares polynomial of the given degree."""
     inputs, steps = np.asarray(inputs, dtype=float), np.asarray(steps, dtype=float)
@@ -595,44 +544,6 @@ def subcircuit(text, name):
     return match.group(0)
 
 
-def instances(text, names):
-    """The lines that place the named instances, in the order given; each must appear once."""
-    lines = []
-    for name in names:
-        found = [line for line in text.splitlines() if line.split()[:1] == [name]]
-        if len(found) != 1:
-            raise MeasureError(f"{len(found)} instances named {name}")
-        lines.append(found[0])
-    return lines
-
-
-def defines(text, name):
-    return re.search(rf"^\.subckt {name}\b", text, re.MULTILINE | re.IGNORECASE) is not None
-
-
-def charge_network(cell_text, netlist_text, kit_text):
-    """Switches, C1 and Ci1 of nemsd_int1_core as one subcircuit, with the cells that it places.
-
-    A cell that the netlist already defines is not repeated, because ngspice keeps only one.
-    """
-    core = subcircuit(cell_text, "nemsd_int1_core")
-    parts = [subcircuit(kit_text, name) for name in KIT_CELLS if not defines(netlist_text, name)]
-    parts += [subcircuit(cell_text, name) for name in ("nemsd_int1_tg", "nemsd_int1_unit") if not defines(netlist_text, name)]
-    ports = "VDDA VSS VINP VINN VREFP VREFN SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 P1 P1A P2A P2D SUMP SUMN OUTP OUTN"
-    parts.append("\n".join([f".subckt nemsd_int1_charge {ports}", *instances(core, NETWORK), ".ends nemsd_int1_charge"]))
-    return "\n\n".join(parts)
-
-
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasureError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise MeasureError(f"no standard-cell netlist {path}")
-    return path.read_text(errors="replace")
-
-
 # Parameter file
 
 def check_params(params):
@@ -824,50 +735,6 @@ def int1_deck(corner, cycles, output, reltol, maxstep):
         "INN": pwl(staircase([vcm - u / 2 for u in inputs], input_changes)),
         "SEL": "\n".join(sources), "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}",
         "MAXSTEP": maxstep, "OUTPUT": output}), timing
-
-
-def charge_sequence():
-    """Input of each cycle of the charge deck: warm-up at zero, then each input repeated."""
-    return [0.0] * CHARGE_WARMUP + [u for u in CHARGE_INPUTS_V for _ in range(CHARGE_REPEAT)]
-
-
-def charge_deck(corner, levels, output, reltol, maxstep="2n"):
-    timing = clock([1] * len(levels))
-    vdd, vcm = corner["vdd"], corner["vcm"]
-
-    # Change the input in the middle of each P2, for the next cycle
-    input_changes = timing.starts[:-1] + timing.lows[:-1] / 2
-    network = charge_network((ROOT / "cells" / "nemsd_int1.spice").read_text(), Path(corner["netlist"]).read_text(errors="replace"),
-                             kit_library())
-    sources = [f"vsel{unit} sel{unit} 0 {vdd * HALF_CODE[unit]:g}" for unit in range(UNITS)]
-    readings = timing.rises + timing.highs / 2
-    stop = readings[-1] + 5e-9
-    text = fill((DECKS / "int1_charge.sp").read_text(), {
-        "HEADER": corner["header"], "NETLIST": corner["netlist"], "NETWORK": network,
-        "CLOCK": pwl(clock_points(timing, vdd)),
-        "INP": pwl(staircase([vcm + u / 2 for u in levels], input_changes)),
-        "INN": pwl(staircase([vcm - u / 2 for u in levels], input_changes)),
-        "SEL": "\n".join(sources), "CINT": f"{CHARGE_CI:g}", "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}",
-        "MAXSTEP": maxstep, "OUTPUT": output})
-    return text, readings
-
-
-def measure_input_charge(folder, corner, reltol=CHARGE_RELTOL, name="int1_charge"):
-    """The input curve of int1 at half code, from the input network with its summing nodes held."""
-    levels = charge_sequence()
-    text, readings = charge_deck(corner, levels, f"{name}.txt", reltol)
-    log(f"int1: input charge, {len(CHARGE_INPUTS_V)} inputs of {CHARGE_REPEAT} cycles each, reltol {reltol:g}")
-    lines = run(folder, name, text)
-    ci1 = printed(lines, "ci1_f")
-    waves = read_waveforms(folder / f"{name}.txt", ["v(intp)", "v(intn)"])
-    charges = integrator_charges(waves["time"], waves["v(intp)"] - waves["v(intn)"], readings, CHARGE_CI)
-    u_values, u_steps = charge_steps(charges, levels, ci1)
-    slope = gain_slope(u_values, u_steps)
-    log(f"int1: Ci1 {ci1:.5e} F per side from the kit's MIM model at this corner")
-    log("int1.input_gain " + " ".join(f"{u:+.4f}:{step:+.7f}" for u, step in zip(u_values, u_steps)) + f" V, slope {slope:.6f}")
-    log(f"int1: input curve within {1e6 * fit_residual(u_values, u_steps):.2f} uV of a straight line "
-        f"and {1e6 * fit_residual(u_values, u_steps, 3):.2f} uV of a cubic")
-    return u_values, u_steps
 
 
 def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxstep="2n"):

@@ -265,6 +265,17 @@ def test_unit_gains_refuse_garbled_input():
         mp.unit_gains([0.0], [0.25] * 8, [1] * 8, 1.0)
 
 
+def test_fit_residual_of_a_bent_curve():
+    inputs = np.array([-0.75, -0.5, 0.0, 0.5, 0.75])
+    steps = 0.998 * inputs
+    assert mp.fit_residual(inputs, steps) < 1e-12
+    bent = steps + 1e-5 * (inputs / 0.75) ** 2
+    assert 3e-6 < mp.fit_residual(inputs, bent) < 1e-5
+    assert mp.fit_residual(inputs, bent, 2) < 1e-12
+    with pytest.raises(MeasureError):
+        mp.fit_residual(inputs[:4], steps[:4], 3)
+
+
 def test_input_gain_is_sorted_and_must_span_the_range():
     u, steps = mp.input_gain([0.355, -0.71, 0.71, -0.355, 0.0], [0.35, -0.70, 0.70, -0.35, 0.001])
     assert list(u) == [-0.71, -0.355, 0.0, 0.355, 0.71]
@@ -645,105 +656,6 @@ def test_subcircuit_ends_bare_or_named():
     assert mp.subcircuit(kit, "sky130_fd_sc_hd__inv_1") == ".subckt sky130_fd_sc_hd__inv_1 A Y\nX0 Y A\n.ends"
     with pytest.raises(MeasureError):
         mp.subcircuit(kit, "sky130_fd_sc_hd__inv_4")
-
-
-def test_instances_by_name_once_each():
-    core = mp.subcircuit(SCHEMATIC, "nemsd_int1_core")
-    assert mp.instances(core, ["Xu3", "Xu0"]) == [line for name in ("Xu3", "Xu0") for line in core.splitlines() if line.startswith(name + " ")]
-    with pytest.raises(MeasureError):
-        mp.instances(core, ["Xu9"])
-    with pytest.raises(MeasureError):
-        mp.instances(core + "\nXu1 again", ["Xu1"])
-
-
-def test_charge_network_from_the_cell_text():
-    cells = (mp.ROOT / "cells" / "nemsd_int1.spice").read_text()
-    kit = "".join(f".subckt {name} A Y\n.ends\n" for name in mp.KIT_CELLS)
-    text = mp.charge_network(cells, "* extracted int1 only\n", kit)
-    assert ".subckt nemsd_int1_charge " in text and "nemsd_int1_ota" not in text
-    for name in (*mp.KIT_CELLS, "nemsd_int1_tg", "nemsd_int1_unit"):
-        assert text.count(f".subckt {name} ") == 1
-    assert sum(line.split()[-1] == "nemsd_int1_unit" for line in text.splitlines() if line.startswith("Xu")) == 8
-
-    # a cell that the netlist defines is not repeated
-    text = mp.charge_network(cells, ".subckt nemsd_int1_unit VDDA\n.ends nemsd_int1_unit\n", kit)
-    assert ".subckt nemsd_int1_unit " not in text
-    with pytest.raises(MeasureError):
-        mp.charge_network(cells.replace("XMtsp ", "XMtsq "), "", kit)
-
-
-# Input charge
-
-def test_integrator_charges_from_output_steps():
-    time = np.linspace(0.0, 4e-9, 401)
-    output = np.where(time > 1e-9, -0.5, 0.0) + np.where(time > 3e-9, 0.2, 0.0)
-    charges = mp.integrator_charges(time, output, [0.5e-9, 2e-9, 3.5e-9], 2e-12)
-    assert charges == pytest.approx([1e-12, -0.4e-12], rel=1e-9)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, output, [2e-9, 1e-9], 2e-12)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, output, [0.0, 5e-9], 2e-12)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, np.where(time > 1e-9, math.nan, 0.0), [0.0, 2e-9], 2e-12)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, output, [0.5e-9, 2e-9], 0.0)
-
-
-def charge_case(gain=0.98, ci1=1e-12):
-    levels = mp.charge_sequence()
-    charges = np.array([-gain * u * ci1 for u in levels[1:]])
-    return charges, levels, ci1
-
-
-def test_charge_steps_known_answer():
-    charges, levels, ci1 = charge_case()
-    inputs, steps = mp.charge_steps(charges, levels, ci1)
-    assert inputs.tolist() == sorted(mp.CHARGE_INPUTS_V)
-    assert steps == pytest.approx(0.98 * inputs, abs=1e-12)
-    assert mp.fit_residual(inputs, steps) < 1e-12
-    bent = steps + 1e-5 * (inputs / 0.71) ** 2
-    assert 3e-6 < mp.fit_residual(inputs, bent) < 1e-5
-    assert mp.fit_residual(inputs, bent, 3) < 1e-12
-    bent = steps + 1e-5 * (inputs / 0.71) ** 5
-    assert mp.fit_residual(inputs, bent, 3) < mp.fit_residual(inputs, bent) < 1e-5
-    with pytest.raises(MeasureError):
-        mp.fit_residual(inputs[:4], steps[:4], 3)
-
-    # a charge into the held nodes raises x1 only when it is negative
-    inputs, steps = mp.charge_steps(-charges, levels, ci1)
-    assert steps == pytest.approx(-0.98 * inputs, abs=1e-12)
-
-
-def test_charge_steps_drop_the_first_cycle_of_each_input():
-    charges, levels, ci1 = charge_case()
-    first = mp.CHARGE_WARMUP + mp.CHARGE_REPEAT * mp.CHARGE_INPUTS_V.index(0.71)
-    charges[first - 1] += 1e-17
-    inputs, steps = mp.charge_steps(charges, levels, ci1)
-    assert steps[-1] == pytest.approx(0.98 * 0.71, abs=1e-12)
-
-    # a first cycle far from the kept one fails
-    charges[first - 1] += 1e-16
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges, levels, ci1)
-
-
-def test_charge_steps_refuse_garbled_input():
-    charges, levels, ci1 = charge_case()
-    first = mp.CHARGE_WARMUP + mp.CHARGE_REPEAT * 2
-    spread = charges.copy()
-    spread[first] += 1e-16
-    with pytest.raises(MeasureError):
-        mp.charge_steps(spread, levels, ci1)
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges[:-1], levels, ci1)
-    with pytest.raises(MeasureError):
-        mp.charge_steps(np.where(np.arange(charges.size) == 5, math.nan, charges), levels, ci1)
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges, levels, 0.0)
-    changed = list(levels)
-    changed[first + 1] += 0.01
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges, changed, ci1)
 
 
 # Parameter file
