@@ -109,6 +109,9 @@ def test_sequence_keeps_x1_within_half_a_volt():
         used = [index for index, cycle in enumerate(cycles) if cycle.role.startswith(("flip", "base", "hold", "input", "clear"))]
         assert np.max(np.abs(x1[used])) <= 0.25 + 1e-9
     assert [cycle.role for cycle in mp.int1_sequence()[:mp.RESET_CYCLES]] == ["reset"] * mp.RESET_CYCLES
+    first = mp.RESET_CYCLES + mp.SETTLE_CYCLES
+    roles = [cycle.role for cycle in mp.int1_sequence()]
+    assert roles[first - 1] == "settle" and tuple(roles[first:first + len(mp.FULL_SCALE_ROLES)]) == mp.FULL_SCALE_ROLES
     assert not any(cycle.supply for cycle in mp.int1_sequence())
 
 
