@@ -34,8 +34,6 @@ STRETCH = 2
 FULL_SCALE_ROLES = ("lead", "fill-", "fill+", "fast-", "fast+", "slow-", "slow+", "return")
 RESET_CYCLES = 2
 SETTLE_CYCLES = 4
-CM_TOLERANCE = 0.010
-SETTLED_LAST = 4
 INPUTS_V = (-0.75, -0.5, 0.0, 0.5, 0.75)
 INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
 INPUT_REPEAT = 4
@@ -43,6 +41,13 @@ INPUT_AGREE = 50e-6
 INT1_RELTOL = 1e-3
 INT2_RELTOL = 1e-3
 SLEW_WINDOW = 2e-9
+
+# Common mode at the end of each active phase
+# It is read 5 ns before the phase ends, because the phase edge kicks the common mode by tens of
+# millivolts in its last nanosecond (OTA2 in mismatch sample 1 at tt_1v8_27).
+CM_TOLERANCE = 0.010
+CM_BEFORE = 5e-9
+SETTLED_LAST = 4
 
 # Supply step within the first-integrator deck
 # VDDA moves by 100 mV towards 1.8 V, so it stays inside the supply range at every corner, and the
@@ -86,8 +91,9 @@ NOISE_SUM_TOLERANCE = 0.02
 GATE_PHASE_DEG = (80.0, 100.0)
 
 # Quantizer staircase
-# The decisions are read 90 ns after each strobe, in the next P2 and before its input change has
-# reached S, where the latches have held them through the comparator reset.
+# The decisions are read 1 ns before the comparator reset begins at P2D rise, which leaves each
+# latch the longest time to resolve. In one mismatch sample a latch changed its decision inside the
+# reset, so a read after P2D rise is not safe.
 # Only the S reset and the comparator reset work in P2 there, so P2 is halved to save time. The
 # warm-up lets the common-mode loops of OTA2 settle, which move the outer thresholds by up to 50 mV.
 QUANT_WARMUP = 8
@@ -95,7 +101,7 @@ QUANT_RAMP = (-1.05, 1.05, 0.05)
 QUANT_P2 = 0.5
 QUANT_RELTOL = 1e-3
 QUANT_FINE = 1
-QUANT_READ = 90e-9
+QUANT_READ = 1e-9
 QUANT_DRIFT = 4
 IDEAL_THRESHOLDS = tuple(0.25 * k - 0.875 for k in range(8))
 
@@ -745,7 +751,7 @@ def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxs
     waves = read_waveforms(folder / f"{name}.txt", ["v(x1p)", "v(x1n)", "v(p2a)", "v(p2d)", "v(ch)"])
     x1 = waves["v(x1p)"] - waves["v(x1n)"]
     falls, samples = phase_samples(waves["time"], x1, waves["v(p2a)"], corner["vdd"] / 2, len(cycles))
-    common = sample(waves["time"], (waves["v(x1p)"] + waves["v(x1n)"]) / 2, falls - 1e-9)
+    common = sample(waves["time"], (waves["v(x1p)"] + waves["v(x1n)"]) / 2, falls - CM_BEFORE)
     chopper_check(sample(waves["time"], waves["v(ch)"], falls - 1e-9), chopper_states(cycles), corner["vdd"])
     return waves, x1, falls, samples, common
 
@@ -987,7 +993,7 @@ def measure_int2(folder, corner, params):
     if len(found) != len(x1_levels):
         raise MeasureError(f"{len(found)} P1A falls in {len(x1_levels)} cycles")
     samples = sample(waves["time"], x2, found)
-    common = sample(waves["time"], (waves["v(x2p)"] + waves["v(x2n)"]) / 2, found - 1e-9)
+    common = sample(waves["time"], (waves["v(x2p)"] + waves["v(x2n)"]) / 2, found - CM_BEFORE)
     before, raw = samples[:-1], np.diff(samples)
     levels = np.array(x1_levels[1:])
     for index, (level, held, step, high) in enumerate(zip(levels, before, raw, highs[1:]), start=1):
@@ -1112,6 +1118,18 @@ def quant_deck(corner, inputs, output, x1=0.0, warmup=QUANT_WARMUP):
     return text, len(levels)
 
 
+def reset_starts(strobes, enables):
+    """The first P2D rise after each strobe, which must come before the next strobe."""
+    strobes, enables = np.asarray(strobes, dtype=float), np.asarray(enables, dtype=float)
+    following = np.searchsorted(enables, strobes, side="right")
+    if strobes.size == 0 or np.any(following >= enables.size):
+        raise MeasureError("a strobe has no P2D rise after it")
+    starts = enables[following]
+    if np.any(starts[:-1] >= strobes[1:]):
+        raise MeasureError("a strobe has no P2D rise before the next strobe")
+    return starts
+
+
 def quantizer_readings(waves, inputs, cycles, high, x1=0.0):
     """y, S, x2 and the eight decisions at each strobe of the staircase, warm-up cycles dropped."""
     strobes = edges(waves["time"], waves["v(strobe)"], high / 2, rising=True)
@@ -1121,7 +1139,8 @@ def quantizer_readings(waves, inputs, cycles, high, x1=0.0):
     before = strobes - 0.2e-9
     s = sample(waves["time"], waves["v(sp)"] - waves["v(sn)"], before)
     x2 = sample(waves["time"], waves["v(x2p)"] - waves["v(x2n)"], before)
-    readings = [resolved(sample(waves["time"], waves[f"v(d{k})"], strobes + QUANT_READ), high) for k in range(8)]
+    reads = reset_starts(strobes, edges(waves["time"], waves["v(p2d)"], high / 2, rising=True)) - QUANT_READ
+    readings = [resolved(sample(waves["time"], waves[f"v(d{k})"], reads), high) for k in range(8)]
     decided = np.array([said for said, _ in readings])
     unsettled = np.array([left for _, left in readings])
     return np.asarray(inputs) + x1 + x2, s, x2, decided, unsettled
@@ -1139,11 +1158,11 @@ def quant_pass(folder, corner, name, inputs, x1=0.0, warmup=QUANT_WARMUP):
     text, cycles = quant_deck(corner, inputs, f"{name}.txt", x1, warmup)
     log(f"quantizer: {name}, {len(inputs)} comparisons from u = {inputs[0]:+.4f} to {inputs[-1]:+.4f} V, x1 {1e3 * x1:+.2f} mV")
     lines = run(folder, name, text)
-    waves = read_waveforms(folder / f"{name}.txt", ["v(sp)", "v(sn)", "v(x2p)", "v(x2n)", "v(strobe)", *(f"v(d{k})" for k in range(8))])
+    waves = read_waveforms(folder / f"{name}.txt", ["v(sp)", "v(sn)", "v(x2p)", "v(x2n)", "v(strobe)", "v(p2d)", *(f"v(d{k})" for k in range(8))])
     readings = quantizer_readings(waves, inputs, cycles, corner["vdd"], x1)
     for k, row in enumerate(readings[4]):
         for index in np.nonzero(row)[0]:
-            log(f"quantizer: comparator {k} not resolved {1e9 * QUANT_READ:g} ns after the strobe at u = {inputs[index]:+.4f} V")
+            log(f"quantizer: comparator {k} not resolved {1e9 * QUANT_READ:g} ns before P2D rise at u = {inputs[index]:+.4f} V")
     return lines, readings
 
 

@@ -534,13 +534,27 @@ def test_fine_inputs_fill_each_bracket_once():
     assert inputs == pytest.approx([-0.1375, -0.125, -0.1125, 0.1125, 0.125, 0.1375])
 
 
+def test_reset_starts_after_each_strobe():
+    strobes = np.array([100e-9, 400e-9, 700e-9])
+    enables = np.array([30e-9, 130e-9, 430e-9, 730e-9])
+    assert mp.reset_starts(strobes, enables) == pytest.approx([130e-9, 430e-9, 730e-9])
+    with pytest.raises(MeasureError):
+        mp.reset_starts(strobes, enables[:3])
+    with pytest.raises(MeasureError):
+        mp.reset_starts(strobes, np.array([130e-9, 730e-9, 760e-9]))
+    with pytest.raises(MeasureError):
+        mp.reset_starts([], enables)
+
+
 def test_quantizer_readings_at_each_strobe():
     cycles, inputs = 5, np.array([-0.2, 0.0, 0.2])
     time = np.arange(0, cycles * 300e-9, 0.1e-9)
-    strobe = np.where((time % 300e-9 > 100e-9) & (time % 300e-9 < 150e-9), 1.8, 0.0)
+    phase = time % 300e-9
+    strobe = np.where((phase > 100e-9) & (phase < 150e-9), 1.8, 0.0)
+    enable = np.where((phase > 130e-9) & (phase < 250e-9), 1.8, 0.0)
     index = np.clip(np.floor((time + 50e-9) / 300e-9).astype(int) - 2, 0, 2)
     s = 0.29 * inputs[index]
-    waves = {"time": time, "v(strobe)": strobe, "v(sp)": 0.9 + s / 2, "v(sn)": 0.9 - s / 2,
+    waves = {"time": time, "v(strobe)": strobe, "v(p2d)": enable, "v(sp)": 0.9 + s / 2, "v(sn)": 0.9 - s / 2,
              "v(x2p)": np.full_like(time, 0.9), "v(x2n)": np.full_like(time, 0.9)}
     for k in range(8):
         waves[f"v(d{k})"] = np.where(s > 0.29 * (0.25 * k - 0.875), 1.8, 0.0)
@@ -550,14 +564,14 @@ def test_quantizer_readings_at_each_strobe():
     assert decided[3].tolist() == [False, True, True] and decided[4].tolist() == [False, False, True]
     assert not np.any(unsettled)
 
-    # A latch that is still mid-rail 20 ns after the strobe but resolved by the read counts as decided,
-    # and one still mid-rail at the read is flagged.
-    phase = time % 300e-9
-    late = (phase > 100e-9) & (phase < 100e-9 + 0.5 * mp.QUANT_READ)
-    waves["v(d3)"] = np.where(late & (index == 1), 0.9, waves["v(d3)"])
-    waves["v(d4)"] = np.where((phase > 100e-9) & (index == 1), 0.9, waves["v(d4)"])
+    # A latch that is still mid-rail 20 ns after the strobe but resolved before P2D rise counts as
+    # decided, one still mid-rail then is flagged, and a change after P2D rise is not read.
+    waves["v(d3)"] = np.where((phase > 100e-9) & (phase < 120e-9) & (index == 1), 0.9, waves["v(d3)"])
+    waves["v(d4)"] = np.where((phase > 100e-9) & (phase < 200e-9) & (index == 1), 0.9, waves["v(d4)"])
+    waves["v(d2)"] = np.where((phase > 140e-9) & (index == 2), 0.0, waves["v(d2)"])
     _, _, _, decided, unsettled = mp.quantizer_readings(waves, inputs, cycles, 1.8)
     assert decided[3].tolist() == [False, True, True] and unsettled[4].tolist() == [False, True, False]
+    assert decided[2].tolist() == [True, True, True]
     assert np.count_nonzero(unsettled) == 1
     with pytest.raises(MeasureError):
         mp.quantizer_readings(waves, inputs, cycles + 1, 1.8)

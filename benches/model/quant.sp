@@ -76,8 +76,8 @@ let tap0 = v(xquant.t0) - v(xquant.t7)
 print tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 
 * staircase of one comparison a cycle
-save sp sn x2p x2n strobe d0 d1 d2 d3 d4 d5 d6 d7
+save sp sn x2p x2n strobe p2d d0 d1 d2 d3 d4 d5 d6 d7
 tran 0.2n @STOP@ 0 @MAXSTEP@
-wrdata @OUTPUT@ v(sp) v(sn) v(x2p) v(x2n) v(strobe) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+wrdata @OUTPUT@ v(sp) v(sn) v(x2p) v(x2n) v(strobe) v(p2d) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end
