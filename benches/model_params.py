@@ -33,6 +33,7 @@ FLIP_PAIRS = ((0, 4), (1, 5), (2, 6), (3, 7))
 STRETCH = 2
 FULL_SCALE_ROLES = ("lead", "fill-", "fill+", "fast-", "fast+", "slow-", "slow+", "return")
 RESET_CYCLES = 2
+CH_DELAY = 5e-9
 SETTLE_CYCLES = 4
 INPUTS_V = (-0.75, -0.5, 0.0, 0.5, 0.75)
 INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
@@ -716,6 +717,17 @@ def supply_points(timing, vdd, cycles):
     return points
 
 
+def chopper_points(timing, vdd, cycles, inverted=False):
+    """CH low through reset and toggled CH_DELAY after each P1 rise from the one after the release."""
+    level = vdd if inverted else 0.0
+    points = [(0.0, level)]
+    for index in range(RESET_CYCLES, len(cycles) - 1):
+        when = timing.rises[index] + CH_DELAY
+        points += [(when, level), (when + EDGE, vdd - level)]
+        level = vdd - level
+    return points
+
+
 def reset_points(timing, vdd):
     release = timing.rises[RESET_CYCLES - 1] + timing.highs[RESET_CYCLES - 1] / 2
     return [(0.0, 0.0), (release, 0.0), (release + EDGE, vdd)]
@@ -738,6 +750,7 @@ def int1_deck(corner, cycles, output, reltol, maxstep):
     return fill(template, {
         "HEADER": corner["header"], "NETLIST": corner["netlist"], "VDDA": pwl(supply_points(timing, vdd, cycles)),
         "CLOCK": pwl(clock_points(timing, vdd)), "RESET": pwl(reset_points(timing, vdd)),
+        "CH": pwl(chopper_points(timing, vdd, cycles)), "CHB": pwl(chopper_points(timing, vdd, cycles, inverted=True)),
         "INP": pwl(staircase([vcm + u / 2 for u in inputs], input_changes)),
         "INN": pwl(staircase([vcm - u / 2 for u in inputs], input_changes)),
         "SEL": "\n".join(sources), "RELTOL": f"{reltol:g}", "STOP": f"{stop:.6e}",

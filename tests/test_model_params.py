@@ -143,6 +143,20 @@ def test_chopper_states_match_where_cycles_are_compared():
         assert before == after and len(before) == mp.INPUT_REPEAT and sorted(before) == [0, 0, 1, 1]
 
 
+def test_chopper_source_follows_the_chopper_states():
+    cycles = mp.int1_sequence()
+    timing = mp.clock([cycle.scale for cycle in cycles])
+    times, levels = zip(*mp.chopper_points(timing, 1.8, cycles))
+    ends = timing.rises - 1e-9
+    read = np.interp(ends, times, levels)
+    states = mp.chopper_states(cycles)
+    assert [int(level > 0.9) for level in read] == [max(state, 0) for state in states]
+    assert min(time for time in times[1:]) == pytest.approx(timing.rises[mp.RESET_CYCLES] + mp.CH_DELAY)
+    _, inverted = zip(*mp.chopper_points(timing, 1.8, cycles, inverted=True))
+    assert np.allclose(np.array(levels) + np.array(inverted), 1.8)
+    mp.chopper_check(read, states, 1.8)
+
+
 def test_chopper_check_reads_ch_in_each_cycle():
     states = mp.chopper_states(mp.int1_sequence())[:8]
     levels = np.array([0.0 if state <= 0 else 1.8 for state in states])

@@ -17,6 +17,14 @@ rclk clk0 clk 100
 vrst rst0 0 pwl(@RESET@)
 rrst rst0 rst_n 100
 
+* chopper clock, toggled 5 ns after each P1 rise from the release on
+* The deck drives CH itself so that the chopper state of every cycle is known. The clock
+* generator's own chopper flop is held to its timing by the clkgen bench.
+vch ch0 0 pwl(@CH@)
+rch ch0 ch 100
+vchb chb0 0 pwl(@CHB@)
+rchb chb0 chb 100
+
 * input through 100 ohm a side
 vinp inp0 0 pwl(@INP@)
 rinp inp0 vinp 100
@@ -27,7 +35,9 @@ rinn inn0 vinn 100
 @SEL@
 
 * clocks, bias and the first integrator
-xclk vdda 0 clk rst_n p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
+xclk vdda 0 clk rst_n p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe chgen chbgen nemsd_clkgen
+cchgen chgen 0 40f
+cchbgen chbgen 0 40f
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
 xint1 vdda 0 vinp vinn vrefp vrefn vcm sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1a p2 p2a p2d ch chb rst_n vbp1 x1p x1n nemsd_int1
 
