@@ -257,8 +257,9 @@ def test_unit_gains_recover_each_unit_from_its_flip():
     flips = [steps[roles.index(f"flip{unit}")] for unit in range(8)]
     changes = [-2 if mp.HALF_CODE[unit] else 2 for unit in range(8)]
     states = mp.chopper_states(cycles)
-    base = [steps[index] for index, role in enumerate(roles) if role == "base" or role == "input+0.00" and states[index] == states[flips_at := roles.index("flip0")]]
-    assert len(base) == 3 and states[flips_at] == 0
+    state = states[roles.index("flip0")]
+    base = [steps[index] for index, role in enumerate(roles) if role == "base" or role == "input+0.00" and states[index] == state]
+    assert len(base) == 3 and states[roles.index("base")] == state
     assert mp.unit_gains(base, flips, changes, 1.0) == pytest.approx(gains, abs=1e-9)
 
     # A reference of 2 V halves every gain, and a swapped sign of change fails.
@@ -267,7 +268,7 @@ def test_unit_gains_recover_each_unit_from_its_flip():
         mp.unit_gains(base, flips, [-change for change in changes], 1.0)
 
     # Bases of the other chopper state carry the chopped offset into every gain.
-    other = [steps[index] for index, role in enumerate(roles) if role == "input+0.00" and states[index] == 1]
+    other = [steps[index] for index, role in enumerate(roles) if role == "input+0.00" and states[index] != state]
     assert mp.unit_gains(other, flips, changes, 1.0) != pytest.approx(gains, abs=1e-5)
 
 
