@@ -22,7 +22,7 @@ def ideal_params():
                  "settle_error": 0.0, "noise_v2": 0.0},
         "summer": {"gain": 1.0},
         "quantizer": {"thresholds_v": [0.25 * k - 0.875 for k in range(8)]},
-        "supply": {"u_v": [-0.71, -0.355, 0.0, 0.355, 0.71], "coefficient": [0.0] * 5}}
+        "supply": {"u_v": [-0.75, -0.5, 0.0, 0.5, 0.75], "coefficient": [0.0] * 5}}
 
 
 # Deck text
@@ -88,47 +88,188 @@ def test_printed_value_is_read_once():
 
 # First integrator
 
-def ideal_steps(cycles, gains, reference=1.0, offset=0.0):
-    """x1 step of each cycle after the first for ideal units, the input path at unity."""
+def ideal_steps(cycles, gains, reference=1.0, offset=0.0, chopped=0.0, supply=0.0):
+    """x1 step of each cycle for ideal units, the input path at the sum of the gains.
+
+    chopped adds with the sign of the chopper state, and supply is the step change per volt of VDDA.
+    """
     steps = []
-    for _, u, sel, _ in cycles[1:]:
-        signs = np.where(np.array(sel) == 1, 1.0, -1.0)
-        steps.append(offset + u * 8 * np.mean(gains) - reference * np.sum(signs * gains))
+    for cycle, state in zip(cycles, mp.chopper_states(cycles)):
+        signs = np.where(np.array(cycle.sel) == 1, 1.0, -1.0)
+        sign = 0 if state < 0 else 2 * state - 1
+        steps.append(offset + cycle.u * np.sum(gains) - reference * np.sum(signs * gains) + sign * chopped + supply * cycle.supply)
     return np.array(steps)
 
 
-def test_sequences_keep_x1_within_half_a_volt():
-    for cycles in (mp.int1_sequence(), mp.supply_sequence()):
+def test_sequence_keeps_x1_within_half_a_volt():
+    for step in (0.0, 0.1, -0.1):
+        cycles = mp.int1_sequence(step)
         x1 = np.cumsum(ideal_steps(cycles, np.full(8, 0.125)))
         assert np.max(np.abs(x1)) <= 0.5 + 1e-9
-    assert sum(u for _, u, _, _ in mp.supply_sequence()) == pytest.approx(0)
+        used = [index for index, cycle in enumerate(cycles) if cycle.role.startswith(("flip", "base", "hold", "input", "clear"))]
+        assert np.max(np.abs(x1[used])) <= 0.25 + 1e-9
+    assert [cycle.role for cycle in mp.int1_sequence()[:mp.RESET_CYCLES]] == ["reset"] * mp.RESET_CYCLES
+    first = mp.RESET_CYCLES + mp.SETTLE_CYCLES
+    roles = [cycle.role for cycle in mp.int1_sequence()]
+    assert roles[first - 1] == "settle" and tuple(roles[first:first + len(mp.FULL_SCALE_ROLES)]) == mp.FULL_SCALE_ROLES
+    assert not any(cycle.supply for cycle in mp.int1_sequence())
 
 
 def test_reference_step_has_the_history_of_the_fast_step():
     cycles = mp.int1_sequence()
-    roles = [role for role, *_ in cycles]
+    roles = [cycle.role for cycle in cycles]
     fast, slow = roles.index("fast-"), roles.index("slow-")
-    assert cycles[slow][3] == mp.STRETCH and cycles[fast][3] == 1
-    for back in (0, 1, 2):
-        assert cycles[fast - back][2] == cycles[slow - back][2]
+    assert cycles[slow].scale == mp.STRETCH and cycles[fast].scale == 1
+    for back in (1, 2):
+        assert cycles[fast - back].sel == cycles[slow - back].sel
+    states = mp.chopper_states(cycles)
+    assert states[fast] == states[slow]
     steps = ideal_steps(cycles, np.full(8, 0.125))
-    assert steps[fast - 1] == pytest.approx(-1.0) and steps[slow - 1] == pytest.approx(-1.0)
+    assert steps[fast - 1] == pytest.approx(1.0) and steps[slow - 1] == pytest.approx(1.0)
+
+
+def test_chopper_states_match_where_cycles_are_compared():
+    cycles = mp.int1_sequence(0.1)
+    states = mp.chopper_states(cycles)
+    assert states[:mp.RESET_CYCLES] == [-1] * mp.RESET_CYCLES
+    assert states[mp.RESET_CYCLES:mp.RESET_CYCLES + 3] == [0, 1, 0]
+    roles = [cycle.role for cycle in cycles]
+    flips = {states[index] for index, role in enumerate(roles) if role.startswith("flip") or role == "base"}
+    holds = [states[index] for index, role in enumerate(roles) if role == "hold-clean"]
+    assert len(flips) == 1 and sorted(holds) == [0, 1]
+    for u in mp.INPUTS_V:
+        before = [states[index] for index, cycle in enumerate(cycles) if cycle.role == f"input{u:+.2f}" and not cycle.supply]
+        after = [states[index] for index, cycle in enumerate(cycles) if cycle.role == f"input{u:+.2f}" and cycle.supply]
+        assert before == after and len(before) == mp.INPUT_REPEAT and sorted(before) == [0, 0, 1, 1]
+
+
+def test_chopper_source_follows_the_chopper_states():
+    cycles = mp.int1_sequence()
+    timing = mp.clock([cycle.scale for cycle in cycles])
+    times, levels = zip(*mp.chopper_points(timing, 1.8, cycles))
+    ends = timing.rises - 1e-9
+    read = np.interp(ends, times, levels)
+    states = mp.chopper_states(cycles)
+    assert [int(level > 0.9) for level in read] == [max(state, 0) for state in states]
+    assert min(time for time in times[1:]) == pytest.approx(timing.rises[mp.RESET_CYCLES] + mp.CH_DELAY)
+    _, inverted = zip(*mp.chopper_points(timing, 1.8, cycles, inverted=True))
+    assert np.allclose(np.array(levels) + np.array(inverted), 1.8)
+    mp.chopper_check(read, states, 1.8)
+
+
+def test_chopper_check_reads_ch_in_each_cycle():
+    states = mp.chopper_states(mp.int1_sequence())[:8]
+    levels = np.array([0.0 if state <= 0 else 1.8 for state in states])
+    mp.chopper_check(levels, states, 1.8)
+    with pytest.raises(MeasureError, match="cycles \\[3\\]"):
+        mp.chopper_check(np.where(np.arange(8) == 3, 1.8 - levels, levels), states, 1.8)
+    with pytest.raises(MeasureError):
+        mp.chopper_check(1.8 - levels, states, 1.8)
+    with pytest.raises(MeasureError):
+        mp.chopper_check(np.where(np.arange(8) == 4, 0.9, levels), states, 1.8)
+    with pytest.raises(MeasureError):
+        mp.chopper_check(levels[:7], states, 1.8)
+
+
+def test_input_code_holds_x1_at_each_input():
+    for u in mp.INPUTS_V:
+        sel = mp.input_code(u)
+        assert mp.dac_level(sel, np.full(8, 0.125), 1.0) == pytest.approx(u)
+    assert mp.input_code(-0.75) == (1, 0, 0, 0, 0, 0, 0, 0)
+    for wrong in (0.3, 1.25):
+        with pytest.raises(MeasureError):
+            mp.input_code(wrong)
+
+
+def test_dac_level_weighs_each_unit():
+    gains = np.array([0.13, 0.12, 0.125, 0.125, 0.125, 0.125, 0.125, 0.125])
+    assert mp.dac_level((1, 0, 0, 0, 0, 0, 0, 0), gains, 1.0) == pytest.approx(0.13 - 0.87)
+    assert mp.dac_level((0, 1, 0, 0, 0, 0, 0, 0), gains, 2.0) == pytest.approx(2 * (0.12 - 0.88))
+
+
+def test_supply_moves_only_inside_p1_of_the_ramp_cycle():
+    cycles = mp.int1_sequence(0.1)
+    timing = mp.clock([cycle.scale for cycle in cycles])
+    points = mp.supply_points(timing, 1.8, cycles)
+    ramp = [cycle.role for cycle in cycles].index("ramp")
+    times, levels = zip(*points)
+    assert len(points) == 3
+    assert timing.rises[ramp] < times[1] < times[2] < timing.rises[ramp] + timing.highs[ramp]
+    assert levels[0] == levels[1] == pytest.approx(1.8) and levels[2] == pytest.approx(1.9)
+    assert all(cycle.supply == pytest.approx(0.1) for cycle in cycles[ramp + 1:])
+    assert mp.supply_step(1.9) == -mp.supply_step(1.7) == -mp.SUPPLY_STEP
+
+
+def test_reset_is_released_while_the_amplifier_idles():
+    timing = mp.clock([1] * 8)
+    times, levels = zip(*mp.reset_points(timing, 1.8))
+    last = mp.RESET_CYCLES - 1
+    assert timing.rises[last] < times[1] < timing.rises[last] + timing.highs[last] and levels[-1] == 1.8
+    times, levels = zip(*mp.int2_reset_points(timing, 1.8))
+    first = mp.INT2_RESET
+    assert timing.starts[first] < times[1] < timing.rises[first] and levels[1] == 0.0
+
+
+def test_settled_refuses_a_used_cycle_off_vcm():
+    common = np.array([0.5, 0.8, 0.905, 0.895, 0.9])
+    mp.settled(common, 0.9, [2, 3, 4])
+    with pytest.raises(MeasureError, match="cycles \\[1\\]"):
+        mp.settled(common, 0.9, [1, 2, 3])
+    with pytest.raises(MeasureError):
+        mp.settled(common + 0.0101, 0.9, [4])
+    with pytest.raises(MeasureError):
+        mp.settled(np.where(common > 0.9, math.nan, common), 0.9, [2, 3])
+    with pytest.raises(MeasureError):
+        mp.settled(common, 0.9, [])
+    with pytest.raises(MeasureError):
+        mp.settled(common, 0.9, [5])
+
+
+def test_settled_level_is_the_median_of_the_last_used_cycles():
+    common = np.array([0.95, 0.93, 0.931, 0.929, 0.93, 0.95])
+    assert mp.settled_level(common, [1, 2, 3, 4]) == pytest.approx(0.93)
+    assert mp.settled_level(common, [0, 1, 2, 3, 4, 5]) == pytest.approx(0.9305)
+    mp.settled(common, mp.settled_level(common, [1, 2, 3, 4]), [1, 2, 3, 4], against="its settled level")
+    with pytest.raises(MeasureError):
+        mp.settled(common, 0.9, [1, 2, 3, 4])
+    with pytest.raises(MeasureError):
+        mp.settled_level(common, [1, 2, 3])
+    with pytest.raises(MeasureError):
+        mp.settled_level(np.where(common > 0.94, math.nan, common), [2, 3, 4, 5])
+
+
+def test_agreeing_mean_of_chopper_pairs():
+    # An alternating chopped offset cancels in each pair.
+    assert mp.agreeing_mean([1e-3 + 5e-4, 1e-3 - 5e-4, 1e-3 + 5e-4, 1e-3 - 5e-4], 1e-6, "x") == pytest.approx(1e-3)
+    with pytest.raises(MeasureError):
+        mp.agreeing_mean([1e-3, 1e-3, 1.1e-3, 1e-3], 20e-6, "x")
+    with pytest.raises(MeasureError):
+        mp.agreeing_mean([1e-3, 1e-3, 1e-3], 20e-6, "x")
+    with pytest.raises(MeasureError):
+        mp.agreeing_mean([1e-3, math.nan, 1e-3, 1e-3], 20e-6, "x")
 
 
 def test_unit_gains_recover_each_unit_from_its_flip():
     gains = np.array([0.124, 0.125, 0.126, 0.1255, 0.1245, 0.125, 0.1252, 0.1248])
     cycles = mp.int1_sequence()
-    steps = ideal_steps(cycles, gains, offset=2e-4)
-    roles = [role for role, *_ in cycles][1:]
+    steps = ideal_steps(cycles, gains, offset=2e-4, chopped=3e-4)
+    roles = [cycle.role for cycle in cycles]
     flips = [steps[roles.index(f"flip{unit}")] for unit in range(8)]
     changes = [-2 if mp.HALF_CODE[unit] else 2 for unit in range(8)]
-    base = [steps[roles.index("base")]]
+    states = mp.chopper_states(cycles)
+    state = states[roles.index("flip0")]
+    base = [steps[index] for index, role in enumerate(roles) if role == "base" or role == "input+0.00" and states[index] == state]
+    assert len(base) == 3 and states[roles.index("base")] == state
     assert mp.unit_gains(base, flips, changes, 1.0) == pytest.approx(gains, abs=1e-9)
 
     # A reference of 2 V halves every gain, and a swapped sign of change fails.
     assert mp.unit_gains(base, flips, changes, 2.0) == pytest.approx(gains / 2, abs=1e-9)
     with pytest.raises(MeasureError):
         mp.unit_gains(base, flips, [-change for change in changes], 1.0)
+
+    # Bases of the other chopper state carry the chopped offset into every gain.
+    other = [steps[index] for index, role in enumerate(roles) if role == "input+0.00" and states[index] != state]
+    assert mp.unit_gains(other, flips, changes, 1.0) != pytest.approx(gains, abs=1e-5)
 
 
 def test_unit_gains_refuse_garbled_input():
@@ -140,6 +281,17 @@ def test_unit_gains_refuse_garbled_input():
         mp.unit_gains([0.0], [0.25] * 7 + [math.nan], [2] * 8, 1.0)
     with pytest.raises(MeasureError):
         mp.unit_gains([0.0], [0.25] * 8, [1] * 8, 1.0)
+
+
+def test_fit_residual_of_a_bent_curve():
+    inputs = np.array([-0.75, -0.5, 0.0, 0.5, 0.75])
+    steps = 0.998 * inputs
+    assert mp.fit_residual(inputs, steps) < 1e-12
+    bent = steps + 1e-5 * (inputs / 0.75) ** 2
+    assert 3e-6 < mp.fit_residual(inputs, bent) < 1e-5
+    assert mp.fit_residual(inputs, bent, 2) < 1e-12
+    with pytest.raises(MeasureError):
+        mp.fit_residual(inputs[:4], steps[:4], 3)
 
 
 def test_input_gain_is_sorted_and_must_span_the_range():
@@ -344,6 +496,34 @@ def test_decisions_refuse_a_level_near_mid_rail():
         mp.decisions([0.0, 0.9], 1.8)
 
 
+def test_resolved_flags_mid_rail_levels():
+    said, left = mp.resolved([0.0, 1.8, 0.9, 0.3, 1.5], 1.8)
+    assert said.tolist() == [False, True, False, False, True]
+    assert left.tolist() == [False, False, True, False, False]
+    with pytest.raises(MeasureError):
+        mp.resolved([0.0, math.nan], 1.8)
+    with pytest.raises(MeasureError):
+        mp.resolved([], 1.8)
+
+
+def test_comparator_threshold_at_a_flip_or_where_it_did_not_resolve():
+    inputs = np.array([-0.2, -0.1, 0.0, 0.1])
+    assert mp.comparator_threshold(inputs, [False, False, True, True], [False] * 4) == pytest.approx((-0.05, 1))
+    assert mp.comparator_threshold(inputs, [False, True, True, True], [False] * 4) == pytest.approx((-0.15, 0))
+
+    # the step that did not resolve is the threshold, whichever way its level leans
+    assert mp.comparator_threshold(inputs, [False, False, True, True], [False, False, True, False]) == pytest.approx((0.0, 2))
+    assert mp.comparator_threshold(inputs, [False, True, True, True], [False, True, False, False]) == pytest.approx((-0.1, 1))
+
+    # outside the bracket of the others, twice in one ramp, or a garbled mask fails
+    with pytest.raises(MeasureError):
+        mp.comparator_threshold(inputs, [False, True, True, True], [False, False, True, False])
+    with pytest.raises(MeasureError):
+        mp.comparator_threshold(inputs, [False, False, True, True], [False, True, True, False])
+    with pytest.raises(MeasureError):
+        mp.comparator_threshold(inputs, [False, False, True, True], [False] * 3)
+
+
 def test_flip_point_is_the_midpoint_of_its_bracket():
     inputs = np.array([-0.2, -0.1, 0.0, 0.1])
     assert mp.flip_point(inputs, [False, False, True, True]) == pytest.approx((-0.05, -0.1, 0.0))
@@ -369,35 +549,99 @@ def test_fine_inputs_fill_each_bracket_once():
     assert inputs == pytest.approx([-0.1375, -0.125, -0.1125, 0.1125, 0.125, 0.1375])
 
 
+def test_reset_starts_after_each_strobe():
+    strobes = np.array([100e-9, 400e-9, 700e-9])
+    enables = np.array([30e-9, 130e-9, 430e-9, 730e-9])
+    assert mp.reset_starts(strobes, enables) == pytest.approx([130e-9, 430e-9, 730e-9])
+    with pytest.raises(MeasureError):
+        mp.reset_starts(strobes, enables[:3])
+    with pytest.raises(MeasureError):
+        mp.reset_starts(strobes, np.array([130e-9, 730e-9, 760e-9]))
+    with pytest.raises(MeasureError):
+        mp.reset_starts([], enables)
+
+
 def test_quantizer_readings_at_each_strobe():
     cycles, inputs = 5, np.array([-0.2, 0.0, 0.2])
     time = np.arange(0, cycles * 300e-9, 0.1e-9)
-    strobe = np.where((time % 300e-9 > 100e-9) & (time % 300e-9 < 150e-9), 1.8, 0.0)
+    phase = time % 300e-9
+    strobe = np.where((phase > 100e-9) & (phase < 150e-9), 1.8, 0.0)
+    enable = np.where((phase > 130e-9) & (phase < 250e-9), 1.8, 0.0)
     index = np.clip(np.floor((time + 50e-9) / 300e-9).astype(int) - 2, 0, 2)
     s = 0.29 * inputs[index]
-    waves = {"time": time, "v(strobe)": strobe, "v(sp)": 0.9 + s / 2, "v(sn)": 0.9 - s / 2,
+    waves = {"time": time, "v(strobe)": strobe, "v(p2d)": enable, "v(sp)": 0.9 + s / 2, "v(sn)": 0.9 - s / 2,
              "v(x2p)": np.full_like(time, 0.9), "v(x2n)": np.full_like(time, 0.9)}
     for k in range(8):
         waves[f"v(d{k})"] = np.where(s > 0.29 * (0.25 * k - 0.875), 1.8, 0.0)
-    y, s_read, x2, decided = mp.quantizer_readings(waves, inputs, cycles, 1.8)
+    y, s_read, x2, decided, unsettled = mp.quantizer_readings(waves, inputs, cycles, 1.8)
     assert y == pytest.approx(inputs)
     assert s_read == pytest.approx(0.29 * inputs)
     assert decided[3].tolist() == [False, True, True] and decided[4].tolist() == [False, False, True]
+    assert not np.any(unsettled)
+
+    # A latch that is still mid-rail 20 ns after the strobe but resolved before P2D rise counts as
+    # decided, one still mid-rail then is flagged, and a change after P2D rise is not read.
+    waves["v(d3)"] = np.where((phase > 100e-9) & (phase < 120e-9) & (index == 1), 0.9, waves["v(d3)"])
+    waves["v(d4)"] = np.where((phase > 100e-9) & (phase < 200e-9) & (index == 1), 0.9, waves["v(d4)"])
+    waves["v(d2)"] = np.where((phase > 140e-9) & (index == 2), 0.0, waves["v(d2)"])
+    _, _, _, decided, unsettled = mp.quantizer_readings(waves, inputs, cycles, 1.8)
+    assert decided[3].tolist() == [False, True, True] and unsettled[4].tolist() == [False, True, False]
+    assert decided[2].tolist() == [True, True, True]
+    assert np.count_nonzero(unsettled) == 1
     with pytest.raises(MeasureError):
         mp.quantizer_readings(waves, inputs, cycles + 1, 1.8)
 
 
 # Supply
 
-def test_supply_coefficient_is_referred_to_the_input():
-    high, low = np.array([0.5001, -0.9999]), np.array([0.4999, -1.0001])
-    assert mp.supply_coefficient(high, low, 0.04, 1.0) == pytest.approx(5e-3)
-    assert mp.supply_coefficient(high, low, 0.04, 0.5) == pytest.approx(1e-2)
-    assert mp.supply_coefficient(low, high, 0.04, 1.0) == pytest.approx(-5e-3)
+def test_supply_coefficients_per_cycle_and_per_input():
+    # Two inputs, four cycles each; the chopped offset alternates and cancels in each pair.
+    chopped = np.array([1e-4, -1e-4, 1e-4, -1e-4])
+    nominal = np.array([0.01 + chopped, -0.02 + chopped])
+    moved = nominal + np.array([[0.1 * 1e-3], [0.1 * -2e-3]])
+    cycles = mp.supply_per_cycle(nominal, moved, 0.1, 1.0)
+    assert cycles[0] == pytest.approx([1e-3] * 4) and cycles[1] == pytest.approx([-2e-3] * 4)
+    assert mp.supply_figures(cycles) == pytest.approx([1e-3, -2e-3])
+    assert mp.supply_figures(mp.supply_per_cycle(nominal, moved, 0.1, 0.5)) == pytest.approx([2e-3, -4e-3])
+    assert mp.supply_figures(mp.supply_per_cycle(nominal, moved, -0.1, 1.0)) == pytest.approx([-1e-3, 2e-3])
+    assert mp.supply_figures(mp.supply_per_cycle(moved, nominal, 0.1, 1.0)) == pytest.approx([-1e-3, 2e-3])
+
+    # A chopped supply coefficient alternates from cycle to cycle and its pairs still agree.
+    assert mp.supply_figures([[1.5e-3, 0.5e-3, 1.5e-3, 0.5e-3]]) == pytest.approx([1e-3])
+
+    # Pairs that disagree by more than 10 % fail, and within the floor they pass.
     with pytest.raises(MeasureError):
-        mp.supply_coefficient(high, low[:1], 0.04, 1.0)
+        mp.supply_figures([[2e-3, 2e-3, 2.3e-3, 2.3e-3]])
     with pytest.raises(MeasureError):
-        mp.supply_coefficient(high, np.array([0.5, math.nan]), 0.04, 1.0)
+        mp.supply_figures([[2.3e-3, 2.3e-3, 2e-3, 2e-3]])
+    assert mp.supply_figures([[1e-4, 1e-4, 1.8e-4, 1.8e-4], [0.0] * 4]) == pytest.approx([1.4e-4, 0.0])
+    with pytest.raises(MeasureError):
+        mp.supply_figures([[1e-4, 1e-4, 2.2e-4, 2.2e-4]])
+
+    # garbled input
+    with pytest.raises(MeasureError):
+        mp.supply_per_cycle(nominal, moved[:, :3], 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_per_cycle(nominal[:, :2], moved[:, :2], 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_per_cycle(nominal, np.where(moved > 0, math.nan, moved), 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_per_cycle(nominal, moved, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        mp.supply_figures([[1e-3, 1e-3, 1e-3]])
+    with pytest.raises(MeasureError):
+        mp.supply_figures([[1e-3, math.nan, 1e-3, 1e-3]])
+
+
+def test_largest_keeps_its_sign_in_either_order():
+    assert mp.largest([1e-4, -3e-4, 2e-4]) == -3e-4
+    assert mp.largest([2e-4, -3e-4, 1e-4][::-1]) == -3e-4
+    assert mp.largest([-1e-4, 3e-4]) == 3e-4
+    assert mp.largest([3e-4, -1e-4]) == 3e-4
+    with pytest.raises(MeasureError):
+        mp.largest([])
+    with pytest.raises(MeasureError):
+        mp.largest([1e-4, math.nan])
 
 
 # C1 from the netlist
@@ -446,105 +690,6 @@ def test_subcircuit_ends_bare_or_named():
         mp.subcircuit(kit, "sky130_fd_sc_hd__inv_4")
 
 
-def test_instances_by_name_once_each():
-    core = mp.subcircuit(SCHEMATIC, "nemsd_int1_core")
-    assert mp.instances(core, ["Xu3", "Xu0"]) == [line for name in ("Xu3", "Xu0") for line in core.splitlines() if line.startswith(name + " ")]
-    with pytest.raises(MeasureError):
-        mp.instances(core, ["Xu9"])
-    with pytest.raises(MeasureError):
-        mp.instances(core + "\nXu1 again", ["Xu1"])
-
-
-def test_charge_network_from_the_cell_text():
-    cells = (mp.ROOT / "cells" / "nemsd_int1.spice").read_text()
-    kit = "".join(f".subckt {name} A Y\n.ends\n" for name in mp.KIT_CELLS)
-    text = mp.charge_network(cells, "* extracted int1 only\n", kit)
-    assert ".subckt nemsd_int1_charge " in text and "nemsd_int1_ota" not in text
-    for name in (*mp.KIT_CELLS, "nemsd_int1_tg", "nemsd_int1_unit"):
-        assert text.count(f".subckt {name} ") == 1
-    assert sum(line.split()[-1] == "nemsd_int1_unit" for line in text.splitlines() if line.startswith("Xu")) == 8
-
-    # a cell that the netlist defines is not repeated
-    text = mp.charge_network(cells, ".subckt nemsd_int1_unit VDDA\n.ends nemsd_int1_unit\n", kit)
-    assert ".subckt nemsd_int1_unit " not in text
-    with pytest.raises(MeasureError):
-        mp.charge_network(cells.replace("XMtsp ", "XMtsq "), "", kit)
-
-
-# Input charge
-
-def test_integrator_charges_from_output_steps():
-    time = np.linspace(0.0, 4e-9, 401)
-    output = np.where(time > 1e-9, -0.5, 0.0) + np.where(time > 3e-9, 0.2, 0.0)
-    charges = mp.integrator_charges(time, output, [0.5e-9, 2e-9, 3.5e-9], 2e-12)
-    assert charges == pytest.approx([1e-12, -0.4e-12], rel=1e-9)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, output, [2e-9, 1e-9], 2e-12)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, output, [0.0, 5e-9], 2e-12)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, np.where(time > 1e-9, math.nan, 0.0), [0.0, 2e-9], 2e-12)
-    with pytest.raises(MeasureError):
-        mp.integrator_charges(time, output, [0.5e-9, 2e-9], 0.0)
-
-
-def charge_case(gain=0.98, ci1=1e-12):
-    levels = mp.charge_sequence()
-    charges = np.array([-gain * u * ci1 for u in levels[1:]])
-    return charges, levels, ci1
-
-
-def test_charge_steps_known_answer():
-    charges, levels, ci1 = charge_case()
-    inputs, steps = mp.charge_steps(charges, levels, ci1)
-    assert inputs.tolist() == sorted(mp.CHARGE_INPUTS_V)
-    assert steps == pytest.approx(0.98 * inputs, abs=1e-12)
-    assert mp.fit_residual(inputs, steps) < 1e-12
-    bent = steps + 1e-5 * (inputs / 0.71) ** 2
-    assert 3e-6 < mp.fit_residual(inputs, bent) < 1e-5
-    assert mp.fit_residual(inputs, bent, 3) < 1e-12
-    bent = steps + 1e-5 * (inputs / 0.71) ** 5
-    assert mp.fit_residual(inputs, bent, 3) < mp.fit_residual(inputs, bent) < 1e-5
-    with pytest.raises(MeasureError):
-        mp.fit_residual(inputs[:4], steps[:4], 3)
-
-    # a charge into the held nodes raises x1 only when it is negative
-    inputs, steps = mp.charge_steps(-charges, levels, ci1)
-    assert steps == pytest.approx(-0.98 * inputs, abs=1e-12)
-
-
-def test_charge_steps_drop_the_first_cycle_of_each_input():
-    charges, levels, ci1 = charge_case()
-    first = mp.CHARGE_WARMUP + mp.CHARGE_REPEAT * mp.CHARGE_INPUTS_V.index(0.71)
-    charges[first - 1] += 1e-17
-    inputs, steps = mp.charge_steps(charges, levels, ci1)
-    assert steps[-1] == pytest.approx(0.98 * 0.71, abs=1e-12)
-
-    # a first cycle far from the kept one fails
-    charges[first - 1] += 1e-16
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges, levels, ci1)
-
-
-def test_charge_steps_refuse_garbled_input():
-    charges, levels, ci1 = charge_case()
-    first = mp.CHARGE_WARMUP + mp.CHARGE_REPEAT * 2
-    spread = charges.copy()
-    spread[first] += 1e-16
-    with pytest.raises(MeasureError):
-        mp.charge_steps(spread, levels, ci1)
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges[:-1], levels, ci1)
-    with pytest.raises(MeasureError):
-        mp.charge_steps(np.where(np.arange(charges.size) == 5, math.nan, charges), levels, ci1)
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges, levels, 0.0)
-    changed = list(levels)
-    changed[first + 1] += 0.01
-    with pytest.raises(MeasureError):
-        mp.charge_steps(charges, changed, ci1)
-
-
 # Parameter file
 
 def test_ideal_parameter_set_passes():
@@ -577,8 +722,11 @@ def test_wrong_type_length_or_value_fails():
                lambda p: p["int1"].update(chopped_noise_v2=math.inf),
                lambda p: p.update(supply={"coefficient": 1e-3}),
                lambda p: p["supply"].update(coefficient=[0.0] * 4),
+               lambda p: p["supply"].update(coefficient=0.0),
                lambda p: p["supply"].update(coefficient=1e-3),
-               lambda p: p["supply"].update(u_v=[0.71, 0.355, 0.0, -0.355, -0.71])]
+               lambda p: p["supply"].update(u_v=[0.71, 0.355, 0.0, -0.355, -0.71]),
+               lambda p: p["supply"].update(u_v=[-0.75, -0.5, 0.5, 0.0, 0.75]),
+               lambda p: p["supply"].update(u_v=[-0.5, 0.0, 0.5], coefficient=[0.0] * 3)]
     for change in changes:
         params = copy.deepcopy(ideal_params())
         change(params)
@@ -599,6 +747,19 @@ def test_command_exits_non_zero_outside_signoff(monkeypatch):
 def test_deck_with_an_error_fails(tmp_path):
     with pytest.raises(MeasureError):
         mp.run(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+def test_leak_slope_from_steps_against_their_levels():
+    levels = np.array([-0.035, -0.036, 0.23, 0.231, -0.037])
+    steps = 1e-4 - 0.002 * levels
+    assert mp.leak_slope(levels, steps) == pytest.approx(0.002)
+    assert mp.leak_slope(levels, 1e-4 + 0.002 * levels) == pytest.approx(-0.002)
+    with pytest.raises(MeasureError):
+        mp.leak_slope(levels[:2], steps[:2])
+    with pytest.raises(MeasureError):
+        mp.leak_slope([0.0, 0.01, 0.02], [0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        mp.leak_slope(levels, np.where(levels > 0.2, math.nan, steps))
 
 
 def test_leak_and_correction_refer_steps_to_zero():

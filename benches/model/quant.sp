@@ -31,7 +31,7 @@ vx1n x1nsource 0 pwl(@X1N@)
 rx1n x1nsource x1n 1k
 
 * clock generator, bias, second integrator, summer and quantizer
-xclk vdda 0 clk p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe nemsd_clkgen
+xclk vdda 0 clk vdda p1 p1a p2 p2a p2d p1b p1ab p2b p2ab p2db strobe ch chb nemsd_clkgen
 xbias vdda 0 ibias vbp1 vbp2 nemsd_bias
 cvbp1 vbp1 0 1p
 xint2 vdda 0 x1p x1n vrefn vcm p1 p1a p2 p2a vdda vbp2 x2p x2n nemsd_int2
@@ -76,8 +76,8 @@ let tap0 = v(xquant.t0) - v(xquant.t7)
 print tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 
 * staircase of one comparison a cycle
-save sp sn x2p x2n strobe d0 d1 d2 d3 d4 d5 d6 d7
+save sp sn x2p x2n strobe p2d d0 d1 d2 d3 d4 d5 d6 d7
 tran 0.2n @STOP@ 0 @MAXSTEP@
-wrdata @OUTPUT@ v(sp) v(sn) v(x2p) v(x2n) v(strobe) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+wrdata @OUTPUT@ v(sp) v(sn) v(x2p) v(x2n) v(strobe) v(p2d) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end
