@@ -103,3 +103,27 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 **Metastable comparator in the parameter bench.** In one mismatch sample at ff_1v9_105 a bisection step of the quantizer deck put the input so close to one comparator's threshold that its output sat between 20 % and 80 % of the supply at the read point, and the bench stopped, leaving that sample without SNDR or supply rejection. The deck is not mended yet (review row M8).
 
 **Model comparison stopping the 0 FS run.** In the first whole run with the model, `mod` at 0 FS exited with an error after its transient had met every row, because the noiseless model held code 4 for the whole run and the sinc² average refuses a code that never moves, a check meant for a stuck transistor loop. The model's codes are now averaged with the same weights and without that check (review row M9).
+
+## Chopped first amplifier
+
+**Wake-up margin lost to the input chopper.** With 4.5 µm input chopper switches, OTA1's differential loop in the wake-up state (C1 open) at ss, 1.7 V, −40 °C with low passives fell from 63.7° to 56.2°, because the switches see only about 80 mV of overdrive there and their resistance makes a pole with the pair's drain capacitance. The input switches were widened to 8 µm, the output switches narrowed to 2 µm, and each output was loaded with one 125 fF MIM unit, which lowers the wake-up crossover from 137 MHz to 122 MHz and gives 61.2° to 61.4°.
+
+**Output loads that did not fit the MIM array.** The first output loads were 8 µm by 8 µm, a size that the array does not hold, and the layout script stopped on an unplaced capacitor. They are now 7.76 µm units at the end of the array row, which changes the load by 5 % and left the margin at 61.2°.
+
+**Chopper flop missing toggles at coarse time steps.** The flop that makes CH feeds its inverted output back to D. With the tolerances of `mod` (reltol 1e-3 and a 10 ns maximum step) the clock generator alone missed 15 toggles in 101 cycles, and in a parameter deck at reltol 1e-4 CH held its state for two cycles twice in 94. The clock and the fed-back D then change within one time step. `clkgen` with its 0.5 ns maximum step shows no miss at any corner or crossing. Not mended yet: `settle` and `clkgen` check CH in every cycle, and the first-integrator deck of the parameter bench drives CH from its own sources.
+
+**Kit flop missing from the first-integrator configuration.** The chopper flop is a kit cell, and signoff writes out kit cells only for the cells that a configuration lists, so every `settle` run of `signoff/nemsd_int1.toml` stopped on an unknown subcircuit. That configuration now reads the kit's cell netlists from the PDK.
+
+## Parameter benches
+
+**Start-up measured as a circuit figure.** The int1 decks tied RST_N high, so OTA1's CMFB capacitors started uncharged, and its output common mode was 0.22, 0.55, 0.73 and 0.82 V at the end of the first four P2 phases. The supply coefficient and the DAC unit gains were taken in those cycles. Every int1 and int2 deck now holds RST_N low first, and the int1 deck uses no cycle before OTA1's output common mode holds within 10 mV of VCM, and fails otherwise.
+
+**Four settling cycles too few.** In mismatch sample 1 at tt_1v8_27 OTA1's common mode was still 10.4 mV from VCM after four cycles of the deck, because it closes by about half a cycle. The deck now settles for five.
+
+**Unit gains from steps in opposite chopper states.** With OTA1 chopped, consecutive x1 steps differ by the chopped offset, and unit gains taken against a base in the other chopper state split by up to 6 % in a mismatch sample. Flips and bases are now taken in one chopper state, and the deck drives CH itself so that every cycle's state is known.
+
+**Supply coefficient that follows the chopper state.** In mismatch sample 1 the supply coefficient alternated with CH (for example +7.6e-4 and −1.0e-3 per volt at u = 0), because VDDA moves the mirror's chopped offset. The figure is now taken over pairs of cycles. At u = −0.75 V in sample 1 at tt_1v8_27 two pairs disagree by more than the deck allows, so that sample has no supply figure. Not mended yet.
+
+**Comparator left undecided by a bisection step.** In mismatch sample 1 at ff_1v9_105 a step of the quantizer deck put S so close to one threshold that the comparator was between 20 % and 80 % of the supply at the read. Decisions are now read 1 ns before P2D rise, and a comparator still undecided there takes that step's input as its threshold, which lies within its metastable window.
+
+**Second-integrator common mode away from VCM.** OTA2's output common mode settles about 29 mV from VCM at ff_1v9_105 and in sample 1 at tt_1v8_27, and the P1A edge kicks it by 30 to 70 mV in the last nanosecond of P1. The int2 deck reads it 5 ns before the phase ends and holds it within 10 mV of its own settled level. OTA2 itself was not changed.
