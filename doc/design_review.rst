@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1, and rows N1 to N7 from a reading of the first clean-clone run with the model.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - M1
      - OTA1's in-band input-referred noise by ``.noise`` (39 Hz to 10 kHz, amplifier held on, an estimate) was 7.5e-10 V² at tt_1v8_27, above the whole 6.3e-10 V² in-band budget, about 95 % of it the flicker of the NMOS mirror (nfet_01v8, 6.3 µm by 1 µm).
      - High
-     - Not mended yet. A wider pair (gm/ID 16, 308 µm by 1 µm), whose gate capacitance pays for a wider mirror (gm/ID 14, 14.8 µm by 1 µm), gave 4.9e-10 V² at tt_1v8_27 and 5.3e-10 at ff_1v9_105 with 61.7° of margin at ss_1v7_m40_low and 1.44 mV of offset sigma, but 85.2 dB at ff_1v9_105 and twice the run time of ``mod``, so it is recorded as the first attempt of the sndr row and not drawn. A longer mirror (L = 2 µm, 2.2e-10 V²) took the margin to 42°. The mirror's noise and its pole both follow its gate area, so the 1.9e-10 V² that the budget allows needs another mirror topology. The sndr row stays open in signoff/pending.
+     - Mended by the chopped mirror (rows K1 to K6 and N1). Before it, a wider pair (gm/ID 16, 308 µm by 1 µm), whose gate capacitance pays for a wider mirror (gm/ID 14, 14.8 µm by 1 µm), gave 4.9e-10 V² at tt_1v8_27 and 5.3e-10 at ff_1v9_105 with 61.7° of margin at ss_1v7_m40_low and 1.44 mV of offset sigma, but 85.2 dB at ff_1v9_105 and twice the run time of ``mod``, so it is recorded as the first attempt of the sndr row and not drawn. A longer mirror (L = 2 µm, 2.2e-10 V²) took the margin to 42°. The mirror's noise and its pole both follow its gate area, so the 1.9e-10 V² that the budget allows needs another mirror topology. The sndr row stays open in signoff/pending.
      - ``model`` sndr_db and its budget at every corner and sample (row sndr); ``loop1`` at every corner and crossing
    * - M2
      - The input-charge curve of int1 (row C2), read from x1 steps in a transient of the extracted integrator at reltol 1e-3, scattered by 0.3 to 0.8 mV about a straight line at tt_1v8_27, and the model turned that scatter into -63 dBc of harmonics (SNDR 62.9 dB with that effect alone). A differential input network with bottom-plate sampling is linear to far better than that, so the figure was the simulator's, not the circuit's.
@@ -170,7 +170,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - M3
      - The supply coefficient of the extracted first integrator, from x1 steps at VDDA ± 20 mV, was 6.6e-4 at tt_1v8_27 and 1.3e-3 at ss_1v7_m40 without mismatch, about 58 dB of rejection at ss against the 60 dB row, and 9.5e-3 in mismatch sample 1. It depends on the signal: the +0.355 V steps moved by 0.6 to 0.8 mV between the two supplies and the -0.355 V steps by 0.04 mV.
      - High
-     - None yet. The mechanism has not been found. The row stays open in signoff/pending.
+     - The figure was the start-up of OTA1's common mode, not a supply path (row N3), and the bench now measures a settled state.
      - ``model`` psrr_db at every corner and sample (row psrr)
    * - M4
      - The second integrator's gain read 0.954 at tt_1v8_27 and 0.949 at ss_1v7_m40 where Cs2 equals Ci2, and a held x2 changed by about 2 % of itself a cycle. The parameter file has no key for the hold change, so the model carries the gain and not the leak.
@@ -190,12 +190,12 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - M7
      - The model's input gain comes from the held input network and its DAC unit gains from the extracted integrator, and the two disagree by 0.03 to 0.39 % in slope across four mismatch samples at tt_1v8_27. A 0.3 % ratio between input and DAC gain alone moves the averaged code at -0.7 FS by about 0.2 % FS. On the tried sizes of row M1 the model read 0.325 % FS of DC error at ff_1v9_105 where the transistors read about 0.10, and at tt_1v8_27 model and transistors read -0.6991 and -0.7009 FS, 0.18 % FS apart against the 0.2 % FS of the model-agreement row.
      - Medium
-     - None yet. Both gains should come from one reference, for example the DAC units measured in the held network beside the input, with the integrator's own gain applied to both.
+     - Both gains now come from one settled run of the int1 deck (row N4). Before that, both gains should have come from one reference, for example the DAC units measured in the held network beside the input, with the integrator's own gain applied to both.
      - ``mod`` model_error_pct at every corner (row model_agreement)
    * - M8
      - In mismatch sample 1 at ff_1v9_105 the quantizer deck of the model's parameter bench stopped with a comparator output between 20 % and 80 % of the supply at a read point. A bisection step had put the input close enough to that comparator's threshold to leave its decision unresolved at the read, and the bench fails rather than guess the bit.
      - Medium
-     - None yet. The bisection can step its input off a point that left any comparator undecided, or read the outputs later in P2, where the latch has had longer to resolve.
+     - Mended as row N5. The bisection could step its input off a point that left any comparator undecided, or read the outputs later in P2, where the latch has had longer to resolve.
      - ``model`` at every corner and sample (rows sndr and psrr)
    * - M9
      - At 0 FS the noiseless model holds code 4 for all 160 cycles, which is the ideal loop's answer there. ``mod`` averaged the model's codes with the transistor average, whose check refuses a code that never moves, so the 0 FS run exited with an error and the DC error, power and SEL rows of that input had no value in the ``.ci/run`` of commit 5be9a15.
@@ -232,3 +232,38 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Medium-high
      - The input switches are 8 µm wide, the pair's drains are drawn in fingers, and one 125 fF MIM unit on each output lowers the wake-up crossover by about 10 %.
      - ``loop1`` at ss_1v7_m40_low in both chopper states; ``settle`` and settling_ss_hot
+   * - N1
+     - The model gave 84.32 to 84.38 dB at tt_1v8_27, 85.42 to 85.50 at ss_1v7_m40 and 83.12 to 83.21 at ff_1v9_105. OTA1's in-band noise (``.noise`` estimate) was 7.5e-10 V² at tt_1v8_27 and 1.0e-9 V² at ff_1v9_105, about 95 % of it the flicker of the NMOS mirror diodes and sinks, against 6.3e-10 V² for the whole budget.
+     - High
+     - OTA1's mirror is chopped at fs/2 (rows K1 to K6). The parameter bench splits the ``.noise`` contributions by device, counts those between the choppers at their density near 1.28 MHz, and the model applies both parts.
+     - ``model`` sndr_db at every corner and sample (rows sndr and sndr_stretch); own row sndr_typical with the planted Ci1 fault
+   * - N2
+     - The int1 decks of the parameter bench tied RST_N high, so OTA1's output common mode at the end of the first four P2 phases was 0.22, 0.55, 0.73 and 0.82 V, and the supply runs and unit cycles were taken in those cycles.
+     - High
+     - Every int1 and int2 deck holds RST_N low first. The int1 deck settles for five cycles, prints OTA1's common mode in every cycle it uses and fails if one is more than 10 mV from VCM.
+     - ``model`` at every corner and sample
+   * - N3
+     - Supply rejection missed at 40.5 to 66.9 dB. The supply steps of two runs were taken in the start-up cycles above, and one cycle's step in mismatch sample 1 moved by 0.79 mV between the runs and the next by 0.03 mV, so the coefficient was the start-up and not the supply.
+     - High
+     - The supply is stepped by 100 mV inside one transient after the common mode has settled, at five inputs from −0.75 to +0.75 V, and each figure is taken over pairs of cycles in both chopper states, only where repeated pairs agree. The model interpolates the coefficient at each cycle's input, so a supply tone also modulates the gain. In sample 1 at tt_1v8_27 the pairs at −0.75 V disagree, and that sample has no figure (open in signoff/pending).
+     - ``model`` psrr_db at every corner and sample (rows psrr and psrr_stretch)
+   * - N4
+     - The model's code differed from the transistors' by 0.415 % FS at ff_1v9_105, with its input gain and DAC unit gains from two benches (row M7), the unit gains also taken before the common mode had settled.
+     - Medium
+     - The input curve and the unit gains come from one settled run of the int1 deck, the input at each code whose DAC level equals it, so their ratio carries no error of a second bench.
+     - ``mod`` model_error_pct at every corner (row model_agreement)
+   * - N5
+     - The quantizer deck stopped on a metastable comparator in mismatch sample 1 at ff_1v9_105 (row M8), so sndr and psrr had no figure there.
+     - Medium
+     - Decisions are read 1 ns before P2D rise, and a comparator still undecided there takes that step's input as its threshold. More than one such step in a ramp fails.
+     - ``model`` at ff_1v9_105 in every sample
+   * - N6
+     - None found. In that run each cycle's x1 step was within 0.1 V of u − v in every ``mod`` run, against 7, 1, 26 and 8 wrong cycles before rows E1 and P1. The steps carry a mean error of −0.65 to −1.07 mV, which is the DC error of 0.07 to 0.10 % FS.
+     - Low
+     - None needed. The SEL count against CODE is kept at 0.
+     - ``mod`` dac_code_mismatches and dwa_sequence_errors at every corner and input
+   * - N7
+     - The ``.ci/run`` took 68 to 83 minutes on 8 cores. The planted Ci1 fault reran all twelve ``model`` runs, ``settle`` stepped every 0.2 ns through 10.8 µs of the whole modulator, and the ``mod`` runs took 14 to 30 minutes each under load.
+     - High
+     - The Ci1 fault aims at the own row sndr_typical at tt_1v8_27 without samples, and ``settle`` steps by its tolerances with a 10 ns maximum step.
+     - ``.ci/run`` wall time in the README
