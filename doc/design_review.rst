@@ -190,12 +190,12 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - M7
      - The model's input gain comes from the held input network and its DAC unit gains from the extracted integrator, and the two disagree by 0.03 to 0.39 % in slope across four mismatch samples at tt_1v8_27. A 0.3 % ratio between input and DAC gain alone moves the averaged code at -0.7 FS by about 0.2 % FS. On the tried sizes of row M1 the model read 0.325 % FS of DC error at ff_1v9_105 where the transistors read about 0.10, and at tt_1v8_27 model and transistors read -0.6991 and -0.7009 FS, 0.18 % FS apart against the 0.2 % FS of the model-agreement row.
      - Medium
-     - Both gains now come from one settled run of the int1 deck (row N4). Before that, both gains should have come from one reference, for example the DAC units measured in the held network beside the input, with the integrator's own gain applied to both.
+     - Both gains now come from one settled run of the int1 deck (row N4).
      - ``mod`` model_error_pct at every corner (row model_agreement)
    * - M8
      - In mismatch sample 1 at ff_1v9_105 the quantizer deck of the model's parameter bench stopped with a comparator output between 20 % and 80 % of the supply at a read point. A bisection step had put the input close enough to that comparator's threshold to leave its decision unresolved at the read, and the bench fails rather than guess the bit.
      - Medium
-     - Mended as row N5. The bisection could step its input off a point that left any comparator undecided, or read the outputs later in P2, where the latch has had longer to resolve.
+     - Mended as row N5.
      - ``model`` at every corner and sample (rows sndr and psrr)
    * - M9
      - At 0 FS the noiseless model holds code 4 for all 160 cycles, which is the ideal loop's answer there. ``mod`` averaged the model's codes with the transistor average, whose check refuses a code that never moves, so the 0 FS run exited with an error and the DC error, power and SEL rows of that input had no value in the ``.ci/run`` of commit 5be9a15.
