@@ -48,16 +48,18 @@ That `.ci/run` ended in SIGNOFF FAIL for `nemsd`. Every row of the table was jud
 
 | Block | Cell | Contents |
 |---|---|---|
-| First integrator | `nemsd_int1` | OTA1 with SC CMFB, C1 as 16 units of 125 fF in eight DAC unit subcircuits, Ci1 = 1 pF, switches, SEL gating in kit cells; drawn and extracted |
+| First integrator | `nemsd_int1` | OTA1 with its mirror chopped at fs/2 and SC CMFB, C1 as 16 units of 125 fF in eight DAC unit subcircuits, Ci1 = 1 pF, one 125 fF load on each output, switches, SEL gating in kit cells; drawn and extracted |
 | Second integrator | `nemsd_int2` | OTA2 with SC CMFB, Cs2 = Ci2, switches |
 | Summer | `nemsd_sum` | Cf0, Cf1 (cross-connected), Cf2, reset of S |
 | Comparator | `nemsd_cmp` | StrongARM with a signal and a reference pair, SR latch |
 | Ladder | `nemsd_ladder` | `res_high_po` ladder with 8 decoupled taps |
-| Clock generator | `nemsd_clkgen` | four non-overlapping phases, the delayed enable P2D, and the comparator clock STROBE from a set-reset latch |
+| Clock generator | `nemsd_clkgen` | four non-overlapping phases, the delayed enable P2D, the comparator clock STROBE from a set-reset latch, and the chopper clock CH, CHB from one kit flop |
 | Bias | `nemsd_bias` | mirrors of IBIAS |
 | DWA logic | `rtl/nemsd_dwa.sv` | decision flops at P2 rise, ones count, DWA pointer, CODE |
 
 The levels `nemsd_quant` (eight comparators and the ladder), `nemsd_digital` (the logic between `sky130_fd_sc_hd__buf_2` cells) and `nemsd_mod` (everything) are included by the benches.
+
+OTA1's mirror diodes, their cascodes and the sinks sit between two choppers, one at the drains of the input pair and one at the sink drains, so their offset and flicker noise move to fs/2 (1.28 MHz). The chopper clock CH toggles 3.5 to 7.4 ns after P1 rises, while OTA1 is off, and is held low while RST_N is low. The input pair, the PMOS sources, the output cascodes and the CMFB are not chopped, so the pair's offset still reaches the DC code.
 
 The comparators strobe just after P1A fall and reset from P2D rise to the next strobe, while the summer holds S at VCM. The logic captures their outputs at P2 rise and computes the count, SEL, CODE and the next pointer from those flops, so SEL and CODE change once a cycle, ahead of P2D. While RST_N is low, both integrators idle with their outputs at VCM and their common-mode feedback preset. The comparator outputs pass straight to SEL, and CODE shows their count, so no output is unknown.
 
@@ -74,7 +76,7 @@ The comparators strobe just after P1A fall and reset from P2D rise to the next s
 
 ### Behavioural model
 
-The model in `model/` runs the loop one cycle at a time as built, with every parameter measured on transistors at the same corner and mismatch sample. `benches/model_params.py` simulates the blocks through the corner's models and netlists (the extracted first integrator among them) and writes one parameter file, and the `model` bench then prints `sndr_db` at −3 dBFS and 1 kHz, `psrr_db` for a 10 mV tone on VDDA, and the error budget of each effect against the 25 µV rms in-band noise of the nemsd specification. Noise figures come from `.noise` and are estimates, because ngspice has no periodic noise analysis. `doc/model.md` describes the effects, the spectrum and the tests. You run it at one corner with `make model CORNER=ss_1v7_m40 FIN=1k AMP=-3`.
+The model in `model/` runs the loop one cycle at a time as built, with every parameter measured on transistors at the same corner and mismatch sample. `benches/model_params.py` simulates the blocks through the corner's models and netlists (the extracted first integrator among them) and writes one parameter file, and the `model` bench then prints `sndr_db` at −3 dBFS and 1 kHz, `psrr_db` for a 10 mV tone on VDDA, and the error budget of each effect against the 25 µV rms in-band noise of the nemsd specification. Noise figures come from `.noise` and are estimates, because ngspice has no periodic noise analysis. OTA1's noise is split by device: the devices between the choppers count at their density near 1.28 MHz, the others over 39 Hz to 10 kHz. The chopped part of OTA1's offset is applied at the summing node with the sign of CH each cycle, and the supply coefficient is measured at five inputs so that a supply tone also modulates the gain. Every int1 and int2 deck starts with RST_N low and uses no cycle before the amplifier's output common mode has settled. `doc/model.md` describes the effects, the spectrum and the tests. You run it at one corner with `make model CORNER=ss_1v7_m40 FIN=1k AMP=-3`.
 
 `mod` runs the same parameter benches after its transient and prints `model_error_pct`, the distance between the model's sinc²-averaged code and the transistors' code at the same input and corner, with the noise effects off because the transient has none.
 
@@ -92,7 +94,7 @@ With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`, on the cir
 
 ### First-integrator layout
 
-`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors at its end and a ring of dummy units tied to VSS. The input pair is interdigitated with a dummy at each end. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 587.1 µm × 62.6 µm (36752 µm²). `signoff run signoff/nemsd_int1.toml` in the `.ci/run` of commit 5be9a15 found no DRC error in KLayout's deck or Magic, and LVS matched. The extracted integrator settled to 0.00005 % at tt_1v8_27, 0.0136 % at ss_1v7_m40 and 0.0035 % at ff_1v9_105, its planted fault (an open C1 top plate) was caught, and the configuration ended in SIGNOFF PASS. In the `.ci/run` of commit 6842c89, on the same cell, extraction gave 3656 fF of wiring capacitance.
+`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors and the two output loads at its end and a ring of dummy units tied to VSS. The input pair is interdigitated in fingers with a dummy at each end, the four input chopper switches sit beside it, and the four output chopper switches sit between the two sinks, each chopper with its straight switches outside its crossed ones. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 611.1 µm × 62.6 µm (38253 µm²). `signoff run signoff/nemsd_int1.toml` in the `.ci/run` of commit 5be9a15 found no DRC error in KLayout's deck or Magic, and LVS matched. The extracted integrator settled to 0.00005 % at tt_1v8_27, 0.0136 % at ss_1v7_m40 and 0.0035 % at ff_1v9_105, its planted fault (an open C1 top plate) was caught, and the configuration ended in SIGNOFF PASS. In the `.ci/run` of commit 6842c89, on the same cell, extraction gave 3656 fF of wiring capacitance.
 
 ![nemsd_int1 layout](doc/nemsd_int1_layout.png)
 
