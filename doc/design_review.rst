@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1, and rows N1 to N7 from a reading of the first clean-clone run with the model.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1, row K7 from its first runs, and rows N1 to N7 from a reading of the first clean-clone run with the model.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,8 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - High
      - The Ci1 fault aims at the own row sndr_typical at tt_1v8_27 without samples, and ``settle`` steps by its tolerances with a 10 ns maximum step.
      - ``.ci/run`` wall time in the README
+   * - K7
+     - The chopper flop feeds its inverted output straight back to D. In runs with coarse time steps CH missed its toggle in 7 of 160 cycles of ``mod`` in mismatch sample 1 at tt_1v8_27, in 15 of 101 cycles of the clock generator alone at reltol 1e-3 with a 10 ns maximum step, and in the reference run of ``settle`` at ff_1v9_105_high. With ``clkgen``'s 0.5 ns maximum step it toggled exactly once in every cycle at every corner and crossing. Whether a coarse step lets the fed-back D race the clock in the simulator or the flop's hold margin is short has not been settled.
+     - Medium
+     - None yet. A kit latch open only in P2A between the inverter and D cut the coarse-step misses from 15 to 2 in 101 cycles and was not carried further. ``settle`` and ``clkgen`` check CH in every cycle, and the int1 deck of the parameter bench drives CH itself. ``mod`` does not yet check CH.
+     - ``clkgen`` chopper_misses (own row chopper_timing) at every corner and crossing; ``settle`` stops on a CH difference

@@ -110,7 +110,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Output loads that did not fit the MIM array.** The first output loads were 8 µm by 8 µm, a size that the array does not hold, and the layout script stopped on an unplaced capacitor. They are now 7.76 µm units at the end of the array row, which changes the load by 5 % and left the margin at 61.2°.
 
-**Chopper flop missing toggles at coarse time steps.** The flop that makes CH feeds its inverted output back to D. With the tolerances of `mod` (reltol 1e-3 and a 10 ns maximum step) the clock generator alone missed 15 toggles in 101 cycles, and in a parameter deck at reltol 1e-4 CH held its state for two cycles twice in 94. The clock and the fed-back D then change within one time step. `clkgen` with its 0.5 ns maximum step shows no miss at any corner or crossing. Not mended yet: `settle` and `clkgen` check CH in every cycle, and the first-integrator deck of the parameter bench drives CH from its own sources.
+**Chopper flop missing toggles at coarse time steps.** The flop that makes CH feeds its inverted output back to D. CH missed its toggle in 7 of 160 cycles of `mod` in mismatch sample 1 at tt_1v8_27, which showed as a lost beat in the alternation of x1's step. With the tolerances of `mod` (reltol 1e-3 and a 10 ns maximum step) the clock generator alone missed 15 toggles in 101 cycles, and in a parameter deck at reltol 1e-4 CH held its state for two cycles twice in 94. The clock and the fed-back D can change within one time step there. `clkgen` with its 0.5 ns maximum step shows no miss at any corner or crossing. Not mended yet (review row K7): `settle` and `clkgen` check CH in every cycle, and the first-integrator deck of the parameter bench drives CH from its own sources.
 
 **Kit flop missing from the first-integrator configuration.** The chopper flop is a kit cell, and signoff writes out kit cells only for the cells that a configuration lists, so every `settle` run of `signoff/nemsd_int1.toml` stopped on an unknown subcircuit. That configuration now reads the kit's cell netlists from the PDK.
 
