@@ -35,7 +35,7 @@ The benches write one JSON file per corner and mismatch sample, in SI units. Vol
 | `temperature_c`, `clock_hz` | temperature and clock | 27, 2.56e6 |
 | `reference_v` | VREFP − VREFN | 1.0 |
 | `int1.dac_unit_gain` | x1 step per volt of reference of each C1 unit, C_k/Ci1 (8 values) | 0.125 |
-| `int1.input_gain.u_v`, `.step_v` | x1 step for a DC input u at half code, 5 or more points across ±0.71 V | step = u |
+| `int1.input_gain.u_v`, `.step_v` | x1 step for a DC input u with the DAC level of its code added back, 5 or more points across ±0.71 V | step = u |
 | `int1.dc_gain`, `int2.dc_gain` | amplifier DC gain at zero output (V/V) | 1e9 |
 | `int1.transfer`, `int2.transfer` | static transfer `vin_v` to `vout_v`, covering ±0.6 V of output | linear |
 | `int1.slew_v_per_s` | OTA1 output slew rate after turn-on | 1e12 |
@@ -72,7 +72,7 @@ The benches write one JSON file per corner and mismatch sample, in SI units. Vol
 | `supply` | the VDDA deviation times the supply coefficient at that cycle's u, added to u |
 | `int2_gain` | `int2.gain` as c1 in place of 1 |
 
-The `input_gain` effect applies the distortion of the input switches across ±0.71 V, as row C2 of the design review requires. Its step at u = 0 is removed because it holds the DAC units at half code and the offset, which have their own effects. The curve is measured on the input network alone (switches, C1 and their phase gates, with real clock phases), in which each summing node is held by an ideal integrator in place of OTA1. At tt_1v8_27 its nine points lie within about 4 µV of a straight line. The file gives no slew rate for OTA2, so the second integrator is not slewed. White noise keeps the in-band power of a .noise figure but not its flicker shape. `dwa=False` selects the units in thermometer order from unit 0.
+The `input_gain` effect applies the distortion of the input switches across ±0.71 V, as row C2 of the design review requires. Its step at u = 0 is removed because it holds the DAC units at half code and the offset, which have their own effects. The curve is measured in the first-integrator deck, in the same settled run that gives the DAC unit gains: each input (−0.75, −0.5, 0, +0.5 and +0.75 V) is applied at the code whose DAC level equals it, so x1 barely moves, and the curve is the step plus that code's DAC level from the run's own unit gains. At tt_1v8_27 its five points lie within about 8 µV of a straight line, and its slope is within 0.001 % of the sum of the unit gains. The file gives no slew rate for OTA2, so the second integrator is not slewed. White noise keeps the in-band power of a .noise figure but not its flicker shape. `dwa=False` selects the units in thermometer order from unit 0.
 
 ## Chopper
 
