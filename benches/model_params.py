@@ -552,6 +552,20 @@ def subcircuit(text, name):
     return match.group(0)
 
 
+def cell_parameters(text):
+    """The .param lines of a cell file that stand outside its subcircuits."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif word == ".param" and not inside:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 # Parameter file
 
 def check_params(params):
@@ -1043,10 +1057,12 @@ def measure_otas(folder, corner, params):
     netlist = Path(corner["netlist"]).read_text(errors="replace")
     units = c1_units(netlist)
     lines = [f"xunit{index} units 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}" for index, (w, l) in enumerate(units)]
-    ota1 = subcircuit((ROOT / "cells" / "nemsd_int1.spice").read_text(), "nemsd_int1_ota")
+    # The extracted netlist holds no copy of the cell file, so its chopper widths come along.
+    cell = (ROOT / "cells" / "nemsd_int1.spice").read_text()
+    ota1 = subcircuit(cell, "nemsd_int1_ota")
     devices = device_noise_names(ota1, "xota1")
     text = fill((DECKS / "ota.sp").read_text(), {
-        "HEADER": corner["header"], "NETLIST": corner["netlist"], "OTA1": ota1,
+        "HEADER": corner["header"], "NETLIST": corner["netlist"], "OTA1": cell_parameters(cell) + "\n" + ota1,
         "UNITS": "\n".join(lines), "DRIVE_START": DRIVE[0], "DRIVE_STOP": DRIVE[1], "DRIVE_STEP": DRIVE[2],
         "TRANSFER": "ota_transfer.txt", "NOISE1": "ota1_noise.txt", "NOISE2": "ota2_noise.txt",
         "NOISE_POINTS": NOISE_POINTS, "NOISE_LOW": NOISE_BAND[0], "NOISE_HIGH": 1.2 * NOISE_BAND[1],

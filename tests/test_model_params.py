@@ -874,3 +874,14 @@ def test_amplifier_deck_refuses_an_input_that_is_not_a_capacitance(tmp_path, mon
     monkeypatch.setattr(mp, "run", fake_ota_run(tmp_path, gate_phase=45.0))
     with pytest.raises(MeasureError, match="not a capacitance"):
         mp.measure_otas(tmp_path, fake_corner(tmp_path), {"int1": {}, "int2": {}})
+
+
+def test_cell_parameters_outside_subcircuits_only():
+    text = ".include sizes.spice\n.param a=1 b=2\n.subckt x A\n.param c=3\nX1 A A m\n.ends x\n.param d=4\n"
+    assert mp.cell_parameters(text) == ".param a=1 b=2\n.param d=4"
+    assert mp.cell_parameters(".subckt x A\n.ends\n") == ""
+
+
+def test_cell_parameters_hold_the_chopper_widths():
+    text = mp.cell_parameters((mp.ROOT / "cells" / "nemsd_int1.spice").read_text())
+    assert "int1_chi_w" in text and "int1_cho_w" in text
