@@ -17,32 +17,46 @@ nemsd is a second-order, 9-level, feedforward switched-capacitor delta-sigma mod
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone on 8 cores, at commit 5be9a15. The first integrator is its drawn and extracted layout (capacitance only) in every modulator bench, and every other block is its schematic. `loop1` opens OTA1's loop in the schematic core beside the extracted cell. The model takes its parameters from transistor runs at the same corner and sample, with the extracted first integrator. The run's `spec/table.md` lists every value, and `make datasheet` turns it into `doc/datasheet.md`.
+OTA1's mirror is now chopped at fs/2, and no whole `.ci/run` of the chopped design has finished yet. The figures below come from three sets of runs, named in the last column:
 
-| Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Status |
-|---|---|---|---|---|---|---|
-| SNDR at −3 dBFS, 1 kHz, 4 samples (`model`) | ≥ 86 dB | 84.32 to 84.38 | 85.42 to 85.50 | 83.12 to 83.21 (3 samples) | model | missed |
-| Supply rejection, 10 mV at 1 kHz, 4 samples (`model`) | ≥ 60 dB | 40.5 to 66.9 | 45.2 to 59.7 | 42.4 to 60.1 (3 samples) | model, coefficient from the extracted integrator | missed |
-| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.138 | 0.144 | 0.415 | model and extracted | missed at ff |
-| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.090 | 0.072 | 0.102 | extracted | met |
-| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.066 | | | extracted | met |
-| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | 0.012 to 0.319 | | | extracted | met |
-| Start-up (`mod`) | ≤ 32 cycles | 4 | 3 | 4 | extracted | met |
-| Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.274 | | | extracted | met |
-| Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00005 | 0.0136, and 0.0064 at 105 °C | 0.0035 | extracted | met |
-| OTA1 phase margin, differential and common mode (`loop1`) | ≥ 60 and ≥ 45° | 73.3 and 88.6 | 67.3 and 87.5 | 75.5 and 88.6 | schematic core | met |
-| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.8 and 88.2 | 91.3 and 89.7 | 85.7 and 88.5 | schematic | met |
-| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 4.93 | 5.50 | 4.55 | schematic | met |
-| OTA1 offset sigma, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.91 | | | schematic | missed, out of reach |
-| SEL count against CODE, DWA window, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | met |
-| Common mode of S at the strobe from cycle 2 (`mod`, own row) | ≤ 90 mV | 7.1 | 11.1 | 9.0 | extracted | met |
-| Strobe window and held decisions (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | met |
-| DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | met |
-| DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 7.12 ns (slow), 0.36 ns (fast), 0 | | | logic, routed | met |
+- **A**: `signoff sim` runs of the chopped schematic at commit 36dcc37 (the first integrator as a schematic).
+- **B**: `signoff sim` runs of the `model` bench and of `mod`'s model comparison on the chopped schematic with the settled parameter decks, at commits ed6939f and 551c15e.
+- **C**: the clean-clone `.ci/run` of commit b1fcc7b, with the chopped first integrator drawn and extracted (capacitance only), as far as it had run when these figures were copied.
 
-In mismatch sample 1 at ff_1v9_105 the model bench stopped, because a comparator output of its quantizer deck sat between 20 % and 80 % of the supply at a read point (a decision left metastable by a bisection step near the threshold), so that item has no figure. The SNDR misses by 0.5 to 2.9 dB because OTA1's in-band noise, a `.noise` estimate with the amplifier held on, is 7.5e-10 V² at tt_1v8_27, more than the whole budget of (25.1 µV)² = 6.3e-10 V². The `model` budget puts about 95 % of it in the flicker of OTA1's NMOS mirror. A wider pair and mirror cut it to 4.9e-10 V² but still gave 85.2 dB at ff_1v9_105 and more than doubled the run time of `mod`, so it is recorded in `doc/attempts/sndr-1.md` and not drawn (review row M1). The supply rejection misses because the supply coefficient of the extracted first integrator depends on the signal and reaches 9.5e-3 in one mismatch sample (row M3). The model's DC code differs from the transistors' by 0.415 % FS at ff_1v9_105, because its input gain and its DAC gains come from two different benches (row M7). All three rows stand in `signoff/pending` with these figures.
+Rows of blocks that did not change (comparators, ladder, second integrator, DWA logic) keep the figures of the `.ci/run` of commit 5be9a15 (run **D**).
 
-That `.ci/run` ended in SIGNOFF FAIL for `nemsd`. Every row of the table was judged as shown, the planted faults `cmp_minimum_pair` and `dwa_wrap7` were caught, and `ci1_half` could catch nothing while no SNDR item is met, which `signoff/pending` lists. The failure was the bench's own: at 0 FS the noiseless model held code 4 for all 160 cycles, and `mod` averaged the model's codes with a check meant for a stuck transistor loop, so the run at 0 FS exited with an error and its rows (DC error at 0 FS, power, SEL count) had no value. Their transistor figures were printed before the error (0.072 % FS, 0.274 mW, 0 mismatches). Commit 6bfcce5 averages the model's codes without that check and adds a test of it. A `signoff sim` of `mod` at 0 FS and tt_1v8_27 on that commit then gave 0.072 % FS, 0.274 mW, no SEL mismatch and a model error of 0.072 % FS. The whole `.ci/run` was not repeated after it.
+| Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| SNDR at −3 dBFS, 1 kHz (`model`), without mismatch | ≥ 86 dB | 91.5 to 91.9 | 93.4 | 90.3 | model | B | met |
+| SNDR in mismatch samples (`model`) | ≥ 86 dB | sample 1: no figure | | sample 1: 90.4 | model | B | open |
+| Supply rejection, 10 mV at 1 kHz (`model`) | ≥ 60 dB | 96.7, sample 1: no figure | | sample 1: 64.9 | model | B | open |
+| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.018 | | 0.024 | model and schematic | B | met where run |
+| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.018, sample 1: 0.090 | | 0.024 | schematic | A, B | met where run |
+| Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00045 | 0.0239 | 0.0052 | extracted | C | met |
+| Settling at ss, 1.7 V, 105 °C (`settle`, own row) | ≤ 0.05 % | | 0.0090 | | schematic | A | met |
+| OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 88.5 | 65.3 and 87.2 | 74.8 and 88.8 | schematic core | C, A | met |
+| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.7 and 88.2 | 91.3 and 89.7 | 85.7 and 88.5 | schematic | C, D | met |
+| Chopper clock toggling once inside P1 (`clkgen`, own row) | 0 cycles | 0 | 0 | 0 | schematic | A | met |
+| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 4.93 | 5.50 | 4.55 | schematic | D | met |
+| OTA1 offset sigma, mean of both chopper states, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.22 | | | schematic | A | missed, out of reach |
+| DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | D | met |
+| DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 7.12 ns (slow), 0.36 ns (fast), 0 | | | logic, routed | D | met |
+
+The worst SNDR without mismatch is 90.3 dB at ff_1v9_105, where the model's budget (run B, in-band power against the 6.3e-10 V² of the nemsd specification) is:
+
+| Effect | In-band power (V²) | Share of the budget |
+|---|---|---|
+| kT/C of C1 | 1.95e-10 | 31.0 % |
+| OTA1 unchopped noise (`.noise` estimate) | 2.18e-11 | 3.5 % |
+| int1 input-charge curve | 7.45e-12 | 1.2 % |
+| OTA1 chopped noise (`.noise` estimate) | 6.93e-12 | 1.1 % |
+| supply coupling | 5.93e-12 | 0.9 % |
+| comparator thresholds | 2.12e-12 | 0.3 % |
+| all effects together | 2.41e-10 | 38.3 % |
+
+The chopper moved OTA1's in-band noise from 1.04e-9 V² to 2.1e-11 V² plus 7.4e-12 V² of chopped noise at ff_1v9_105 (`.noise` estimates). The `.noise` figure leaves out OTA1's wideband thermal noise folded by sampling, so these SNDR figures are likely optimistic by that term. In mismatch sample 1 at tt_1v8_27 the parameter bench stops, because the supply coefficient alternates with the chopper state there and two pairs of cycles at u = −0.75 V disagree by more than the bench accepts (review row N3). The SNDR and supply-rejection rows therefore stay in `signoff/pending` until a whole run gives every sample a figure. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
+
+In the chopped `mod` run of mismatch sample 1 at tt_1v8_27 (run A), OTA1's summing node alternated between +0.8 and −2.35 mV and x1's step between +4.8 and −6.8 mV, about 3.6 times the chopped offset, as review row K3 predicts. In that run CH missed its toggle in 7 of 160 cycles (review row K7).
 
 ## Design
 
