@@ -126,7 +126,7 @@ The picture is written by `make layout-png` (`layout/png.py`).
 | `dwa_flow` | 1 | 1.8 | 1.8 |
 | `loop1`, `loop2`, `int1_offset`, `dwa_sim` | 37 | 3 | 0.5 |
 
-Each run uses one thread, and the minutes are each run's wall time with up to eight running at once, read from the times of its files. The nominal `mod` runs now also measure the model's parameters (about 5 minutes). The `nemsd` configuration took 83 minutes in all (the spec check 62 minutes, the planted faults 21 minutes), so row R7 of the design review (15 minutes a `mod` run) is still not met and stays listed.
+Each run uses one thread, and the minutes are each run's wall time with up to eight running at once, read from the times of its files. These times are those of the unchopped design. Since then the planted Ci1 fault reruns one `model` run at tt_1v8_27 (own row sndr_typical) instead of twelve, and `settle` lets its tolerances set the time step (10 ns at most), which took one run from 22 to 10 minutes. The settled parameter benches take longer, 10 to 14 CPU minutes a run against 5 to 10, so a nominal `mod` run with its model comparison can take 30 to 45 minutes under load, and row R7 of the design review (15 minutes a `mod` run) is still not met. No whole `.ci/run` of the chopped design has been timed yet.
 
 ## Running it
 
