@@ -31,7 +31,12 @@ Rows of blocks that did not change (comparators, ladder, second integrator, DWA 
 | SNDR in mismatch samples (`model`) | ≥ 86 dB | sample 1: no figure | | sample 1: 90.4 | model | B | open |
 | Supply rejection, 10 mV at 1 kHz (`model`) | ≥ 60 dB | 96.7, sample 1: no figure | | sample 1: 64.9 | model | B | open |
 | Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.018 | | 0.024 | model and schematic | B | met where run |
-| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.018, sample 1: 0.090 | | 0.024 | schematic | A, B | met where run |
+| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.090 | 0.072 | 0.108 | extracted | C | met |
+| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.060 | | | extracted | C | met |
+| DC error at −0.7 FS with mismatch (`mod`, own row) | ≤ 0.5 %FS | sample 1: 0.090 | | | schematic | A | met where run |
+| Start-up (`mod`) | ≤ 32 cycles | 4 | 3 | 4 | extracted | C | met |
+| Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.272 | | | extracted | C | met |
+| SEL count against CODE, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | C | met |
 | Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00045 | 0.0239 | 0.0052 | extracted | C | met |
 | Settling at ss, 1.7 V, 105 °C (`settle`, own row) | ≤ 0.05 % | | 0.0090 | | schematic | A | met |
 | OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 88.5 | 65.3 and 87.2 | 74.8 and 88.8 | schematic core | C, A | met |
