@@ -27,10 +27,10 @@ Rows of blocks that did not change (comparators, ladder, second integrator, DWA 
 
 | Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at −3 dBFS, 1 kHz (`model`), without mismatch | ≥ 86 dB | 91.5 to 91.9 | 93.4 | 90.3 | model | B | met |
+| SNDR at −3 dBFS, 1 kHz (`model`), without mismatch | ≥ 86 dB | 91.5 to 91.9 | 93.4 | 90.3 | model, schematic parameters | B | met on the schematic, open on the extracted cell |
 | SNDR in mismatch samples (`model`) | ≥ 86 dB | sample 1: no figure | | sample 1: 90.4 | model | B | open |
 | Supply rejection, 10 mV at 1 kHz (`model`) | ≥ 60 dB | 96.7, sample 1: no figure | | sample 1: 64.9 | model | B | open |
-| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.018 | | 0.024 | model and schematic | B | met where run |
+| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.018 | | 0.024 | model and schematic | B | met on the schematic, open on the extracted cell |
 | DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.090 | 0.072 | 0.108 | extracted | C | met |
 | DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.060 | | | extracted | C | met |
 | DC error at −0.7 FS with mismatch (`mod`, own row) | ≤ 0.5 %FS | sample 1: 0.090 | | | schematic | A | met where run |
@@ -59,7 +59,7 @@ The worst SNDR without mismatch is 90.3 dB at ff_1v9_105, where the model's budg
 | comparator thresholds | 2.12e-12 | 0.3 % |
 | all effects together | 2.41e-10 | 38.3 % |
 
-The chopper moved OTA1's in-band noise from 1.04e-9 V² to 2.1e-11 V² plus 7.4e-12 V² of chopped noise at ff_1v9_105 (`.noise` estimates). The `.noise` figure leaves out OTA1's wideband thermal noise folded by sampling, so these SNDR figures are likely optimistic by that term. In mismatch sample 1 at tt_1v8_27 the parameter bench stops, because the supply coefficient alternates with the chopper state there and two pairs of cycles at u = −0.75 V disagree by more than the bench accepts (review row N3). The SNDR and supply-rejection rows therefore stay in `signoff/pending` until a whole run gives every sample a figure. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
+The chopper moved OTA1's in-band noise from 1.04e-9 V² to 2.1e-11 V² plus 7.4e-12 V² of chopped noise at ff_1v9_105 (`.noise` estimates). The `.noise` figure leaves out OTA1's wideband thermal noise folded by sampling, so these SNDR figures are likely optimistic by that term. In mismatch sample 1 at tt_1v8_27 the parameter bench stops, because the supply coefficient alternates with the chopper state there and two pairs of cycles at u = −0.75 V disagree by more than the bench accepts (review row N3). In the clean-clone run of commit b1fcc7b, with the first integrator drawn and extracted, OTA1's output common mode settled 17 to 25 mV above VCM in the int1 deck (samples 2 and 3 at tt_1v8_27), and the deck's 10 mV check stopped the parameter bench, so the model rows (SNDR, supply rejection, model agreement and the typical SNDR row of the planted Ci1 fault) are expected to have no value with the extracted cell. These rows therefore stay in `signoff/pending` until a whole run gives every sample a figure. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
 
 In the chopped `mod` run of mismatch sample 1 at tt_1v8_27 (run A), OTA1's summing node alternated between +0.8 and −2.35 mV and x1's step between +4.8 and −6.8 mV, about 3.6 times the chopped offset, as review row K3 predicts. In that run CH missed its toggle in 7 of 160 cycles (review row K7).
 

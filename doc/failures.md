@@ -128,4 +128,4 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Second-integrator common mode away from VCM.** OTA2's output common mode settles about 29 mV from VCM at ff_1v9_105 and in sample 1 at tt_1v8_27, and the P1A edge kicks it by 30 to 70 mV in the last nanosecond of P1. The int2 deck reads it 5 ns before the phase ends and holds it within 10 mV of its own settled level. OTA2 itself was not changed.
 
-**Extracted first integrator outside the common-mode check.** On the drawn and extracted first integrator OTA1's output common mode settles 17 to 25 mV above VCM in the settled cycles of the int1 deck (mismatch samples 2 and 3 at tt_1v8_27), where the schematic holds it within about 10 mV. The deck's 10 mV check then stops the parameter bench, so the model rows have no value with the extracted cell. Not mended yet: the wiring capacitance at the CMFB capacitors is the likely cause, as the extracted cell already sat further from VCM at P2D rise than the schematic.
+**Extracted first integrator outside the common-mode check.** On the drawn and extracted first integrator OTA1's output common mode settles 17 to 25 mV above VCM in the settled cycles of the int1 deck (mismatch samples 2 and 3 at tt_1v8_27), where the schematic holds it within about 10 mV. The deck's 10 mV check then stops the parameter bench, so the model rows have no value with the extracted cell. Not mended yet, and the cause has not been found. The extracted cell already sat further from VCM at P2D rise than the schematic in earlier runs.
