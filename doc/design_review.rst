@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1, row K7 from its first runs, and rows N1 to N7 from a reading of the first clean-clone run with the model.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1, row K7 from its first runs, and rows N1 to N8 from a reading of the first clean-clone run with the model.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - Medium
      - None yet. A kit latch open only in P2A between the inverter and D cut the coarse-step misses from 15 to 2 in 101 cycles and was not carried further. ``settle`` and ``clkgen`` check CH in every cycle, and the int1 deck of the parameter bench drives CH itself. ``mod`` does not yet check CH.
      - ``clkgen`` chopper_misses (own row chopper_timing) at every corner and crossing; ``settle`` stops on a CH difference
+   * - N8
+     - With the drawn and extracted first integrator OTA1's output common mode settles 17 to 25 mV above VCM in the settled cycles of the int1 deck (samples 2 and 3 at tt_1v8_27 in the clean-clone run of commit b1fcc7b), and the deck's 10 mV check stops the parameter bench, so the model rows get no value with the extracted cell.
+     - High
+     - None yet. The cause has not been found. The model rows and the Ci1 fault stay in signoff/pending.
+     - ``model`` and ``mod``'s model comparison at every corner and sample
