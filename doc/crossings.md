@@ -35,4 +35,4 @@ The `clkgen`, `loop1` and `settle` columns come from runs on the cells of commit
 
 The `cmp_hold`, `offset` and `loop2` columns come from earlier runs and were not repeated. The clock generator now also drives CH and CHB and clocks their flop from its delayed P1 phase, which adds a little load to that phase and moved the STROBE rise at `tt_1v8_27` from 0.701 ns to 0.709 ns after P1A fall. OTA1 idles in `loop2`, so its chopper does not enter that loop. The `offset` means are those of this bench, in which one comparator kicks S while the taps are decoupled for eight, and only the sigma is judged.
 
-The first integrator was run as a schematic here. Its drawn and extracted netlist is judged at the locked corners in `signoff/nemsd_int1.toml`, and the drawn cell does not yet hold the chopper.
+The first integrator was run as a schematic here. Its drawn and extracted netlist, with the chopper, is judged at the locked corners in `signoff/nemsd_int1.toml`.
