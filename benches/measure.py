@@ -163,6 +163,18 @@ def dac_code_mismatches(sel_levels, codes, high):
     return int(np.count_nonzero(np.count_nonzero(selected, axis=0) != np.asarray(codes)))
 
 
+def chopper_misses(ch_levels, chb_levels, high):
+    """Cycles whose chopper state is undecided, whose CH and CHB agree, or that repeat the state before."""
+    ch, chb = np.asarray(ch_levels, dtype=float), np.asarray(chb_levels, dtype=float)
+    if ch.ndim != 1 or ch.shape != chb.shape or ch.size < 2 or not np.all(np.isfinite(ch)) or not np.all(np.isfinite(chb)):
+        raise MeasureError("the chopper check needs CH and CHB levels of two or more cycles")
+    undecided = (np.abs(ch - high / 2) < 0.3 * high) | (np.abs(chb - high / 2) < 0.3 * high)
+    state = ch > high / 2
+    agree = state == (chb > high / 2)
+    repeat = np.concatenate([[False], state[1:] == state[:-1]])
+    return int(np.count_nonzero(undecided | agree | repeat))
+
+
 def dwa_sequence_errors(sel_levels, codes, high, units=8):
     """Cycles whose selected units are not the DWA window that the earlier codes give.
 

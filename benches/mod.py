@@ -32,8 +32,9 @@ SEL_NODES = tuple(f"v(xdut.sel{bit})" for bit in range(8))
 TAP_NODES = tuple(f"v(xdut.xquant.t{tap})" for tap in range(8))
 WAVES = [*(f"v({node})" for node in SUPPLY_NODES), *(f"i(v{name})" for name in SUPPLIES), *(f"v({bit})" for bit in CODE_BITS),
          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.p1a)", "v(xdut.p2a)", "v(xdut.p2d)", "v(xdut.strobe)",
-         *SEL_NODES, "v(xdut.sp)", "v(xdut.sn)", *TAP_NODES, "v(xdut.xint1.sump)", "v(xdut.xint1.sumn)"]
+         *SEL_NODES, "v(xdut.sp)", "v(xdut.sn)", *TAP_NODES, "v(xdut.xint1.sump)", "v(xdut.xint1.sumn)", "v(xdut.ch)", "v(xdut.chb)"]
 STEP = 0.25
+MODEL_INPUT = -0.7
 DAC_DELAY = 2e-9
 REISSUE_FILE = "dwa_reissue.txt"
 COSIM = "build/rtl/nemsd_dwa_cosim.vvp"
@@ -190,6 +191,10 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     mismatches = measure.dac_code_mismatches(sel_levels, codes, vddd)
     sequence = measure.dwa_sequence_errors(sel_levels[:, held:], codes[held:], vddd)
 
+    # Read the chopper state at each DAC enable, which must alternate after reset
+    chopper = at("v(xdut.ch)", dac_instants)
+    chopper_misses = measure.chopper_misses(chopper[held:], at("v(xdut.chb)", dac_instants)[held:], vdd)
+
     # Read S and the thresholds at each strobe
     s_plus, s_minus = at("v(xdut.sp)", strobes), at("v(xdut.sn)", strobes)
     thresholds = measure.quantizer_thresholds(np.array([at(node, strobes) for node in TAP_NODES]))
@@ -205,10 +210,10 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     recovery = measure.recovery_cycles(x1[held:], STEP)
 
     # Print every cycle so that a run can be read before its figures are trusted
-    print("mod: cycle code dac_count quantizer s_diff_mv s_cm_mv x1_mv")
+    print("mod: cycle code dac_count quantizer s_diff_mv s_cm_mv x1_mv ch")
     for n in range(cycles):
         print(f"mod: {n:5d} {codes[n]:4d} {dac_counts[n]:9d} {expected[n]:9d} {1e3 * (s_plus[n] - s_minus[n]):9.2f}"
-              f" {1e3 * ((s_plus[n] + s_minus[n]) / 2 - vcm):7.2f} {1e3 * x1[n]:7.2f}")
+              f" {1e3 * ((s_plus[n] + s_minus[n]) / 2 - vcm):7.2f} {1e3 * x1[n]:7.2f} {int(chopper[n] > vdd / 2):2d}")
     print("mod: codes " + " ".join(map(str, codes)))
 
     # Average the code after reset and start-up, and compare it with the input
@@ -242,6 +247,7 @@ def figures(corner, vin_fs, folder, start, reset=0.25):
     print(f"startup_cycles = {startup if not math.isnan(startup) else 'nan'}")
     print(f"dac_code_mismatches = {mismatches}")
     print(f"dwa_sequence_errors = {sequence}")
+    print(f"chopper_misses = {chopper_misses}")
     print(f"reissued_bits = {reissued}")
     print(f"cosim_time_reversals = {reversals}")
     print(f"quantizer_misses = {misses}")
@@ -291,16 +297,22 @@ def main():
     start = run(corner, vin_fs, folder, reset)
     try:
         mean = figures(corner, vin_fs, folder, start, reset)
+    except measure.MeasureError as error:
+        sys.exit(f"mod: {error}")
 
-        # Compare with the model in the nominal runs only
-        # The model-agreement row has no mismatch samples, and the comparison would add about five
-        # CPU minutes to each sample, already the longest runs of the bench.
+    # A failed comparison leaves model_error_pct out and keeps the transistor figures above
+    try:
+        # Compare with the model at the model-agreement input of the nominal runs only
+        # That row has no mismatch samples and no other input, and each comparison measures a whole
+        # parameter set, a few CPU minutes that the other runs need not repeat.
         if os.environ.get("SIGNOFF_SEED"):
             print("mod: mismatch sample, so the model comparison is left to the nominal runs")
+        elif abs(vin_fs - MODEL_INPUT) > 1e-9:
+            print(f"mod: input {vin_fs:g} FS, so the model comparison is left to the runs at {MODEL_INPUT:g} FS")
         else:
             model_error(corner, vin_fs, folder, mean)
     except measure.MeasureError as error:
-        sys.exit(f"mod: {error}")
+        print(f"mod: no model comparison: {error}")
 
 
 if __name__ == "__main__":

@@ -124,8 +124,22 @@ class Schematic:
 
 def mos_layout(device):
     w, l = device["params"]["w"], device["params"]["l"]
+    if "finger_w" in device:
+        return device["finger_w"], snap(l), device["fingers"]
     fingers = max(1, math.ceil(w / FINGER_MAX - 1e-9))
     return snap(w / fingers), snap(l), fingers
+
+
+def common_fingers(group):
+    """Give devices of one current ratio the same finger width, as the models bin by width."""
+    unit = min(d["params"]["w"] for d in group)
+    counts = [d["params"]["w"] / unit for d in group]
+    if any(abs(c - round(c)) > 1e-3 for c in counts):
+        raise RuntimeError(f"{', '.join(d['name'] for d in group)} are not whole multiples of one unit")
+    per_unit = max(1, math.ceil(unit / FINGER_MAX - 1e-9))
+    finger_w = snap(unit / per_unit)
+    for device, count in zip(group, counts):
+        device["finger_w"], device["fingers"] = finger_w, per_unit * round(count)
 
 
 def magic_cell_name(model, w, l, fingers):
@@ -468,8 +482,11 @@ def draw_mim(drawing, pins, mim, caps, y_base):
 # Channel
 
 # The summing nodes and C1 top plates take the top tracks, each between VSS shields, so
-# that no gate drive or DAC line runs beside them. None marks a shield.
-SHIELDED = [None, "xcore/topp", None, "sump", None, "sumn", None, "xcore/topn", None]
+# that no gate drive or DAC line runs beside them. The CMFB gate runs between the two outputs,
+# so it senses both alike, and the output source drains, which swing about 0.8 V as OTA1 wakes,
+# are shielded from the CMFB sampling capacitors and the bias lines. None marks a shield.
+SHIELDED = [None, "xcore/topp", None, "sump", None, "sumn", None, "xcore/topn", None, "OUTP", "cmfb", "OUTN", None,
+            "xcore/xota/ua", None, "xcore/xota/ub", None]
 
 
 def assign_tracks(pins):
@@ -553,6 +570,12 @@ def build(args):
     ports, devices = schematic.flatten("nemsd_int1")
     by_name = {d["name"]: d for d in devices}
     mos = [d for d in devices if "fet" in d["model"]]
+
+    # current sources and cascodes in whole fingers of one width
+    ota = "xcore/xota/"
+    common_fingers([by_name[ota + n] for n in ("xmtail", "xmfixp", "xmfixn", "xmcmp", "xmcmn")])
+    common_fingers([by_name[ota + n] for n in ("xmcasda", "xmcasdb", "xmcasp", "xmcasn")])
+    common_fingers([by_name[ota + n] for n in ("xmdioa", "xmdiob", "xmsinkp", "xmsinkn")])
     caps = [d for d in devices if d["model"].endswith("cap_mim_m3_1")]
     stds = [d for d in devices if d["model"].startswith("sky130_fd_sc_hd__")]
     print(f"layout: {len(mos)} transistors, {len(caps)} MIM units, {len(stds)} standard cells")
@@ -619,7 +642,6 @@ def build(args):
         place("xcore/" + name)
 
     # OTA1 pMOS, input pair interdigitated ABBA between dummies
-    ota = "xcore/xota/"
     for name in ("xmtail", "xmtailsw"):
         place(ota + name)
     inp, inn = by_name[ota + "xminp"], by_name[ota + "xminn"]

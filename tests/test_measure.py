@@ -382,3 +382,28 @@ def test_dwa_sequence_refuses_bad_input():
         measure.dwa_sequence_errors(np.full((8, 1), 0.9), np.array([0]), 1.8)
     with pytest.raises(measure.MeasureError):
         measure.dwa_sequence_errors(np.zeros((8, 1)), np.array([9]), 1.8)
+
+
+# Chopper state in the modulator
+
+def test_chopper_misses_none_when_ch_alternates():
+    ch = np.array([1.8, 0.0, 1.8, 0.0, 1.8])
+    assert measure.chopper_misses(ch, 1.8 - ch, 1.8) == 0
+
+
+@pytest.mark.parametrize("ch", [[1.8, 0.0, 0.0, 1.8], [0.0, 1.8, 1.8, 0.0]])
+def test_chopper_misses_counts_a_repeated_state_in_either_level(ch):
+    ch = np.array(ch)
+    assert measure.chopper_misses(ch, 1.8 - ch, 1.8) == 1
+
+
+def test_chopper_misses_counts_agreeing_and_undecided_levels():
+    ch = np.array([1.8, 0.0, 1.8, 0.0, 1.8])
+    chb = np.array([0.0, 1.8, 1.8, 0.9, 0.0])
+    assert measure.chopper_misses(ch, chb, 1.8) == 2
+
+
+@pytest.mark.parametrize("ch, chb", [([1.8, 0.0], [0.0]), ([1.8], [0.0]), ([1.8, np.nan], [0.0, 1.8])])
+def test_chopper_misses_refuses_short_or_garbled_levels(ch, chb):
+    with pytest.raises(measure.MeasureError):
+        measure.chopper_misses(np.array(ch), np.array(chb), 1.8)
