@@ -35,6 +35,17 @@ XNA Y A X VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends nemsd_clkgen_nand2
 
+* Three-input NAND
+* NMOS tripled for the series stack
+.subckt nemsd_clkgen_nand3 A B C Y VDDA VSS wn=1.26 wp=0.84
+XPA Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC Y C VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XNA Y A X1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB X1 B X2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends nemsd_clkgen_nand3
+
 * OR-AND-invert, Y = not((A1 or A2) and B)
 * The A1-A2 pull-up stack matches nemsd_clkgen_nor2, so P2D falls with P2.
 * NMOS doubled for the series stack
@@ -141,9 +152,34 @@ XR4 CLRB RESET RESETB VDDA VSS nemsd_clkgen_nand2
 XDS RESET STROBE VDDA VSS nemsd_clkgen_strobe
 
 * Toggle the chopper clock
-* The flop is clocked by D1, the internal P1 phase delayed by the gap, so CH changes about 5 ns
-* after P1 rises. OTA1 is off then, and the edge never races the driven P1 line at P1 rise.
-XCHF D1 CHD RST_N VSS VSS VDDA VDDA CHQ sky130_fd_sc_hd__dfrtp_1
+* Two static NAND latches pass the state around the loop with enables that never overlap. The
+* first holds the next state NX and is open while P2D is high, the second holds CHQ and is open
+* while D1 is high, so CH changes about 5 ns after P1 rises, while OTA1 is off, and never races
+* the driven P1 line. Each latch's input is steady for as long as it is open, so no edge has a
+* setup or hold time to meet. A kit flop clocked by D1 with its inverted output fed back to D
+* toggled twice in some cycles at reltol 1e-3 with a 10 ns maximum step, because one time step
+* spanned its internal clock skew and the new D ran through both halves. Its clocked keepers and
+* their floating series nodes also let a time step flip the held state with no input moving.
+* The gap between the enables is the non-overlap gap plus the D1 delay, about 10 ns at tt.
+
+* Buffer the enables
+* a minimum inverter keeps the load on D1 and H2D that of one gate input
+XCHK1 D1 CKN1 VDDA VSS nemsd_clkgen_inv
+XCHK2 CKN1 CHK VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+XWIN H2D WIN VDDA VSS nemsd_clkgen_inv
+
+* Latch the next state while P2D is high
+XNS CHD WIN NSB VDDA VSS nemsd_clkgen_nand2
+XNR CHQ WIN NRB VDDA VSS nemsd_clkgen_nand2
+XNQ NSB NXB NX VDDA VSS nemsd_clkgen_nand2
+XNQB NRB NX NXB VDDA VSS nemsd_clkgen_nand2
+
+* Latch CHQ while D1 is high
+* RST_N blocks the set side and forces the reset side, so CH is low from power-up.
+XCS NX CHK RST_N CSB VDDA VSS nemsd_clkgen_nand3
+XCR NXB CHK CRB VDDA VSS nemsd_clkgen_nand2
+XCQ CSB CHQB CHQ VDDA VSS nemsd_clkgen_nand2
+XCQB CRB CHQ RST_N CHQB VDDA VSS nemsd_clkgen_nand3
 XCHI CHQ CHD VDDA VSS nemsd_clkgen_inv
 
 * Drive CH and CHB
