@@ -35,16 +35,36 @@ XNA Y A X VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends nemsd_clkgen_nand2
 
-* Three-input NAND
-* NMOS tripled for the series stack
-.subckt nemsd_clkgen_nand3 A B C Y VDDA VSS wn=1.26 wp=0.84
-XPA Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPB Y B VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPC Y C VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XNA Y A X1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNB X1 B X2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNC X2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends nemsd_clkgen_nand3
+* Tristate inverter, driving Y only while EN is high
+* Stacks doubled, so 0.1 pF of storage turns in about 1 ns at ss cold.
+.subckt nemsd_clkgen_tinv A EN ENB Y VDDA VSS wn=1.68 wp=3.36
+XPA X A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPE Y ENB X VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XNE Y EN Z VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNA Z A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends nemsd_clkgen_tinv
+
+* Tristate inverter held high while RST_N is low
+* NMOS tripled for the series stack with the reset device
+.subckt nemsd_clkgen_tinvr A EN ENB RST_N Y VDDA VSS wn=2.52 wp=3.36
+XPA X A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPE Y ENB X VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XNE Y EN Z1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNA Z1 A Z2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNR Z2 RST_N VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* pulls Y high through reset against nothing, since the NMOS stack is then open
+XPR Y RST_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends nemsd_clkgen_tinvr
+
+* Weak keeper, inverting
+* Minimum input devices keep the load on A small. The 8 um devices in series limit the current to
+* a few uA, so the keeper alone cannot turn its 0.1 pF node within a 10 ns time step.
+.subckt nemsd_clkgen_keeper A Y VDDA VSS
+XPA X A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL Y VSS X VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNL Y VDDA Z VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA Z A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends nemsd_clkgen_keeper
 
 * OR-AND-invert, Y = not((A1 or A2) and B)
 * The A1-A2 pull-up stack matches nemsd_clkgen_nor2, so P2D falls with P2.
@@ -152,15 +172,16 @@ XR4 CLRB RESET RESETB VDDA VSS nemsd_clkgen_nand2
 XDS RESET STROBE VDDA VSS nemsd_clkgen_strobe
 
 * Toggle the chopper clock
-* Two static NAND latches pass the state around the loop with enables that never overlap. The
-* first holds the next state NX and is open while P2D is high, the second holds CHQ and is open
-* while D1 is high, so CH changes about 5 ns after P1 rises, while OTA1 is off, and never races
-* the driven P1 line. Each latch's input is steady for as long as it is open, so no edge has a
-* setup or hold time to meet. A kit flop clocked by D1 with its inverted output fed back to D
-* toggled twice in some cycles at reltol 1e-3 with a 10 ns maximum step, because one time step
-* spanned its internal clock skew and the new D ran through both halves. Its clocked keepers and
-* their floating series nodes also let a time step flip the held state with no input moving.
-* The gap between the enables is the non-overlap gap plus the D1 delay, about 10 ns at tt.
+* Two latches pass the state around the loop with enables that never overlap. The first holds
+* the next state NX and is open while P2D is high, the second holds CHQ and is open while D1 is
+* high, so CH changes about 5 ns after P1 rises, while OTA1 is off, and never races the driven
+* P1 line. Each latch's input is steady for as long as it is open, so no edge has a setup or
+* hold time to meet. The gap between the enables is the non-overlap gap plus the D1 delay,
+* about 10 ns at tt.
+* Each latch stores on 0.1 pF held by a keeper of a few uA, so a held state cannot turn within
+* one time step. A kit flop with its inverted output fed back to D, and then static NAND latches,
+* changed state with no input moving in time steps of a few ns at reltol 1e-3 and a 10 ns
+* maximum step (12 and 3 of 160 cycles at tt_1v8_27), and held it with their strong feedback.
 
 * Buffer the enables
 * a minimum inverter keeps the load on D1 and H2D that of one gate input
@@ -169,17 +190,17 @@ XCHK2 CKN1 CHK VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
 XWIN H2D WIN VDDA VSS nemsd_clkgen_inv
 
 * Latch the next state while P2D is high
-XNS CHD WIN NSB VDDA VSS nemsd_clkgen_nand2
-XNR CHQ WIN NRB VDDA VSS nemsd_clkgen_nand2
-XNQ NSB NXB NX VDDA VSS nemsd_clkgen_nand2
-XNQB NRB NX NXB VDDA VSS nemsd_clkgen_nand2
+XNT CHQ WIN H2D NX VDDA VSS nemsd_clkgen_tinv
+XNI NX NXB VDDA VSS nemsd_clkgen_inv
+XNK NXB NX VDDA VSS nemsd_clkgen_keeper
+XNC NX VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Latch CHQ while D1 is high
-* RST_N blocks the set side and forces the reset side, so CH is low from power-up.
-XCS NX CHK RST_N CSB VDDA VSS nemsd_clkgen_nand3
-XCR NXB CHK CRB VDDA VSS nemsd_clkgen_nand2
-XCQ CSB CHQB CHQ VDDA VSS nemsd_clkgen_nand2
-XCQB CRB CHQ RST_N CHQB VDDA VSS nemsd_clkgen_nand3
+* RST_N holds QB high, so CH is low from power-up.
+XCT NX CHK CKN1 RST_N QB VDDA VSS nemsd_clkgen_tinvr
+XCI QB CHQ VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
+XCK CHQ QB VDDA VSS nemsd_clkgen_keeper
+XCC QB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCHI CHQ CHD VDDA VSS nemsd_clkgen_inv
 
 * Drive CH and CHB
