@@ -34,6 +34,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Offset search lost fault samples.** A first search stage of ±160 mV left 7 of 30 samples of the minimum-size comparator without a figure, which the row reports as not measured. The second-integrator inputs of the bench now carry y = 0.875 V during P1, so the search reaches ±450 mV at S with the inputs inside the supply.
 
+**Offset bench mean of about −81 mV (open).** The `offset` bench gave means of −82.4, −81.6 and −84.6 mV over 30 samples at the three corners, while the quantizer in the loop puts the outer thresholds within about 20 mV of their taps. In the nominal run at tt_1v8_27 the tap difference read 0.1 ns before the strobe was 252.3 mV and S flipped at 171.8 mV. At the strobe the taps fell 73 mV in common mode against 18 mV for S, so the reference pair decided at less overdrive than the signal pair. Changed one at a time, the bench's own differences from the loop moved the nominal offset little: the whole `nemsd_quant` on S in place of one comparator and 95 fF gave −80.9 mV, x2 driven through 10 kΩ in place of 100 Ω gave −72.9 mV, and the real clock (390.625 ns, strobe 185 ns and reset 220 ns after P1 rise) gave −83.1 mV, against −80.5 mV for the bench as it is. Only in the loop do eight comparators kick S while x2 follows the kick through Cf2, so the bench likely needs both together, and the whole quantizer took 138 s of CPU a sample against about 15 s today. Not mended yet.
+
 ## Clock generator
 
 **Strobe 0.1 ns after P1A fall.** The first clear of the comparator-reset latch used a single inverter of the early P1 signal, so STROBE rose only 0.1 ns after P1A fell at tt_1v8_27. A chain of three inverters with a 2 µm channel in the middle now puts it 0.49 to 1.00 ns after P1A fall over every corner and crossing.
