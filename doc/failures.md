@@ -34,6 +34,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Offset search lost fault samples.** A first search stage of ±160 mV left 7 of 30 samples of the minimum-size comparator without a figure, which the row reports as not measured. The second-integrator inputs of the bench now carry y = 0.875 V during P1, so the search reaches ±450 mV at S with the inputs inside the supply.
 
+**Offset bench mean of about −81 mV (open).** The `offset` bench gave means of −82.4, −81.6 and −84.6 mV over 30 samples at the three corners, while the quantizer in the loop puts the outer thresholds within about 20 mV of their taps. In the nominal run at tt_1v8_27 the tap difference read 0.1 ns before the strobe was 252.3 mV and S flipped at 171.8 mV. At the strobe the taps fell 73 mV in common mode against 18 mV for S, so the reference pair decided at less overdrive than the signal pair. Changed one at a time, the bench's own differences from the loop moved the nominal offset little: the whole `nemsd_quant` on S in place of one comparator and 95 fF gave −80.9 mV, x2 driven through 10 kΩ in place of 100 Ω gave −72.9 mV, and the real clock (390.625 ns, strobe 185 ns and reset 220 ns after P1 rise) gave −83.1 mV, against −80.5 mV for the bench as it is. Only in the loop do eight comparators kick S while x2 follows the kick through Cf2, so the bench likely needs both together, and the whole quantizer took 138 s of CPU a sample against about 15 s today. Not mended yet.
+
 ## Clock generator
 
 **Strobe 0.1 ns after P1A fall.** The first clear of the comparator-reset latch used a single inverter of the early P1 signal, so STROBE rose only 0.1 ns after P1A fell at tt_1v8_27. A chain of three inverters with a 2 µm channel in the middle now puts it 0.49 to 1.00 ns after P1A fall over every corner and crossing.
@@ -110,7 +112,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Output loads that did not fit the MIM array.** The first output loads were 8 µm by 8 µm, a size that the array does not hold, and the layout script stopped on an unplaced capacitor. They are now 7.76 µm units at the end of the array row, which changes the load by 5 % and left the margin at 61.2°.
 
-**Chopper flop missing toggles at coarse time steps.** The flop that makes CH feeds its inverted output back to D. CH missed its toggle in 7 of 160 cycles of `mod` in mismatch sample 1 at tt_1v8_27, which showed as a lost beat in the alternation of x1's step. With the tolerances of `mod` (reltol 1e-3 and a 10 ns maximum step) the clock generator alone missed 15 toggles in 101 cycles, and in a parameter deck at reltol 1e-4 CH held its state for two cycles twice in 94. The clock and the fed-back D can change within one time step there. `clkgen` with its 0.5 ns maximum step shows no miss at any corner or crossing. Not mended yet (review row K7): `settle` and `clkgen` check CH in every cycle, and the first-integrator deck of the parameter bench drives CH from its own sources.
+**Chopper flop missing toggles at coarse time steps.** The kit flop that made CH fed its inverted output back to D. CH missed its toggle in 7 of 160 cycles of `mod` in mismatch sample 1 at tt_1v8_27, which showed as a lost beat in the alternation of x1's step. In the clock generator alone at reltol 1e-3 with a 10 ns maximum step, CH changed twice in 12 of 160 cycles at tt_1v8_27 and in 2 at ss_1v7_m40 and ff_1v9_105. Read node by node, most failing cycles had the second change at the falling clock edge. A single time step of about 1 ns spanned the flop's internal clock skew, its master took the new D while the slave was still open, and the new state ran through to Q. A few failed at the rising edge, where Q and the fed-back D changed inside one step. A latch open only while P2D is high, so that D held steady from 25 ns after the falling edge through the next rising edge, cut the count to 7, 2 and 0. The rest were a held slave that changed state with no input moving, 25 to 40 ns after any clock edge. Static NAND latches with non-overlapping enables did the same in 3 cycles at tt_1v8_27, each one step before an enable edge. With Gear integration the flop and latch showed none, so the flips come from trapezoidal steps that are long against the cells' own time constants, and a latch with strong feedback then keeps the wrong state. CH now comes from two latches with non-overlapping enables (the next state while P2D is high, CHQ while D1 is high), each storing on 0.1 pF held by a keeper of a few µA, so no held state can turn within one 10 ns step. Over 160 cycles at reltol 1e-3 and a 10 ns maximum step it missed none at tt_1v8_27.
 
 **Kit flop missing from the first-integrator configuration.** The chopper flop is a kit cell, and signoff writes out kit cells only for the cells that a configuration lists, so every `settle` run of `signoff/nemsd_int1.toml` stopped on an unknown subcircuit. That configuration now reads the kit's cell netlists from the PDK.
 
