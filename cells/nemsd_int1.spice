@@ -13,7 +13,7 @@ XN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 XP A ENB B VDDA sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends nemsd_int1_tg
 
-* OTA1 unit currents are 7 uA from VBP1: tail 8 units, each output 6 fixed and 2 under CMFB.
+* OTA1 unit currents are 7 uA from VBP1: tail 8 units, each output 4 fixed and 4 under CMFB.
 * Current-mirror OTA with series power switches, OUTP = A*(INP - INN)
 .subckt nemsd_int1_ota VDDA VSS INP INN OUTP OUTN VBP CMFB VCM ON ONB CH CHB
 
@@ -61,12 +61,14 @@ XMcob kb CHB fb VSS sky130_fd_pr__nfet_01v8 w={int1_cho_w} l=0.15 ad={int1_cho_w
 XMcoxa ka CH fb VSS sky130_fd_pr__nfet_01v8 w={int1_cho_w} l=0.15 ad={int1_cho_w*0.29} as={int1_cho_w*0.29} pd={2*(int1_cho_w+0.29)} ps={2*(int1_cho_w+0.29)}
 XMcoxb kb CH fa VSS sky130_fd_pr__nfet_01v8 w={int1_cho_w} l=0.15 ad={int1_cho_w*0.29} as={int1_cho_w*0.29} pd={2*(int1_cho_w+0.29)} ps={2*(int1_cho_w+0.29)}
 
-* source the output current, part fixed and part under common-mode control
-XMfixp ua VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w={6*int1_src_w} l={int1_src_l} ad={6*int1_src_w*0.29} as={6*int1_src_w*0.29} pd={2*(6*int1_src_w+0.29)} ps={2*(6*int1_src_w+0.29)}
-XMcmp ua CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w={2*int1_src_w} l={int1_src_l} ad={2*int1_src_w*0.29} as={2*int1_src_w*0.29} pd={2*(2*int1_src_w+0.29)} ps={2*(2*int1_src_w+0.29)}
+* source the output current, half fixed and half under common-mode control
+* The output common mode moves by the sink mismatch over the CMFB devices' gm, and with a quarter
+* of the current under control one sample of the drawn cell sat 12 mV from VCM.
+XMfixp ua VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w={4*int1_src_w} l={int1_src_l} ad={4*int1_src_w*0.29} as={4*int1_src_w*0.29} pd={2*(4*int1_src_w+0.29)} ps={2*(4*int1_src_w+0.29)}
+XMcmp ua CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w={4*int1_src_w} l={int1_src_l} ad={4*int1_src_w*0.29} as={4*int1_src_w*0.29} pd={2*(4*int1_src_w+0.29)} ps={2*(4*int1_src_w+0.29)}
 XMswup OUTP ONB ua VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMfixn ub VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w={6*int1_src_w} l={int1_src_l} ad={6*int1_src_w*0.29} as={6*int1_src_w*0.29} pd={2*(6*int1_src_w+0.29)} ps={2*(6*int1_src_w+0.29)}
-XMcmn ub CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w={2*int1_src_w} l={int1_src_l} ad={2*int1_src_w*0.29} as={2*int1_src_w*0.29} pd={2*(2*int1_src_w+0.29)} ps={2*(2*int1_src_w+0.29)}
+XMfixn ub VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w={4*int1_src_w} l={int1_src_l} ad={4*int1_src_w*0.29} as={4*int1_src_w*0.29} pd={2*(4*int1_src_w+0.29)} ps={2*(4*int1_src_w+0.29)}
+XMcmn ub CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w={4*int1_src_w} l={int1_src_l} ad={4*int1_src_w*0.29} as={4*int1_src_w*0.29} pd={2*(4*int1_src_w+0.29)} ps={2*(4*int1_src_w+0.29)}
 XMswun OUTN ONB ub VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends nemsd_int1_ota
 
