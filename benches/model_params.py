@@ -40,6 +40,8 @@ INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
 INPUT_REPEAT = 4
 INPUT_AGREE = 50e-6
 INT1_RELTOL = 1e-3
+# Keep the first-integrator step at 2 ns. With 10 ns the supply coefficient at u = -0.75 V went from
+# -1.2e-4 to -1.9e-3 at tt_1v8_27, while both runs passed their chopper-pair checks.
 INT1_MAXSTEP = "2n"
 INT2_RELTOL = 1e-3
 INT2_MAXSTEP = "2n"
