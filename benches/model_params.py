@@ -44,6 +44,7 @@ INT1_RELTOL = 1e-3
 # -1.2e-4 to -1.9e-3 at tt_1v8_27, while both runs passed their chopper-pair checks.
 INT1_MAXSTEP = "2n"
 INT2_RELTOL = 1e-3
+# With 6 ns int2.gain went from 0.9538 to 0.9517 and its settling error changed sign.
 INT2_MAXSTEP = "2n"
 SLEW_WINDOW = 2e-9
 
@@ -108,6 +109,7 @@ GATE_PHASE_DEG = (80.0, 100.0)
 QUANT_WARMUP = 8
 QUANT_P2 = 0.5
 QUANT_RELTOL = 1e-3
+# With 6 ns the middle comparators no longer resolved at zero input.
 QUANT_MAXSTEP = "2n"
 QUANT_READ = 1e-9
 QUANT_DRIFT = 4
