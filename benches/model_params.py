@@ -103,9 +103,9 @@ GATE_PHASE_DEG = (80.0, 100.0)
 # Only the S reset and the comparator reset work in P2 there, so P2 is halved to save time. The
 # warm-up lets the common-mode loops of OTA2 settle, which move the outer thresholds by up to 50 mV.
 # Each threshold is bisected inside QUANT_WIDTH around its ideal level, the comparators taking turns
-# one a cycle. Five rounds leave brackets of 15 mV, against 25 mV of the staircase used before, and
-# moving every threshold of tests/cases/noisy.json by 25 mV either way changed its SNDR by less than
-# 0.01 dB. The width is not a power of two, so no two comparators are ever tested at the same input.
+# one a cycle. Five rounds leave brackets of 15 mV. Moving every threshold of tests/cases/noisy.json
+# up or down by 25 mV at random (two draws) changed its SNDR by less than 0.01 dB. The width is not a
+# power of two, so no two comparators are ever tested at the same input.
 QUANT_WARMUP = 8
 QUANT_P2 = 0.5
 QUANT_RELTOL = 1e-3
