@@ -34,7 +34,9 @@ STRETCH = 2
 FULL_SCALE_ROLES = ("lead", "fill-", "fill+", "fast-", "fast+", "slow-", "slow+", "return")
 RESET_CYCLES = 2
 CH_DELAY = 5e-9
-SETTLE_CYCLES = 5
+# The CMFB preset leaves OTA1's common mode about 0.13 V high at its first wake, and it closes by
+# about half a cycle, so at ss_1v7_m40 it is still 10.5 mV off after five cycles. Eight suffice.
+SETTLE_CYCLES = 8
 INPUTS_V = (-0.75, -0.5, 0.0, 0.5, 0.75)
 INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
 INPUT_REPEAT = 4
