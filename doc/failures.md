@@ -130,4 +130,4 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Second-integrator common mode away from VCM.** OTA2's output common mode settles about 29 mV from VCM at ff_1v9_105 and in sample 1 at tt_1v8_27, and the P1A edge kicks it by 30 to 70 mV in the last nanosecond of P1. The int2 deck reads it 5 ns before the phase ends and holds it within 10 mV of its own settled level. OTA2 itself was not changed.
 
-**Extracted first integrator outside the common-mode check.** On the drawn and extracted first integrator OTA1's output common mode settles 17 to 25 mV above VCM in the settled cycles of the int1 deck (mismatch samples 2 and 3 at tt_1v8_27), where the schematic holds it within about 10 mV. The deck's 10 mV check then stops the parameter bench, so the model rows have no value with the extracted cell. Not mended yet, and the cause has not been found. The extracted cell already sat further from VCM at P2D rise than the schematic in earlier runs.
+**Extracted first integrator outside the common-mode check.** On the drawn and extracted first integrator OTA1's output common mode settled 13 to 24 mV above VCM in the int1 deck, where the schematic held it within about 5 mV, so the deck's 10 mV check stopped the parameter bench and `mod`'s model comparison. A 24-cycle deck of the first integrator with its neighbours (constant SEL, u = 0) put the extracted cell 15 mV above VCM at tt_1v8_27 and the schematic 4.8 mV below it, and removing groups of parasitics from the extracted netlist found three causes. The current sources were drawn in fingers of 6.53, 6.29 and 4.9 µm (tail, fixed and CMFB devices), and the models bin by width, so the three did not keep their 8:6:2 ratio; fingers of one width moved the common mode by 8 mV. The output source drains, which fall about 0.8 V when OTA1 wakes, ran in the channel beside the gate plate of the CMFB sampling capacitor and beside VBP1, and removing those 15 fF took another 7 mV off. The CMFB gate track also ran beside OUTP only (33 against 10 fF). The layout now draws every current source and cascode in fingers of one width, runs the CMFB gate between OUTP and OUTN, and runs the source drains between VSS shields, which left 3 to 4 mV at tt_1v8_27. Mismatch still moved it by up to 15 mV (mismatch sample 3 at tt_1v8_27 sat 12 mV below VCM), because the sinks' mismatch divides by the gm of the CMFB devices, which carried a quarter of each output's current. They now carry half, which cut that sample's shift to about 1 mV. In the same deck the common mode ends 4 to 5 mV above VCM at tt_1v8_27, 6 to 7 mV at ss_1v7_m40 and within 1 mV at ff_1v9_105, and 3.9, 7.3 and 0.5 mV in mismatch sample 3 at tt_1v8_27 and sample 1 at ss_1v7_m40 and ff_1v9_105. The larger CMFB share also raised the common mode at OTA1's first wake after the preset to about 0.13 V, and it still sat 10.5 mV high after five cycles at ss_1v7_m40, so the parameter deck now settles for eight.
