@@ -39,25 +39,63 @@ Vinnramp innramp 0 PWL(0 {vcm-ustart/2} {tstep} {vcm-ustart/2} {tstop} {vcm-uend
 Vinnsaw innstair innramp PULSE(0 {ustep/2} {tstep} {period-1n} 1n 0 {period})
 Rinn innstair vinn 100
 
-* idle first integrator, and the second integrator at a pedestal of y = 0.875 V in P1
-* The pedestal centres the input on the outer threshold, so the search reaches 450 mV on either side
-* with VINP and VINN inside the supply at ss_1v7_m40.
+* idle first integrator
 Rx1p vcm x1p 100
 Rx1n vcm x1n 100
+
+* second integrator at a pedestal of y = 0.875 V in P1
+* The pedestal centres the input on the outer threshold, so the search reaches 450 mV on either side
+* with VINP and VINN inside the supply at ss_1v7_m40. The sources let go of x2 3 ns before the
+* strobe, and x2 then stands for OTA2's output, which in P1 has Cs2 off its summing node and
+* follows the comparators' kick through Cf2 in common mode. Cx2 and Rx2 come from the quantizer
+* pass of the model bench at tt_1v8_27 (live OTA2, whole quantizer, threshold 7): 0.3 ns after
+* the strobe the common mode of x2 had fallen by 0.68 times that of S, which puts 118 fF on each
+* output with the summer's 25 fF, and it recovered with about 8.5 ns.
 Vx2p x2psource 0 PULSE({vcm} {vcm+pedestal/2} 3n 1n 1n 36n {period})
-Rx2p x2psource x2p 100
 Vx2n x2nsource 0 PULSE({vcm} {vcm-pedestal/2} 3n 1n 1n 36n {period})
-Rx2n x2nsource x2n 100
+Vx2hold x2hold 0 PULSE({vdd} 0 {strobe-3n} 0.1n 0.1n 8n {period})
+Sx2p x2psource x2p x2hold 0 x2switch
+Sx2n x2nsource x2n x2hold 0 x2switch
+Rx2p x2psource x2p 35k
+Rx2n x2nsource x2n 35k
+Cx2p x2p 0 95f
+Cx2n x2n 0 95f
+.model x2switch sw vt={vdd/2} vh=0 ron=100 roff=1e12
 
 * summer, ladder and one comparator at the outer threshold
 Xsum vdda 0 vinp vinn x1p x1n x2p x2n vcm p1 p2 p2a sp sn nemsd_sum
 Xladder vrefp vrefn 0 t7 t6 t5 t4 t3 t2 t1 t0 nemsd_ladder
-Xcmp vdda 0 sp sn t7 t0 clk out nemsd_cmp
+Vsenseinp sp cmpinp 0
+Vsenseinn sn cmpinn 0
+Vsenserefp t7 cmprefp 0
+Vsenserefn t0 cmprefn 0
+Xcmp vdda 0 cmpinp cmpinn cmprefp cmprefn clk out nemsd_cmp
 
-* load of the other seven comparators and the quantizer wiring on S
-* 95 fF gives this bench the attenuation that the summer shows with the whole quantizer.
-Cloadp sp 0 95f
-Cloadn sn 0 95f
+* other seven comparators
+* Each copies the input currents of Xcmp, its gate load and its kick at the strobe. S carries seven
+* more copies, as in nemsd_quant. Every tap is the reference of two comparators there, so T7 and
+* T0 get one more copy and each inner tap two. Without them S fell less than the taps at the
+* strobe, the reference pair decided at less overdrive, and the mean offset read about -80 mV.
+Fotherp sp 0 Vsenseinp 7
+Fothern sn 0 Vsenseinn 7
+Fother7 t7 0 Vsenserefn 1
+Fother6p t6 0 Vsenserefp 1
+Fother6n t6 0 Vsenserefn 1
+Fother5p t5 0 Vsenserefp 1
+Fother5n t5 0 Vsenserefn 1
+Fother4p t4 0 Vsenserefp 1
+Fother4n t4 0 Vsenserefn 1
+Fother3p t3 0 Vsenserefp 1
+Fother3n t3 0 Vsenserefn 1
+Fother2p t2 0 Vsenserefp 1
+Fother2n t2 0 Vsenserefn 1
+Fother1p t1 0 Vsenserefp 1
+Fother1n t1 0 Vsenserefn 1
+Fother0 t0 0 Vsenserefp 1
+
+* wiring of nemsd_quant and the modulator on S
+Cwirep sp 0 25f
+Cwiren sn 0 25f
 Cout out 0 5f
 
 .csparam period={period}
@@ -71,17 +109,16 @@ Cout out 0 5f
 set num_threads=1
 save v(sp) v(sn) v(t7) v(t0) v(out) v(inpstair) v(innstair)
 
-* search in three stages of 25, 2.5 and 0.2 mV at S
+* search in three stages of 50, 5 and 0.5 mV at S
 * The first stage spans -450 to +450 mV about the tap, which also holds a sample of a faulty pair.
-* The offsets of this bench centre near -50 mV, because only one comparator kicks S at the strobe
-* while the tap decoupling is sized for eight. Each later stage ramps upward through the previous
-* stage's last two comparisons with three steps of margin below and two above.
+* Each later stage ramps upward through the previous stage's last two comparisons with three steps
+* of margin below and two above. The last step of 0.5 mV adds about 0.15 mV rms to the sigma.
 let sstep = vector(3)
-let sstep[0] = 25e-3
-let sstep[1] = 2.5e-3
-let sstep[2] = 0.2e-3
+let sstep[0] = 50e-3
+let sstep[1] = 5e-3
+let sstep[2] = 0.5e-3
 let ustart = 3*(threshold - 0.45)/attenuation - pedestal
-let steps = 37
+let steps = 19
 let comparisons = 0
 let stage = 0
 while stage lt 3
