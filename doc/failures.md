@@ -34,7 +34,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Offset search lost fault samples.** A first search stage of ±160 mV left 7 of 30 samples of the minimum-size comparator without a figure, which the row reports as not measured. The second-integrator inputs of the bench now carry y = 0.875 V during P1, so the search reaches ±450 mV at S with the inputs inside the supply.
 
-**Offset bench mean of about −81 mV (open).** The `offset` bench gave means of −82.4, −81.6 and −84.6 mV over 30 samples at the three corners, while the quantizer in the loop puts the outer thresholds within about 20 mV of their taps. In the nominal run at tt_1v8_27 the tap difference read 0.1 ns before the strobe was 252.3 mV and S flipped at 171.8 mV. At the strobe the taps fell 73 mV in common mode against 18 mV for S, so the reference pair decided at less overdrive than the signal pair. Changed one at a time, the bench's own differences from the loop moved the nominal offset little: the whole `nemsd_quant` on S in place of one comparator and 95 fF gave −80.9 mV, x2 driven through 10 kΩ in place of 100 Ω gave −72.9 mV, and the real clock (390.625 ns, strobe 185 ns and reset 220 ns after P1 rise) gave −83.1 mV, against −80.5 mV for the bench as it is. Only in the loop do eight comparators kick S while x2 follows the kick through Cf2, so the bench likely needs both together, and the whole quantizer took 138 s of CPU a sample against about 15 s today. Not mended yet.
+**Offset bench mean of about −81 mV.** The `offset` bench gave means of −82.4, −81.6 and −84.6 mV over 30 samples at the three corners, while the model's quantizer pass put threshold 7 at 1.051 times its tap at tt_1v8_27 (S about +13 mV from the tap). The bench had one comparator kicking S and its two taps, and held x2 with 100 Ω sources. In the quantizer eight comparators kick S, every tap is the reference of two, and x2 follows the kick through Cf2 because OTA2's output floats in common mode for the first nanoseconds (its common mode fell 0.68 times as far as that of S, 0.3 ns after the strobe). So S fell 18 mV at the strobe against 73 mV on the taps, and the reference pair decided at less overdrive. The bench now copies the input currents of its comparator onto S (seven times) and onto every tap, as the other seven comparators would draw them, and lets x2 go 3 ns before the strobe onto 95 fF and 35 kΩ to its level, values taken from the model's quantizer waveforms. With the copies alone the nominal offset at tt_1v8_27 moved from −80.4 to −34.3 mV, and with x2 released as well to +16.5 mV. A run of this bench at reltol = 1e-3 read 8 mV off the one at 1e-4, and one at 1e-5 agreed within 0.2 mV.
 
 ## Clock generator
 
