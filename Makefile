@@ -9,7 +9,7 @@ VIN ?= -0.7
 RESET ?= 0.25
 FIN ?= 1k
 AMP ?= -3
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 VENV_STAMP := $(VENV)/.done
 GMID_STAMP := build/gmid/.done
