@@ -35,38 +35,6 @@ XNA Y A X VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends nemsd_clkgen_nand2
 
-* Tristate inverter, driving Y only while EN is high
-* Stacks doubled, sized by hand to turn 0.1 pF of storage in about 1 ns at ss cold.
-.subckt nemsd_clkgen_tinv A EN ENB Y VDDA VSS wn=1.68 wp=3.36
-XPA X A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPE Y ENB X VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XNE Y EN Z VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNA Z A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends nemsd_clkgen_tinv
-
-* Tristate inverter held high while RST_N is low
-* NMOS tripled for the series stack with the reset device
-.subckt nemsd_clkgen_tinvr A EN ENB RST_N Y VDDA VSS wn=2.52 wp=3.36
-XPA X A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPE Y ENB X VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XNE Y EN Z1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNA Z1 A Z2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNR Z2 RST_N VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* holds Y high in reset, while XNR keeps the NMOS stack open
-XPR Y RST_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends nemsd_clkgen_tinvr
-
-* Weak keeper, inverting
-* Minimum input devices keep the load on A small. The 8 um devices in series limit the current to
-* about 10 uA or less by hand estimate, against the 36 uA that turning 0.1 pF by 1.8 V within a
-* 10 ns trapezoidal step needs, so the keeper alone cannot flip its node in one step.
-.subckt nemsd_clkgen_keeper A Y VDDA VSS
-XPA X A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL Y VSS X VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNL Y VDDA Z VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNA Z A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends nemsd_clkgen_keeper
-
 * OR-AND-invert, Y = not((A1 or A2) and B)
 * The A1-A2 pull-up stack matches nemsd_clkgen_nor2, so P2D falls with P2.
 * NMOS doubled for the series stack
@@ -173,37 +141,9 @@ XR4 CLRB RESET RESETB VDDA VSS nemsd_clkgen_nand2
 XDS RESET STROBE VDDA VSS nemsd_clkgen_strobe
 
 * Toggle the chopper clock
-* Two latches pass the state around the loop with enables that never overlap. The first holds
-* the next state NX and is open while P2D is high, the second holds CHQ and is open while D1 is
-* high, so CH changes about 5 ns after P1 rises, while OTA1 is off, and never races the driven
-* P1 line. Each latch's input is steady for as long as it is open, so no edge has a setup or
-* hold time to meet. The gap between the enables is the non-overlap gap plus the D1 delay,
-* about 10 ns at tt.
-* Each latch stores on 0.1 pF held by a keeper of a few uA, so a held state cannot turn within
-* one time step. At reltol 1e-3 and a 10 ns maximum step, static NAND latches in this place
-* changed state with no input moving in 3 of 160 cycles at tt_1v8_27 and then held the wrong
-* state with their strong feedback, and the kit flop's held slave did the same.
-
-* Buffer the enables
-* a minimum inverter keeps the load on D1 and H2D that of one gate input
-XCHK1 D1 CKN1 VDDA VSS nemsd_clkgen_inv
-XCHK2 CKN1 CHK VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
-XWIN H2D WIN VDDA VSS nemsd_clkgen_inv
-
-* Latch the next state while P2D is high
-XNT CHQ WIN H2D NX VDDA VSS nemsd_clkgen_tinv
-XNI NX NXB VDDA VSS nemsd_clkgen_inv
-XNK NXB NX VDDA VSS nemsd_clkgen_keeper
-* 0.1 pF of storage, bottom plate on VSS
-XNC NX VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* Latch CHQ while D1 is high
-* RST_N holds QB high, so CH is low from power-up.
-XCT NX CHK CKN1 RST_N QB VDDA VSS nemsd_clkgen_tinvr
-XCI QB CHQ VDDA VSS nemsd_clkgen_inv wn=0.84 wp=1.68
-XCK CHQ QB VDDA VSS nemsd_clkgen_keeper
-* 0.1 pF of storage, as on NX
-XCC QB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* The flop is clocked by D1, the internal P1 phase delayed by the gap, so CH changes about 5 ns
+* after P1 rises. OTA1 is off then, and the edge never races the driven P1 line at P1 rise.
+XCHF D1 CHD RST_N VSS VSS VDDA VDDA CHQ sky130_fd_sc_hd__dfrtp_1
 XCHI CHQ CHD VDDA VSS nemsd_clkgen_inv
 
 * Drive CH and CHB

@@ -270,7 +270,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - K7
      - The chopper flop feeds its inverted output straight back to D. In runs with coarse time steps CH missed its toggle in 7 of 160 cycles of ``mod`` in mismatch sample 1 at tt_1v8_27, in 15 of 101 cycles of the clock generator alone at reltol 1e-3 with a 10 ns maximum step, and in the reference run of ``settle`` at ff_1v9_105_high. With ``clkgen``'s 0.5 ns maximum step it toggled exactly once in every cycle at every corner and crossing. Whether a coarse step lets the fed-back D race the clock in the simulator or the flop's hold margin is short has not been settled.
      - Medium
-     - CH now comes from two latches with non-overlapping enables, the next state while P2D is high and CH while the delayed P1 phase is high, each storing on 0.1 pF behind a weak keeper, so no input changes while its latch is open and no held state can turn within one 10 ns step. The clock generator alone then missed no toggle in 160 cycles at reltol 1e-3 with a 10 ns maximum step at tt_1v8_27, ss_1v7_m40 and ff_1v9_105 (against 12, 2 and 2 with the kit flop). ``mod`` reads CH and CHB at every DAC enable.
+     - None in the circuit yet. Two latches with non-overlapping enables, each storing on 0.1 pF behind a weak keeper, missed no toggle in 160 coarse-step cycles at three corners, but slowed the quantizer deck of the parameter bench to steps of a few picoseconds and were taken out again. ``mod`` now reads CH and CHB at every DAC enable.
      - ``clkgen`` chopper_misses (own row chopper_timing); ``mod`` chopper_misses (own row chopper_alternation) at every corner; ``settle`` stops on a CH difference
    * - N8
      - With the drawn and extracted first integrator OTA1's output common mode settles 17 to 25 mV above VCM in the settled cycles of the int1 deck (samples 2 and 3 at tt_1v8_27 in the clean-clone run of commit b1fcc7b), and the deck's 10 mV check stops the parameter bench, so the model rows get no value with the extracted cell.

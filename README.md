@@ -72,7 +72,7 @@ In the chopped `mod` run of mismatch sample 1 at tt_1v8_27 (run A), OTA1's summi
 | Summer | `nemsd_sum` | Cf0, Cf1 (cross-connected), Cf2, reset of S |
 | Comparator | `nemsd_cmp` | StrongARM with a signal and a reference pair, SR latch |
 | Ladder | `nemsd_ladder` | `res_high_po` ladder with 8 decoupled taps |
-| Clock generator | `nemsd_clkgen` | four non-overlapping phases, the delayed enable P2D, the comparator clock STROBE from a set-reset latch, and the chopper clock CH, CHB from two latches with non-overlapping enables |
+| Clock generator | `nemsd_clkgen` | four non-overlapping phases, the delayed enable P2D, the comparator clock STROBE from a set-reset latch, and the chopper clock CH, CHB from one kit flop |
 | Bias | `nemsd_bias` | mirrors of IBIAS |
 | DWA logic | `rtl/nemsd_dwa.sv` | decision flops at P2 rise, ones count, DWA pointer, CODE |
 

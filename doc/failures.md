@@ -112,9 +112,9 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Output loads that did not fit the MIM array.** The first output loads were 8 µm by 8 µm, a size that the array does not hold, and the layout script stopped on an unplaced capacitor. They are now 7.76 µm units at the end of the array row, which changes the load by 5 % and left the margin at 61.2°.
 
-**Chopper flop missing toggles at coarse time steps.** The kit flop that made CH fed its inverted output back to D. CH missed its toggle in 7 of 160 cycles of `mod` in mismatch sample 1 at tt_1v8_27, which showed as a lost beat in the alternation of x1's step. In the clock generator alone at reltol 1e-3 with a 10 ns maximum step, CH changed twice in 12 of 160 cycles at tt_1v8_27 and in 2 at ss_1v7_m40 and ff_1v9_105. Read node by node, most failing cycles had the second change at the falling clock edge. A single time step of about 1 ns spanned the flop's internal clock skew, its master took the new D while the slave was still open, and the new state ran through to Q. A few failed at the rising edge, where Q and the fed-back D changed inside one step. A latch open only while P2D is high, so that D held steady from 25 ns after the falling edge through the next rising edge, cut the count to 7, 2 and 0. The rest were a held slave that changed state with no input moving, 25 to 40 ns after any clock edge. Static NAND latches with non-overlapping enables did the same in 3 cycles at tt_1v8_27, each one step before an enable edge. With Gear integration the flop and latch showed none, so the flips come from trapezoidal steps that are long against the cells' own time constants, and a latch with strong feedback then keeps the wrong state. CH now comes from two latches with non-overlapping enables (the next state while P2D is high, CHQ while D1 is high), each storing on 0.1 pF held by a keeper of a few µA, so no held state can turn within one 10 ns step. Over 160 cycles at reltol 1e-3 and a 10 ns maximum step it missed none at tt_1v8_27.
+**Chopper flop missing toggles at coarse time steps.** The kit flop that made CH fed its inverted output back to D. CH missed its toggle in 7 of 160 cycles of `mod` in mismatch sample 1 at tt_1v8_27, which showed as a lost beat in the alternation of x1's step. In the clock generator alone at reltol 1e-3 with a 10 ns maximum step, CH changed twice in 12 of 160 cycles at tt_1v8_27 and in 2 at ss_1v7_m40 and ff_1v9_105. Read node by node, most failing cycles had the second change at the falling clock edge. A single time step of about 1 ns spanned the flop's internal clock skew, its master took the new D while the slave was still open, and the new state ran through to Q. A few failed at the rising edge, where Q and the fed-back D changed inside one step. A latch open only while P2D is high, so that D held steady from 25 ns after the falling edge through the next rising edge, cut the count to 7, 2 and 0. The rest were a held slave that changed state with no input moving, 25 to 40 ns after any clock edge. Static NAND latches with non-overlapping enables did the same in 3 cycles at tt_1v8_27, each one step before an enable edge. With Gear integration the flop and latch showed none, so the flips come from trapezoidal steps that are long against the cells' own time constants, and a latch with strong feedback then keeps the wrong state. Two latches with non-overlapping enables (the next state while P2D is high, CHQ while D1 is high), each storing on 0.1 pF behind a weak keeper, missed none over 160 such cycles at tt_1v8_27, ss_1v7_m40 and ff_1v9_105. They were taken out again because the quantizer deck of the parameter bench, whose clock generator runs with RST_N tied high, then crawled at steps of a few picoseconds from the first P1 phase on (3 µs of it took over 300 CPU seconds against 71 s with the kit flop), and the cause was not found in time. The kit flop stays, `mod` now reads CH and CHB at every DAC enable (own row chopper_alternation), and the latch version is kept in the history of the repository.
 
-**Kit flop missing from the first-integrator configuration.** The chopper flop was a kit cell, and signoff writes out kit cells only for the cells that a configuration lists, so every `settle` run of `signoff/nemsd_int1.toml` stopped on an unknown subcircuit. That configuration read the kit's cell netlists from the PDK until the chopper clock moved to the clock generator's own latches.
+**Kit flop missing from the first-integrator configuration.** The chopper flop is a kit cell, and signoff writes out kit cells only for the cells that a configuration lists, so every `settle` run of `signoff/nemsd_int1.toml` stopped on an unknown subcircuit. That configuration now reads the kit's cell netlists from the PDK.
 
 ## Parameter benches
 
