@@ -166,7 +166,7 @@ while n le finish
   let n = n + 1
 end
 
-* P2D delay and common mode in the last cycle, as in earlier versions of this bench
+* P2D delay and common mode at P2D rise in the last real-clock cycle
 let p2d_delay_ns = delay_ns[finish]
 let out_cm_mv = cm_p2d_mv[finish]
 
