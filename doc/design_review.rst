@@ -125,7 +125,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - E8
      - The ``settle`` reference with a tenfold clock period let OTA1 integrate the leakage of its floating summing nodes for 2 µs at 105 °C, which moved the reference by up to 0.6 mV from cycle to cycle and reported 0.044 to 0.051 % at ff_1v9_105 for an x1 that was flat within 20 µV.
      - Medium
-     - The reference run doubles only P2, where OTA1 works, and keeps P1 at its length.
+     - The reference run doubles only P2, where OTA1 works, and keeps P1 at its length. It now equals the real-clock run cycle for cycle up to the measured cycles, and doubles P2 only from there.
      - ``settle`` at every corner
    * - E9
      - After power-up at ss_1v7_m40 the common mode of S sat 258 mV below and then 100 mV above VCM at the strobes of cycles 1 and 2. The clock generator rests in P2 while CLK is low, so OTA1 was on through the supply ramp with its CS never refreshed, and its outputs ended the ramp at 0.09 V. When the clock started, OTA1's floating summing nodes rose to 1.2 V, out of the input pair's range, and x1 ran to VDDA in the next P2.
@@ -265,7 +265,7 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - N7
      - The ``.ci/run`` took 68 to 83 minutes on 8 cores. The planted Ci1 fault reran all twelve ``model`` runs, ``settle`` stepped every 0.2 ns through 10.8 µs of the whole modulator, and the ``mod`` runs took 14 to 30 minutes each under load.
      - High
-     - The Ci1 fault aims at the own row sndr_typical at tt_1v8_27 without samples, and ``settle`` steps by its tolerances with a 10 ns maximum step.
+     - The Ci1 fault aims at the own row sndr_typical at tt_1v8_27 without samples, and ``settle`` steps by its tolerances with a 10 ns maximum step. ``settle`` also starts from RST_N low and runs 8 cycles in place of 11, the quantizer thresholds come from one bisection run in place of a staircase and a fine pass, and ``mod`` compares with the model only at -0.7 FS. The CPU budget of 240 minutes is still not met.
      - ``.ci/run`` wall time in the README
    * - K7
      - The chopper flop feeds its inverted output straight back to D. In runs with coarse time steps CH missed its toggle in 7 of 160 cycles of ``mod`` in mismatch sample 1 at tt_1v8_27, in 15 of 101 cycles of the clock generator alone at reltol 1e-3 with a 10 ns maximum step, and in the reference run of ``settle`` at ff_1v9_105_high. With ``clkgen``'s 0.5 ns maximum step it toggled exactly once in every cycle at every corner and crossing. Whether a coarse step lets the fed-back D race the clock in the simulator or the flop's hold margin is short has not been settled.

@@ -96,7 +96,7 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Quantizer deck failing in mismatch samples.** OTA2's offset ran x2 up to 0.37 V over the staircase. A short drift run now sets an x1 that cancels it.
 
-**False settling errors of about 1.3e-4.** The reference step had a different history from the real-clock step. The two are now compared as the swing between a negative and a positive step that follow the same earlier steps.
+**False settling errors of about 1.3e-4.** The reference step had a different history from the real-clock step. The two are now compared as the swing between a negative and a positive step that follow the same earlier steps. The reference run now also equals the real-clock run exactly up to the measured cycles, where before it doubled P2 in every cycle, and both start from RST_N low.
 
 **Input curve of int1 buried in tolerance noise.** Read inside the extracted integrator at reltol 1e-3, the x1 steps scattered by 0.3 to 0.8 mV, which the model turned into -63 dBc of harmonics. With the summing nodes held by 0 V sources and their current summed trapezoidally, reltol 1e-5 still scattered by about 0.1 mV a cycle at 109 s of CPU, and a current-controlled copy into an ideal capacitor took seven times the Newton iterations. Each summing node is now held by an ideal integrator (a VCVS of gain 1e6 around 1 pF), whose output is read in mid-P1. The curve is within 4.3 µV of a straight line at reltol 1e-4, in 43 to 46 s of CPU.
 
