@@ -80,10 +80,20 @@ datasheet: venv
 	$(PYTHON) tools/datasheet.py
 
 # Sign off every configuration, layout first; a failed one fails the target after the rest have run
+# The smaller configurations run beside the modulator's, and their logs follow its own.
 check: all core test
 	mkdir -p build/signoff
 	git describe --always --dirty > build/signoff/commit.txt 2>/dev/null || echo "outside git" > build/signoff/commit.txt
-	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	status=0; for config in $(filter-out signoff/nemsd.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config -j $(JOBS) > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
+	done; \
+	signoff run signoff/nemsd.toml -j $(JOBS) || status=1; \
+	wait; \
+	for config in $(filter-out signoff/nemsd.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); cat build/signoff/$$name.log; \
+	  [ "$$(cat build/signoff/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
