@@ -1352,10 +1352,11 @@ def measure(folder, corner, supply=True):
     began, children = time.time(), child_seconds()
     params = {"corner": corner["name"], "sample": corner["sample"], "temperature_c": corner["temp"], "clock_hz": 1 / PERIOD,
               "reference_v": corner["vrefp"] - corner["vrefn"], "int1": {}, "int2": {}}
+    # Take the first integrator first, whose common-mode check is the one most likely to stop a run
+    measure_int1(folder, corner, params, supply)
     measure_otas(folder, corner, params)
     measure_quantizer(folder, corner, params)
     measure_int2(folder, corner, params)
-    measure_int1(folder, corner, params, supply)
     check_params(params)
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
     cpu = child_seconds() - children
