@@ -33,7 +33,9 @@ FLIP_PAIRS = ((0, 4), (1, 5), (2, 6), (3, 7))
 STRETCH = 2
 FULL_SCALE_ROLES = ("lead", "fill-", "fill+", "fast-", "fast+", "slow-", "slow+", "return")
 RESET_CYCLES = 2
-CH_DELAY = 5e-9
+# The deck's CH changes this long after each clock rise, which is after P2A has fallen at every
+# corner (7 ns after the rise at ss_1v7_m40) and so inside P1, as the flop's change is.
+CH_DELAY = 15e-9
 # The CMFB preset leaves OTA1's common mode about 0.13 V high at its first wake, and it closes by
 # about half a cycle, so at ss_1v7_m40 it is still 10.5 mV off after five cycles. Eight suffice.
 SETTLE_CYCLES = 8
@@ -753,7 +755,7 @@ def supply_points(timing, vdd, cycles):
 
 
 def chopper_points(timing, vdd, cycles, inverted=False):
-    """CH low through reset and toggled CH_DELAY after each P1 rise from the one after the release."""
+    """CH low through reset and toggled CH_DELAY after each clock rise from the one after the release."""
     level = vdd if inverted else 0.0
     points = [(0.0, level)]
     for index in range(RESET_CYCLES, len(cycles) - 1):
