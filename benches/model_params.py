@@ -44,12 +44,7 @@ INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
 INPUT_REPEAT = 4
 INPUT_AGREE = 50e-6
 INT1_RELTOL = 1e-3
-# Keep the first-integrator step at 2 ns. With 10 ns the supply coefficient at u = -0.75 V went from
-# -1.2e-4 to -1.9e-3 at tt_1v8_27, while both runs passed their chopper-pair checks.
-INT1_MAXSTEP = "2n"
 INT2_RELTOL = 1e-3
-# With 6 ns int2.gain went from 0.9538 to 0.9517 and its settling error changed sign.
-INT2_MAXSTEP = "2n"
 SLEW_WINDOW = 2e-9
 
 # Common mode at the end of each active phase
@@ -100,33 +95,19 @@ NOISE1_HIGH = 2e6
 NOISE_SUM_TOLERANCE = 1e-3
 GATE_PHASE_DEG = (80.0, 100.0)
 
-# Quantizer search
+# Quantizer staircase
 # The decisions are read 1 ns before the comparator reset begins at P2D rise, which leaves each
 # latch the longest time to resolve. In one mismatch sample a latch changed its decision inside the
 # reset, so a read after P2D rise is not safe.
 # Only the S reset and the comparator reset work in P2 there, so P2 is halved to save time. The
 # warm-up lets the common-mode loops of OTA2 settle, which move the outer thresholds by up to 50 mV.
-# Each threshold is bisected inside QUANT_WIDTH around its ideal level, the comparators taking turns
-# one a cycle. Five rounds leave brackets of 15 mV. Moving every threshold of tests/cases/noisy.json
-# up or down by 25 mV at random (two draws) changed its SNDR by less than 0.01 dB. The width is not a
-# power of two, so no two comparators are ever tested at the same input.
 QUANT_WARMUP = 8
+QUANT_RAMP = (-1.05, 1.05, 0.05)
 QUANT_P2 = 0.5
 QUANT_RELTOL = 1e-3
-# With 6 ns the middle comparators no longer resolved at zero input.
-QUANT_MAXSTEP = "2n"
+QUANT_FINE = 1
 QUANT_READ = 1e-9
 QUANT_DRIFT = 4
-QUANT_WIDTH = 0.48
-QUANT_ROUNDS = 5
-QUANT_BRACKET = 0.025
-
-# The deck moves a comparator's next test level in P2, after its strobe and well after the input
-# change at mid-P2, so the input never moves outside its own change. The step is the charge of a
-# current pulse on 1 pF.
-SEARCH_AFTER = 56e-9
-SEARCH_FLAT = 5e-9
-SEARCH_CAP = 1e-12
 IDEAL_THRESHOLDS = tuple(0.25 * k - 0.875 for k in range(8))
 
 
@@ -794,9 +775,9 @@ def int1_deck(corner, cycles, output, reltol, maxstep):
         "MAXSTEP": maxstep, "OUTPUT": output}), timing
 
 
-def int1_run(folder, corner, cycles, name="int1_steps", reltol=None, maxstep=None):
+def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxstep="2n"):
     """Waveforms, P2A falls, x1 and OTA1's output common mode at each fall, one of each a cycle."""
-    text, timing = int1_deck(corner, cycles, f"{name}.txt", reltol or INT1_RELTOL, maxstep or INT1_MAXSTEP)
+    text, timing = int1_deck(corner, cycles, f"{name}.txt", reltol, maxstep)
     run(folder, name, text)
     waves = read_waveforms(folder / f"{name}.txt", ["v(x1p)", "v(x1n)", "v(p2a)", "v(p2d)", "v(ch)"])
     x1 = waves["v(x1p)"] - waves["v(x1n)"]
@@ -1031,7 +1012,7 @@ def measure_int2(folder, corner, params):
         "HEADER": corner["header"], "NETLIST": corner["netlist"], "ROOT": ROOT,
         "CLOCK": pwl(clock_points(timing, corner["vdd"])), "RESET": pwl(int2_reset_points(timing, corner["vdd"])),
         "X1P": pwl(points["X1P"]), "X1N": pwl(points["X1N"]),
-        "RELTOL": f"{INT2_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": INT2_MAXSTEP, "OUTPUT": "int2_steps.txt"})
+        "RELTOL": f"{INT2_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n", "OUTPUT": "int2_steps.txt"})
     log(f"int2: {len(x1_levels)} cycles of the second integrator, RST_N low for {INT2_RESET}")
     run(folder, "int2_steps", text)
     waves = read_waveforms(folder / "int2_steps.txt", ["v(x2p)", "v(x2n)", "v(p1a)", "v(p2a)"])
@@ -1152,82 +1133,22 @@ def x1_points(timing, vcm, levels):
     return points
 
 
-def strobe_falls(timing):
-    """Clock falls that start the strobe of each level, the last one after the final cycle."""
-    return np.concatenate([timing.starts[1:], [timing.stop]])
-
-
-def search_plan(warmup, rounds=QUANT_ROUNDS, width=QUANT_WIDTH, centres=IDEAL_THRESHOLDS):
-    """Comparator tested at each level, -1 in the warm-up, and the step after each test.
-
-    Round r tests every comparator once in turn, and moves its next test by width / 2^(r + 2)
-    towards its threshold. The last round moves nothing.
-    """
-    if warmup < 1 or rounds < 1 or not width > 0 or len(centres) < 2:
-        raise MeasureError("a search needs a warm-up, one or more rounds, a width and two or more comparators")
-    count = len(centres)
-    tested = [-1] * warmup + [k for _ in range(rounds) for k in range(count)]
-    steps = [0.0] * warmup + [width / 2 ** (r + 2) if r < rounds - 1 else 0.0 for r in range(rounds) for _ in range(count)]
-    return tested, steps
-
-
-def search_sources(timing, vdd, vcm, tested, steps, centres=IDEAL_THRESHOLDS):
-    """Input sources of the search: a centre and a mask a comparator, and its step accumulator."""
+def quant_deck(corner, inputs, output, x1=0.0, warmup=QUANT_WARMUP):
+    """Staircase of u after the warm-up cycles, one comparison a cycle, with x1 held at one level."""
+    levels = [inputs[0]] * warmup + list(inputs)
+    timing = clock([QUANT_P2] * len(levels))
     changes = timing.starts[1:] + timing.lows[1:] / 2
-    first = next((k for k in tested if k >= 0), 0)
-    bases = [centres[k] if k >= 0 else centres[first] for k in tested]
-    lines = [f"vbase base 0 pwl({pwl(staircase(bases, changes))})"]
-    falls = strobe_falls(timing)
-    terms = []
-    for k in range(len(centres)):
-        mask = [1.0 if index == k else 0.0 for index in tested]
-        points = [(0.0, 0.0)]
-        for level, (index, step) in enumerate(zip(tested, steps)):
-            if index != k or not step:
-                continue
-            begin = falls[level] + SEARCH_AFTER
-            height = step * SEARCH_CAP / (SEARCH_FLAT + EDGE)
-            points += [(begin, 0.0), (begin + EDGE, height), (begin + EDGE + SEARCH_FLAT, height),
-                       (begin + 2 * EDGE + SEARCH_FLAT, 0.0)]
-        lines += [f"vtest{k} test{k} 0 pwl({pwl(staircase(mask, changes))})",
-                  f"vgate{k} gate{k} 0 pwl({pwl(points)})",
-                  f"bstep{k} 0 found{k} i=v(gate{k})*(1-2*v(d{k})/{vdd:g})",
-                  f"cfound{k} found{k} 0 {SEARCH_CAP:g}",
-                  f"rfound{k} found{k} 0 1e12"]
-        terms.append(f"v(test{k})*v(found{k})")
-    level = "v(base)+" + "+".join(terms)
-    lines += [f"binp inpsource 0 v={vcm:g}+({level})/2", f"binn innsource 0 v={vcm:g}-({level})/2"]
-    return "\n".join(lines)
-
-
-def staircase_sources(timing, vcm, levels):
-    """Input sources that hold levels[n] from the middle of the P2 of cycle n."""
-    changes = timing.starts[1:] + timing.lows[1:] / 2
-    return "\n".join([f"vinp inpsource 0 pwl({pwl(staircase([vcm + u / 2 for u in levels], changes))})",
-                      f"vinn innsource 0 pwl({pwl(staircase([vcm - u / 2 for u in levels], changes))})"])
-
-
-def quant_deck(corner, output, x1=0.0, warmup=QUANT_WARMUP, levels=None, rounds=QUANT_ROUNDS):
-    """Quantizer deck after the warm-up cycles, one comparison a cycle, with x1 held at one level.
-
-    With levels the input holds each of them in turn, and without them it searches for the thresholds.
-    """
     vcm = corner["vcm"]
-    if levels is None:
-        tested, steps = search_plan(warmup, rounds)
-    else:
-        tested = [-1] * (warmup + len(levels))
-    timing = clock([QUANT_P2] * len(tested))
     stop = timing.stop + 120e-9
-    inputs = (staircase_sources(timing, vcm, [levels[0]] * warmup + list(levels)) if levels is not None
-              else search_sources(timing, corner["vdd"], vcm, tested, steps))
     text = fill((DECKS / "quant.sp").read_text(), {
         "HEADER": corner["header"], "NETLIST": corner["netlist"], "ROOT": ROOT,
-        "CLOCK": pwl(clock_points(timing, corner["vdd"])), "INPUT": inputs,
-        **{name: pwl(points) for name, points in x1_points(timing, vcm, [x1] * len(tested)).items()},
-        "MARKS": strobe_marks(timing), "RELTOL": f"{QUANT_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": QUANT_MAXSTEP,
+        "CLOCK": pwl(clock_points(timing, corner["vdd"])),
+        "INP": pwl(staircase([vcm + u / 2 for u in levels], changes)),
+        "INN": pwl(staircase([vcm - u / 2 for u in levels], changes)),
+        **{name: pwl(points) for name, points in x1_points(timing, vcm, [x1] * len(levels)).items()},
+        "MARKS": strobe_marks(timing), "RELTOL": f"{QUANT_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n",
         "OUTPUT": output})
-    return text, len(tested)
+    return text, len(levels)
 
 
 def reset_starts(strobes, enables):
@@ -1242,24 +1163,20 @@ def reset_starts(strobes, enables):
     return starts
 
 
-def quantizer_readings(waves, count, cycles, high, x1=0.0):
-    """u, y, S, x2 and the eight decisions at each of the last count strobes, warm-up cycles dropped.
-
-    u is read from the input sources, so a level that the deck formed itself is read as it was.
-    """
+def quantizer_readings(waves, inputs, cycles, high, x1=0.0):
+    """y, S, x2 and the eight decisions at each strobe of the staircase, warm-up cycles dropped."""
     strobes = edges(waves["time"], waves["v(strobe)"], high / 2, rising=True)
-    if len(strobes) != cycles or not 0 < count <= cycles:
-        raise MeasureError(f"{len(strobes)} strobes in {cycles} cycles, {count} of them used")
-    strobes = strobes[cycles - count:]
+    if len(strobes) != cycles:
+        raise MeasureError(f"{len(strobes)} strobes in {cycles} cycles")
+    strobes = strobes[cycles - len(inputs):]
     before = strobes - 0.2e-9
-    u = sample(waves["time"], waves["v(inpsource)"] - waves["v(innsource)"], before)
     s = sample(waves["time"], waves["v(sp)"] - waves["v(sn)"], before)
     x2 = sample(waves["time"], waves["v(x2p)"] - waves["v(x2n)"], before)
     reads = reset_starts(strobes, edges(waves["time"], waves["v(p2d)"], high / 2, rising=True)) - QUANT_READ
     readings = [resolved(sample(waves["time"], waves[f"v(d{k})"], reads), high) for k in range(8)]
     decided = np.array([said for said, _ in readings])
     unsettled = np.array([left for _, left in readings])
-    return u, u + x1 + x2, s, x2, decided, unsettled
+    return np.asarray(inputs) + x1 + x2, s, x2, decided, unsettled
 
 
 def drift(x2):
@@ -1270,74 +1187,68 @@ def drift(x2):
     return float((x2[-1] - x2[0]) / (x2.size - 1))
 
 
-QUANT_COLUMNS = ("v(sp)", "v(sn)", "v(x2p)", "v(x2n)", "v(inpsource)", "v(innsource)", "v(strobe)", "v(p2d)",
-                 *(f"v(d{k})" for k in range(8)))
-
-
-def quant_pass(folder, corner, name, count, x1=0.0, warmup=QUANT_WARMUP, levels=None):
-    text, cycles = quant_deck(corner, f"{name}.txt", x1, warmup, levels)
-    what = f"{len(levels)} comparisons at u = {levels[0]:+.4f} V" if levels is not None else \
-        f"{QUANT_ROUNDS} rounds of bisection of each threshold"
-    log(f"quantizer: {name}, {what}, x1 {1e3 * x1:+.2f} mV")
+def quant_pass(folder, corner, name, inputs, x1=0.0, warmup=QUANT_WARMUP):
+    text, cycles = quant_deck(corner, inputs, f"{name}.txt", x1, warmup)
+    log(f"quantizer: {name}, {len(inputs)} comparisons from u = {inputs[0]:+.4f} to {inputs[-1]:+.4f} V, x1 {1e3 * x1:+.2f} mV")
     lines = run(folder, name, text)
-    waves = read_waveforms(folder / f"{name}.txt", list(QUANT_COLUMNS))
-    readings = quantizer_readings(waves, count, cycles, corner["vdd"], x1)
-    for k, row in enumerate(readings[5]):
+    waves = read_waveforms(folder / f"{name}.txt", ["v(sp)", "v(sn)", "v(x2p)", "v(x2n)", "v(strobe)", "v(p2d)", *(f"v(d{k})" for k in range(8))])
+    readings = quantizer_readings(waves, inputs, cycles, corner["vdd"], x1)
+    for k, row in enumerate(readings[4]):
         for index in np.nonzero(row)[0]:
-            log(f"quantizer: comparator {k} not resolved {1e9 * QUANT_READ:g} ns before P2D rise at u = {readings[0][index]:+.4f} V")
+            log(f"quantizer: comparator {k} not resolved {1e9 * QUANT_READ:g} ns before P2D rise at u = {inputs[index]:+.4f} V")
     return lines, readings
 
 
-def search_thresholds(y, s, decided, unsettled):
-    """Threshold, S at it, how it was found and its bracket for each comparator, from every strobe.
-
-    Every strobe counts for every comparator, not only for the one that it tested. The strobes are
-    put in ascending order of y, and each comparator must go from 0 to 1 exactly once along them.
-    """
-    y, s = np.asarray(y, dtype=float), np.asarray(s, dtype=float)
-    decided, unsettled = np.asarray(decided, dtype=bool), np.asarray(unsettled, dtype=bool)
-    if y.ndim != 1 or s.shape != y.shape or decided.shape != (8, y.size) or unsettled.shape != decided.shape:
-        raise MeasureError("the search needs y, S and eight rows of decisions for every strobe")
-    order = np.argsort(y)
-    at, levels = y[order], s[order]
-    found = []
-    for k in range(8):
-        said, left = decided[k, order], unsettled[k, order]
-        threshold, index = comparator_threshold(at, said, left)
-        if np.any(left):
-            found.append((threshold, levels[index], "not resolved", 0.0))
-        else:
-            found.append((threshold, (levels[index] + levels[index + 1]) / 2, "flip", at[index + 1] - at[index]))
-    return found
+def fine_inputs(brackets, points=QUANT_FINE):
+    """Evenly spaced inputs inside each bracket, merged in ascending order."""
+    inside = {round(low + (high - low) * step / (points + 1), 6) for low, high in brackets for step in range(1, points + 1)}
+    return np.array(sorted(inside))
 
 
 def measure_quantizer(folder, corner, params):
     # Cancel the drift of x2 with x1, from a few cycles at zero input
-    _, (_, _, _, x2, _, _) = quant_pass(folder, corner, "quant_drift", QUANT_DRIFT, warmup=2, levels=np.zeros(QUANT_DRIFT))
+    _, (_, _, x2, _, _) = quant_pass(folder, corner, "quant_drift", np.zeros(QUANT_DRIFT), warmup=2)
     x1 = -drift(x2)
     log(f"quantizer: x2 drifts by {1e3 * -x1:+.3f} mV a cycle with x1 at VCM")
 
-    # Bisect every threshold in one run
-    count = 8 * QUANT_ROUNDS
-    lines, (u, y, s, x2, decided, unsettled) = quant_pass(folder, corner, "quant_search", count, x1)
-    tested, _ = search_plan(QUANT_WARMUP)
-    for index, k in enumerate(tested[QUANT_WARMUP:]):
-        log(f"quantizer: strobe {index:2d} tests comparator {k} at u {u[index]:+.5f} V, y {y[index]:+.5f} V, "
-            f"S {1e3 * s[index]:+8.3f} mV, x2 {1e3 * x2[index]:+.3f} mV, decisions {''.join(str(int(d)) for d in decided[:, index])}")
-    log(f"quantizer: x2 runs from {1e3 * x2.min():+.2f} to {1e3 * x2.max():+.2f} mV")
+    coarse = np.arange(QUANT_RAMP[0], QUANT_RAMP[1] + QUANT_RAMP[2] / 2, QUANT_RAMP[2])
+    lines, (y, s, x2, decided, unsettled) = quant_pass(folder, corner, "quant_coarse", coarse, x1)
+    log(f"quantizer: x2 runs from {1e3 * x2[0]:+.2f} to {1e3 * x2[-1]:+.2f} mV")
     gain, intercept = summer_gain(y, s)
     log(f"summer.gain = {gain:.5f}, S offset {1e3 * intercept:+.2f} mV")
 
+    # bracket each threshold, or take it where its comparator did not resolve
+    found, brackets = {}, {}
+    for k in range(8):
+        if np.any(unsettled[k]):
+            threshold, index = comparator_threshold(y, decided[k], unsettled[k])
+            found[k] = (threshold, s[index], "not resolved")
+        else:
+            brackets[k] = flip_point(coarse, decided[k])[1:]
+
+    # second pass inside each bracket, read together with the first
+    if brackets:
+        fine = fine_inputs(brackets.values())
+        _, (y_fine, s_fine, _, decided_fine, unsettled_fine) = quant_pass(folder, corner, "quant_fine", fine, x1)
+    for k, (low, high) in brackets.items():
+        inside = (fine > low) & (fine < high)
+        at = np.concatenate([y[coarse == low], y_fine[inside], y[coarse == high]])
+        levels = np.concatenate([s[coarse == low], s_fine[inside], s[coarse == high]])
+        said = np.concatenate([[False], decided_fine[k, inside], [True]])
+        left = np.concatenate([[False], unsettled_fine[k, inside], [False]])
+        threshold, index = comparator_threshold(at, said, left)
+        if np.any(left):
+            found[k] = (threshold, levels[index], "not resolved")
+        else:
+            found[k] = (threshold, (levels[index] + levels[index + 1]) / 2, "flip")
+
     thresholds = []
-    for k, (threshold, flip_s, how, bracket) in enumerate(search_thresholds(y, s, decided, unsettled)):
+    for k in range(8):
+        threshold, flip_s, how = found[k]
         tap = printed(lines, f"tap{k}")
         thresholds.append(threshold)
         log(f"quantizer: comparator {k} tap {1e3 * tap:+8.2f} mV, {how} at S {1e3 * flip_s:+8.2f} mV "
-            f"({flip_s / tap:.3f} times its tap), y {threshold:+.4f} V against {IDEAL_THRESHOLDS[k]:+.3f} V, "
-            f"bracket {1e3 * bracket:.2f} mV")
-        if bracket > QUANT_BRACKET:
-            raise MeasureError(f"the search left comparator {k} a bracket of {1e3 * bracket:.1f} mV, "
-                               f"more than {1e3 * QUANT_BRACKET:g} mV")
+            f"({flip_s / tap:.3f} times its tap), y {threshold:+.4f} V against {IDEAL_THRESHOLDS[k]:+.3f} V")
     if np.any(np.diff(thresholds) <= 0):
         raise MeasureError(f"thresholds {thresholds} are not ascending")
     params["summer"] = {"gain": gain}

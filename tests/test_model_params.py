@@ -544,90 +544,9 @@ def test_summer_gain_and_offset():
         mp.summer_gain(y[:2], y[:2])
 
 
-def test_search_plan_halves_each_step_and_takes_turns():
-    tested, steps = mp.search_plan(2, rounds=3, width=0.48)
-    assert tested == [-1, -1] + list(range(8)) * 3
-    assert steps[:2] == [0.0, 0.0]
-    assert steps[2:10] == pytest.approx([0.12] * 8) and steps[10:18] == pytest.approx([0.06] * 8)
-    assert steps[18:] == [0.0] * 8
-    for bad in ((0, 3, 0.48), (2, 0, 0.48), (2, 3, 0.0)):
-        with pytest.raises(MeasureError):
-            mp.search_plan(*bad)
-
-
-def bisect_levels(threshold, rounds, width=0.48, centre=0.125):
-    """Test levels of one comparator that a perfect search visits, with its decisions."""
-    level, levels, said = centre, [], []
-    for r in range(rounds):
-        levels.append(level)
-        said.append(level > threshold)
-        level += width / 2 ** (r + 2) * (-1 if said[-1] else 1)
-    return levels, said
-
-
-def test_search_sources_step_towards_the_threshold():
-    # Integrate each gate pulse as the deck does and see the test levels of a perfect search.
-    timing = mp.clock([0.5] * 12)
-    tested, steps = mp.search_plan(4, rounds=1, width=0.48)
-    text = mp.search_sources(timing, 1.8, 0.9, tested, steps)
-    assert text.count("bstep") == 8 and "binp inpsource 0 v=0.9+(v(base)+v(test0)*v(found0)" in text
-    tested, steps = mp.search_plan(1, rounds=3, width=0.48)
-    timing = mp.clock([0.5] * len(tested))
-    text = mp.search_sources(timing, 1.8, 0.9, tested, steps)
-
-    def source(name):
-        line = next(line for line in text.split("\n") if line.startswith(name + " "))
-        rest = text[text.index(line):].split(")")[0].split("pwl(")[1].replace("\n+ ", " ").split()
-        values = np.array(rest, dtype=float).reshape(-1, 2)
-        return values[:, 0], values[:, 1]
-
-    when, gate = source("vgate4")
-    area = np.sum(np.diff(when) * (gate[1:] + gate[:-1]) / 2) / mp.SEARCH_CAP
-    assert area == pytest.approx(0.12 + 0.06)
-    falls = mp.strobe_falls(timing)
-    first = falls[1 + 4] + mp.SEARCH_AFTER
-    assert when[1] == pytest.approx(first) and gate[2] > 0
-    assert first > timing.starts[6] + timing.lows[6] / 2 and first + 7e-9 < timing.rises[6]
-    when, base = source("vbase")
-    assert np.interp(timing.starts[2] + 20e-9, when, base) == pytest.approx(-0.875)
-    assert np.interp(timing.starts[6] + 40e-9, when, base) == pytest.approx(0.125)
-    assert np.interp(timing.starts[6] + 60e-9, when, base) == pytest.approx(0.375)
-    when, mask = source("vtest4")
-    assert np.interp(timing.starts[6] + 40e-9, when, mask) == 1.0 and np.interp(timing.starts[6] + 60e-9, when, mask) == 0.0
-    assert np.interp(timing.starts[14] + 40e-9, when, mask) == 1.0
-
-    # a perfect search ends inside a bracket of width / 2^rounds around the threshold
-    levels, said = bisect_levels(0.1317, 5)
-    below = max(level for level, high in zip(levels, said) if not high)
-    above = min(level for level, high in zip(levels, said) if high)
-    assert below < 0.1317 < above and above - below == pytest.approx(0.48 / 32)
-
-
-def test_search_thresholds_use_every_strobe():
-    # Eight comparators at known thresholds, tested in turn at the levels of a perfect search
-    truth = np.array([0.25 * k - 0.875 for k in range(8)]) + np.array([0.011, -0.023, 0.004, 0.017, -0.008, 0.002, -0.031, 0.026])
-    rows = [bisect_levels(truth[k], 5, centre=0.25 * k - 0.875)[0] for k in range(8)]
-    y = np.array([rows[k][r] for r in range(5) for k in range(8)])
-    s = 0.29 * y
-    decided = np.array([y > truth[k] for k in range(8)])
-    unsettled = np.zeros_like(decided)
-    found = mp.search_thresholds(y, s, decided, unsettled)
-    for k, (threshold, flip_s, how, bracket) in enumerate(found):
-        assert how == "flip" and bracket <= 0.48 / 32 + 1e-12
-        assert abs(threshold - truth[k]) <= bracket / 2 and flip_s == pytest.approx(0.29 * threshold)
-
-    # a comparator left mid-rail takes that strobe's y
-    index = 8 * 4 + 5
-    unsettled[5, index] = True
-    threshold, _, how, _ = mp.search_thresholds(y, s, decided, unsettled)[5]
-    assert how == "not resolved" and threshold == pytest.approx(y[index])
-
-    # a decision against the order of the others, or a short row, fails
-    decided[2, np.argmax(y)] = False
-    with pytest.raises(MeasureError):
-        mp.search_thresholds(y, s, decided, np.zeros_like(decided))
-    with pytest.raises(MeasureError):
-        mp.search_thresholds(y, s, decided[:, :-1], np.zeros_like(decided[:, :-1]))
+def test_fine_inputs_fill_each_bracket_once():
+    inputs = mp.fine_inputs([(-0.15, -0.10), (0.10, 0.15), (0.10, 0.15)], points=3)
+    assert inputs == pytest.approx([-0.1375, -0.125, -0.1125, 0.1125, 0.125, 0.1375])
 
 
 def test_reset_starts_after_each_strobe():
@@ -651,12 +570,11 @@ def test_quantizer_readings_at_each_strobe():
     index = np.clip(np.floor((time + 50e-9) / 300e-9).astype(int) - 2, 0, 2)
     s = 0.29 * inputs[index]
     waves = {"time": time, "v(strobe)": strobe, "v(p2d)": enable, "v(sp)": 0.9 + s / 2, "v(sn)": 0.9 - s / 2,
-             "v(x2p)": np.full_like(time, 0.9), "v(x2n)": np.full_like(time, 0.9),
-             "v(inpsource)": 0.9 + inputs[index] / 2, "v(innsource)": 0.9 - inputs[index] / 2}
+             "v(x2p)": np.full_like(time, 0.9), "v(x2n)": np.full_like(time, 0.9)}
     for k in range(8):
         waves[f"v(d{k})"] = np.where(s > 0.29 * (0.25 * k - 0.875), 1.8, 0.0)
-    u, y, s_read, x2, decided, unsettled = mp.quantizer_readings(waves, 3, cycles, 1.8, x1=1e-3)
-    assert u == pytest.approx(inputs) and y == pytest.approx(inputs + 1e-3)
+    y, s_read, x2, decided, unsettled = mp.quantizer_readings(waves, inputs, cycles, 1.8)
+    assert y == pytest.approx(inputs)
     assert s_read == pytest.approx(0.29 * inputs)
     assert decided[3].tolist() == [False, True, True] and decided[4].tolist() == [False, False, True]
     assert not np.any(unsettled)
@@ -666,17 +584,12 @@ def test_quantizer_readings_at_each_strobe():
     waves["v(d3)"] = np.where((phase > 100e-9) & (phase < 120e-9) & (index == 1), 0.9, waves["v(d3)"])
     waves["v(d4)"] = np.where((phase > 100e-9) & (phase < 200e-9) & (index == 1), 0.9, waves["v(d4)"])
     waves["v(d2)"] = np.where((phase > 140e-9) & (index == 2), 0.0, waves["v(d2)"])
-    _, _, _, _, decided, unsettled = mp.quantizer_readings(waves, 3, cycles, 1.8)
+    _, _, _, decided, unsettled = mp.quantizer_readings(waves, inputs, cycles, 1.8)
     assert decided[3].tolist() == [False, True, True] and unsettled[4].tolist() == [False, True, False]
     assert decided[2].tolist() == [True, True, True]
     assert np.count_nonzero(unsettled) == 1
     with pytest.raises(MeasureError):
-        mp.quantizer_readings(waves, 3, cycles + 1, 1.8)
-    with pytest.raises(MeasureError):
-        mp.quantizer_readings(waves, cycles + 1, cycles, 1.8)
-    del waves["v(innsource)"]
-    with pytest.raises(KeyError):
-        mp.quantizer_readings(waves, 3, cycles, 1.8)
+        mp.quantizer_readings(waves, inputs, cycles + 1, 1.8)
 
 
 # Supply

@@ -15,9 +15,10 @@ ibias vdda ibias 5u
 vclk clk0 0 pwl(@CLOCK@)
 rclk clk0 clk 100
 
-* input, changed in the middle of each P2 while Cf0 is held at VCM
-@INPUT@
+* input staircase, changed in the middle of each P2 while Cf0 is held at VCM
+vinp inpsource 0 pwl(@INP@)
 rinp inpsource vinp 100
+vinn innsource 0 pwl(@INN@)
 rinn innsource vinn 100
 
 * first-integrator output, a constant level in P2 and VCM in P1 as the idle OTA1 holds it
@@ -74,9 +75,9 @@ let tap1 = v(xquant.t1) - v(xquant.t6)
 let tap0 = v(xquant.t0) - v(xquant.t7)
 print tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 
-* one comparison a cycle
-save sp sn x2p x2n inpsource innsource strobe p2d d0 d1 d2 d3 d4 d5 d6 d7
+* staircase of one comparison a cycle
+save sp sn x2p x2n strobe p2d d0 d1 d2 d3 d4 d5 d6 d7
 tran 0.2n @STOP@ 0 @MAXSTEP@
-wrdata @OUTPUT@ v(sp) v(sn) v(x2p) v(x2n) v(inpsource) v(innsource) v(strobe) v(p2d) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+wrdata @OUTPUT@ v(sp) v(sn) v(x2p) v(x2n) v(strobe) v(p2d) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end
