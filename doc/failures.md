@@ -126,6 +126,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Supply coefficient that follows the chopper state.** In mismatch sample 1 the supply coefficient alternated with CH (for example +7.6e-4 and −1.0e-3 per volt at u = 0), because VDDA moves the mirror's chopped offset. The figure is now taken over pairs of cycles. At u = −0.75 V in sample 1 at tt_1v8_27 two pairs disagree by more than the deck allows, so that sample has no supply figure. Not mended yet.
 
+**Quantizer search that hung.** A search that bisected all eight thresholds in one transient, with each comparator's next level formed in the deck from its own decision, took about 220 CPU seconds against 390 for the staircase and its fine pass. In the clean-clone run of commit c69b00e it ran past the model bench's 45-minute limit in mismatch sample 1 at ss_1v7_m40 and sample 2 at tt_1v8_27, and refused a decision sequence that went back from 1 to 0 in sample 3 at ff_1v9_105. The staircase is back until the cause is known.
+
 **Comparator left undecided by a bisection step.** In mismatch sample 1 at ff_1v9_105 a step of the quantizer deck put S so close to one threshold that the comparator was between 20 % and 80 % of the supply at the read. Decisions are now read 1 ns before P2D rise, and a comparator still undecided there takes that step's input as its threshold, which lies within its metastable window.
 
 **Second-integrator common mode away from VCM.** OTA2's output common mode settles about 29 mV from VCM at ff_1v9_105 and in sample 1 at tt_1v8_27, and the P1A edge kicks it by 30 to 70 mV in the last nanosecond of P1. The int2 deck reads it 5 ns before the phase ends and holds it within 10 mV of its own settled level. OTA2 itself was not changed.
