@@ -17,103 +17,34 @@ nemsd is a second-order, 9-level, feedforward switched-capacitor delta-sigma mod
 
 ## Results
 
-OTA1's mirror is now chopped at fs/2, and no whole `.ci/run` of the chopped design has finished yet. The figures below come from three sets of runs, named in the last column:
-
-- **A**: `signoff sim` runs of the chopped schematic at commit 36dcc37 (the first integrator as a schematic).
-- **B**: `signoff sim` runs of the `model` bench and of `mod`'s model comparison on the chopped schematic with the settled parameter decks, at commits ed6939f and 551c15e.
-- **C**: the clean-clone `.ci/run` of commit b1fcc7b, with the chopped first integrator drawn and extracted (capacitance only), as far as it had run when these figures were copied.
-
-Rows of blocks that did not change (comparators, ladder, second integrator, DWA logic) keep the figures of the `.ci/run` of commit 5be9a15 (run **D**).
+The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF FAIL on one row that was not yet listed as open (chopper_alternation), which is now in `signoff/pending`. Rows of blocks that did not change since (DWA logic) keep the figures of the `.ci/run` of commit 5be9a15 (run **D**).
 
 | Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at −3 dBFS, 1 kHz (`model`), without mismatch | ≥ 86 dB | 91.5 to 91.9 | 93.4 | 90.3 | model, schematic parameters | B | met on the schematic, open on the extracted cell |
-| SNDR in mismatch samples (`model`) | ≥ 86 dB | sample 1: no figure | | sample 1: 90.4 | model | B | open |
-| Supply rejection, 10 mV at 1 kHz (`model`) | ≥ 60 dB | 96.7, sample 1: no figure | | sample 1: 64.9 | model | B | open |
-| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | 0.018 | | 0.024 | model and schematic | B | met on the schematic, open on the extracted cell |
-| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.090 | 0.072 | 0.108 | extracted | C | met |
-| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.060 | | | extracted | C | met |
-| DC error at −0.7 FS with mismatch (`mod`, own row) | ≤ 0.5 %FS | sample 1: 0.090 | | | schematic | A | met where run |
-| Start-up (`mod`) | ≤ 32 cycles | 4 | 3 | 4 | extracted | C | met |
-| Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.272 | | | extracted | C | met |
-| SEL count against CODE, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | C | met |
-| Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00045 | 0.0239 | 0.0052 | extracted | C | met |
-| Settling at ss, 1.7 V, 105 °C (`settle`, own row) | ≤ 0.05 % | | 0.0090 | | schematic | A | met |
-| OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 88.5 | 65.3 and 87.2 | 74.8 and 88.8 | schematic core | C, A | met |
-| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.7 and 88.2 | 91.3 and 89.7 | 85.7 and 88.5 | schematic | C, D | met |
-| Chopper clock toggling once inside P1 (`clkgen`, own row) | 0 cycles | 0 | 0 | 0 | schematic | A | met |
-| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 4.93 | 5.50 | 4.55 | schematic | D | met |
-| OTA1 offset sigma, mean of both chopper states, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.22 | | | schematic | A | missed, out of reach |
+| SNDR at −3 dBFS, 1 kHz (`model`), without mismatch | ≥ 86 dB | no figure | | | model, extracted parameters | E | open |
+| SNDR in mismatch samples (`model`) | ≥ 86 dB | no figure | no figure | sample 4: 80.4, others no figure | model | E | missed, open |
+| Supply rejection, 10 mV at 1 kHz (`model`) | ≥ 60 dB | no figure | no figure | sample 4: 71.5 | model | E | open |
+| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | no figure | no figure | 0.102 | model and extracted | E | open |
+| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.084 | 0.072 | 0.108 | extracted | E | met |
+| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.066 | | | extracted | E | met |
+| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | 0.060 to 0.282 | | | extracted | E | met |
+| Start-up (`mod`) | ≤ 32 cycles | 5 | 4 | 5 | extracted | E | met |
+| Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.270 | | | extracted | E | met |
+| SEL count against CODE, DWA window, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | E | met |
+| Chopper state alternating in every cycle (`mod`, own row) | 0 cycles | 13 | 15 | 24 | extracted | E | missed, open |
+| Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00015 | 0.0222 | 0.0049 | extracted | E | met |
+| Settling at ss, 1.7 V, 105 °C (`settle`, own row) | ≤ 0.05 % | | 0.0115 | | extracted | E | met |
+| OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 87.1 | 65.3 and 84.0 | 74.7 and 87.8 | schematic core | E | met |
+| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.7 and 88.2 | 91.1 and 89.6 | 85.6 and 88.5 | schematic | E | met |
+| Chopper clock, strobe, comparator hold (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | E | met |
+| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 7.10 (mean +13.8) | 7.59 (mean +11.4) | 6.30 (mean −2.8) | schematic | E | met |
+| OTA1 offset sigma, mean of both chopper states, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.225 | | | schematic | E | missed, out of reach |
 | DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | D | met |
 | DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 7.12 ns (slow), 0.36 ns (fast), 0 | | | logic, routed | D | met |
 
-The worst SNDR without mismatch is 90.3 dB at ff_1v9_105, where the model's budget (run B, in-band power against the 6.3e-10 V² of the nemsd specification) is:
+The model rows have no figure in most runs, because the parameter bench refuses a run in which OTA1's output common mode leaves VCM by more than 10 mV in a used cycle. The drawn cell first sat 13 to 24 mV high. Fingers of one width for the current sources, a shielded channel for the output source drains, the CMFB gate between the outputs and half of each output's current under common-mode control took it to 3 to 5 mV in `mod` (run E) and in a short deck at three corners, but in the int1 deck of the parameter bench it still reaches 10.2 to 14.7 mV in cycles after a unit flip with CH high, and it depends on when the deck flips CH (review row N8). The one SNDR figure, 80.4 dB in mismatch sample 4 at ff_1v9_105, is set by the first integrator's input curve, which sat 89 µV from a straight line in that sample. Whether that curve is the chopper ripple of the steps or a real nonlinearity has not been found. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
 
-| Effect | In-band power (V²) | Share of the budget |
-|---|---|---|
-| kT/C of C1 | 1.95e-10 | 31.0 % |
-| OTA1 unchopped noise (`.noise` estimate) | 2.18e-11 | 3.5 % |
-| int1 input-charge curve | 7.45e-12 | 1.2 % |
-| OTA1 chopped noise (`.noise` estimate) | 6.93e-12 | 1.1 % |
-| supply coupling | 5.93e-12 | 0.9 % |
-| comparator thresholds | 2.12e-12 | 0.3 % |
-| all effects together | 2.41e-10 | 38.3 % |
-
-The chopper moved OTA1's in-band noise from 1.04e-9 V² to 2.1e-11 V² plus 7.4e-12 V² of chopped noise at ff_1v9_105 (`.noise` estimates). The `.noise` figure leaves out OTA1's wideband thermal noise folded by sampling, so these SNDR figures are likely optimistic by that term. In mismatch sample 1 at tt_1v8_27 the parameter bench stops, because the supply coefficient alternates with the chopper state there and two pairs of cycles at u = −0.75 V disagree by more than the bench accepts (review row N3). In the clean-clone run of commit b1fcc7b, with the first integrator drawn and extracted, OTA1's output common mode settled 17 to 25 mV above VCM in the int1 deck (samples 2 and 3 at tt_1v8_27), and the deck's 10 mV check stopped the parameter bench, so the model rows (SNDR, supply rejection, model agreement and the typical SNDR row of the planted Ci1 fault) are expected to have no value with the extracted cell. These rows therefore stay in `signoff/pending` until a whole run gives every sample a figure. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
-
-In the chopped `mod` run of mismatch sample 1 at tt_1v8_27 (run A), OTA1's summing node alternated between +0.8 and −2.35 mV and x1's step between +4.8 and −6.8 mV, about 3.6 times the chopped offset, as review row K3 predicts. In that run CH missed its toggle in 7 of 160 cycles (review row K7).
-
-## Design
-
-| Block | Cell | Contents |
-|---|---|---|
-| First integrator | `nemsd_int1` | OTA1 with its mirror chopped at fs/2 and SC CMFB, C1 as 16 units of 125 fF in eight DAC unit subcircuits, Ci1 = 1 pF, one 125 fF load on each output, switches, SEL gating in kit cells; drawn and extracted |
-| Second integrator | `nemsd_int2` | OTA2 with SC CMFB, Cs2 = Ci2, switches |
-| Summer | `nemsd_sum` | Cf0, Cf1 (cross-connected), Cf2, reset of S |
-| Comparator | `nemsd_cmp` | StrongARM with a signal and a reference pair, SR latch |
-| Ladder | `nemsd_ladder` | `res_high_po` ladder with 8 decoupled taps |
-| Clock generator | `nemsd_clkgen` | four non-overlapping phases, the delayed enable P2D, the comparator clock STROBE from a set-reset latch, and the chopper clock CH, CHB from one kit flop |
-| Bias | `nemsd_bias` | mirrors of IBIAS |
-| DWA logic | `rtl/nemsd_dwa.sv` | decision flops at P2 rise, ones count, DWA pointer, CODE |
-
-The levels `nemsd_quant` (eight comparators and the ladder), `nemsd_digital` (the logic between `sky130_fd_sc_hd__buf_2` cells) and `nemsd_mod` (everything) are included by the benches.
-
-OTA1's mirror diodes, their cascodes and the sinks sit between two choppers, one at the drains of the input pair and one at the sink drains, so their offset and flicker noise move to fs/2 (1.28 MHz). The chopper clock CH toggles 3.5 to 7.4 ns after P1 rises, while OTA1 is off, and is held low while RST_N is low. The input pair, the PMOS sources, the output cascodes and the CMFB are not chopped, so the pair's offset still reaches the DC code.
-
-The comparators strobe just after P1A fall and reset from P2D rise to the next strobe, while the summer holds S at VCM. The logic captures their outputs at P2 rise and computes the count, SEL, CODE and the next pointer from those flops, so SEL and CODE change once a cycle, ahead of P2D. While RST_N is low, both integrators idle with their outputs at VCM and their common-mode feedback preset. The comparator outputs pass straight to SEL, and CODE shows their count, so no output is unknown.
-
-| Port | Direction | Level or use |
-|---|---|---|
-| VDDA, VDDD | supply | 1.7 to 1.9 V |
-| VSS | supply | ground |
-| VINP, VINN | input | 0.4 to 1.4 V, ±1.0 V differential full scale |
-| VREFP, VREFN, VCM | reference | 1.4, 0.4 and 0.9 V from the reference of the chip |
-| IBIAS | bias | 5 µA into the pin |
-| CLK | input | 2.56 MHz, 50 % duty |
-| RST_N | input | active low |
-| CODE[3:0] | output | 0 to 8, held for one cycle from P2 rise |
-
-### Behavioural model
-
-The model in `model/` runs the loop one cycle at a time as built, with every parameter measured on transistors at the same corner and mismatch sample. `benches/model_params.py` simulates the blocks through the corner's models and netlists (the extracted first integrator among them) and writes one parameter file, and the `model` bench then prints `sndr_db` at −3 dBFS and 1 kHz, `psrr_db` for a 10 mV tone on VDDA, and the error budget of each effect against the 25 µV rms in-band noise of the nemsd specification. Noise figures come from `.noise` and are estimates, because ngspice has no periodic noise analysis. OTA1's noise is split by device: the devices between the choppers count at their density near 1.28 MHz, the others over 39 Hz to 10 kHz. The chopped part of OTA1's offset is applied at the summing node with the sign of CH each cycle, and the supply coefficient is measured at five inputs so that a supply tone also modulates the gain. Every int1 and int2 deck starts with RST_N low and uses no cycle before the amplifier's output common mode has settled. `doc/model.md` describes the effects, the spectrum and the tests. You run it at one corner with `make model CORNER=ss_1v7_m40 FIN=1k AMP=-3`.
-
-`mod` runs the same parameter benches after its transient and prints `model_error_pct`, the distance between the model's sinc²-averaged code and the transistors' code at the same input and corner, with the noise effects off because the transient has none.
-
-### DWA logic
-
-`benches/dwa_sim.py` runs two Icarus testbenches in `tests/dwa/`. The first drives `rtl/nemsd_dwa.sv` with the thermometer sequence of `tests/cases/dwa_therm.txt` (bubbles, every count, long runs that wrap the pointer, and a reset in the middle) and compares SEL, CODE and the pointer with `model/dwa.py` in every cycle. The second powers up without reset, asserts reset between clock edges and counts unknown output bits from then on. `benches/dwa_flow.py` runs the kit's stock OpenROAD flow (sky130hd) on the logic with the constraints of `flow/constraint.sdc`, at the slow and fast Liberty corners with a 5 % derate, and prints setup and hold slack, route violations and power.
-
-The constraints come from the analog side. The comparator outputs are valid 11.75 ns less 1.30 ns ahead of P2 rise at the slowest corner and crossing measured, less a margin of 3 ns. SEL is due by the least P2D delay (20.5 ns, fast silicon, high supply and cold) less the 0.47 ns of SEL gating in the first integrator. Hold is checked from P2D rise, the earliest time a comparator output can move. The comment block of the SDC file names the runs behind each figure.
-
-### Reading a modulator run
-
-`mod` prints one line a cycle with CODE, the count of SEL lines high at the DAC enable, the code that the tap voltages at the strobe give for S, S itself, its common mode and x1, and then its figures. The figures that show the run can be trusted are `dac_code_mismatches` and `dwa_sequence_errors` (0 in every run of the table), `reissued_bits` (the SEL and CODE bits that the `d_cosim` wrapper had to drive again: 2 at ss_1v7_m40 and 0 elsewhere) and `cosim_time_reversals` (the Icarus shim's reports of a rejected step: 114 at ss_1v7_m40 and 0 elsewhere, with no bit lost). `int1_cm_offset_mv` and `int2_cm_offset_mv` give each integrator's output common mode against VCM at the end of its phase, −1.3 to −6.6 mV for OTA1 and −13.9 to +23.2 mV for OTA2. After its transient, a nominal run also measures the model's parameters on the same netlists and prints the model's codes and `model_error_pct`.
-
-With RST_N held for 16 cycles (`make mod CORNER=ss_1v7_m40 RESET=16`, on the circuits of commit 6842c89), both integrators idle through the hold, so x1 stays at zero and S at VCM, while the comparator outputs pass straight to SEL. After release the start-up took 3 cycles, no cycle missed its quantizer code, the common mode of S stayed within 14.7 mV of VCM and the DC error was 0.078 % FS. `recovery_cycles` read 128 there, because it counts until x1 stays within one step (0.25 V) to the end of the run and one late cycle stepped just outside. `make mod` exits non-zero while a row that it prints is missed, which is the case for the model-agreement row at ff_1v9_105.
-
-### First-integrator layout
-
-`make core` draws `nemsd_int1` with `layout/nemsd_int1.py` (gdstk), from device layouts written by Magic's SKY130 generators and the kit's standard cells for the SEL gating and phase logic. The MIM array holds C1 and Ci1 as 16 + 16 units of 125 fF in a common-centroid row, with the four CMFB capacitors and the two output loads at its end and a ring of dummy units tied to VSS. The input pair is interdigitated in fingers with a dummy at each end, the four input chopper switches sit beside it, and the four output chopper switches sit between the two sinks, each chopper with its straight switches outside its crossed ones. The summing nodes and the C1 top plates run on the top tracks of the wiring channel between VSS shields. The cell is 611.1 µm × 62.6 µm (38253 µm²). `signoff run signoff/nemsd_int1.toml` in the `.ci/run` of commit 5be9a15 found no DRC error in KLayout's deck or Magic, and LVS matched. The extracted integrator settled to 0.00005 % at tt_1v8_27, 0.0136 % at ss_1v7_m40 and 0.0035 % at ff_1v9_105, its planted fault (an open C1 top plate) was caught, and the configuration ended in SIGNOFF PASS. In the `.ci/run` of commit 6842c89, on the same cell, extraction gave 3656 fF of wiring capacitance.
+The kit flop that makes CH missed its toggle in 13 to 24 of 160 cycles of every nominal `mod` run, which its own bench with 0.5 ns steps does not show (review row K7).
 
 ![nemsd_int1 layout](doc/nemsd_int1_layout.png)
 
