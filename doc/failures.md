@@ -126,6 +126,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Supply coefficient that follows the chopper state.** In mismatch sample 1 the supply coefficient alternated with CH (for example +7.6e-4 and −1.0e-3 per volt at u = 0), because VDDA moves the mirror's chopped offset. The figure is now taken over pairs of cycles. At u = −0.75 V in sample 1 at tt_1v8_27 two pairs disagree by more than the deck allows, so that sample has no supply figure. Not mended yet.
 
+**Parameter deck flipping CH while OTA1 worked.** The int1 deck drives CH itself and flipped it 5 ns after each clock rise. At ss_1v7_m40 P2A falls 7 ns after the rise, so CH changed before the end of P2, its check found the wrong state in every cycle, and the model comparison of `mod` and three `model` runs there stopped (clean-clone run of commit c69b00e). At tt_1v8_27 the flip fell within a nanosecond of P2A fall. CH now flips 15 ns after the clock rise, inside P1 as the flop's own change does. In a rerun of that run's tt_1v8_27 and ss_1v7_m40 decks with the later flip, OTA1's output common mode reached 10.8 and 34 mV, the latter only in CH-high cycles, so the common mode depends on when the chopper switches move, which is still open (review row N8).
+
 **Quantizer search that hung.** A search that bisected all eight thresholds in one transient, with each comparator's next level formed in the deck from its own decision, took about 220 CPU seconds against 390 for the staircase and its fine pass. In the clean-clone run of commit c69b00e it ran past the model bench's 45-minute limit in mismatch sample 1 at ss_1v7_m40 and sample 2 at tt_1v8_27, and refused a decision sequence that went back from 1 to 0 in sample 3 at ff_1v9_105. The staircase is back until the cause is known.
 
 **Comparator left undecided by a bisection step.** In mismatch sample 1 at ff_1v9_105 a step of the quantizer deck put S so close to one threshold that the comparator was between 20 % and 80 % of the supply at the read. Decisions are now read 1 ns before P2D rise, and a comparator still undecided there takes that step's input as its threshold, which lies within its metastable window.
