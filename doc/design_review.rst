@@ -275,5 +275,5 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
    * - N8
      - With the drawn and extracted first integrator OTA1's output common mode settles 17 to 25 mV above VCM in the settled cycles of the int1 deck (samples 2 and 3 at tt_1v8_27 in the clean-clone run of commit b1fcc7b), and the deck's 10 mV check stops the parameter bench, so the model rows get no value with the extracted cell.
      - High
-     - Three layout causes, found by removing parasitic groups from the extracted netlist: current sources in fingers of three widths (the models bin by width), output source drains swinging beside the CMFB sampling capacitor and VBP1, and the CMFB gate beside OUTP only. Every current source and cascode is now drawn in fingers of one width, the CMFB gate runs between the outputs and the source drains between VSS shields. Half of each output's current is now under common-mode control, which halves the shift that the sinks' mismatch gives. The parameter deck settles for eight cycles after the CMFB preset and flips CH 15 ns after the clock rise. In the clean-clone run of commit c69b00e the common mode sat 3 to 5 mV from VCM in `mod`, but reached 10.2 to 14.7 mV in CH-high cycles of the int1 deck, and up to 34 mV at ss_1v7_m40 with the later CH flip, so the row is still open.
+     - Three layout causes, found by removing parasitic groups from the extracted netlist: current sources in fingers of three widths (the models bin by width), output source drains swinging beside the CMFB sampling capacitor and VBP1, and the CMFB gate beside OUTP only. Every current source and cascode is now drawn in fingers of one width, the CMFB gate runs between the outputs and the source drains between VSS shields. Half of each output's current is now under common-mode control, which halves the shift that the sinks' mismatch gives. The parameter deck settles for eight cycles after the CMFB preset and flips CH 15 ns after the clock rise. In the clean-clone run of commit c69b00e the common mode sat 3 to 5 mV from VCM in ``mod``, but reached 10.2 to 14.7 mV in CH-high cycles of the int1 deck, and up to 34 mV at ss_1v7_m40 with the later CH flip, so the row is still open.
      - ``model`` and ``mod``'s model comparison at every corner and sample; ``loop1`` common-mode margin
