@@ -52,17 +52,17 @@ The picture is written by `make layout-png` (`layout/png.py`).
 
 ### Run times
 
-| Bench | Runs in the `.ci/run` of commit 5be9a15 | Minutes of one thread | Longest run (minutes) |
+| Bench | Runs in the `.ci/run` of commit c69b00e | Minutes of one thread | Longest run (minutes) |
 |---|---|---|---|
-| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 205 | 29.6 |
-| `model` | 12 (4 samples at three corners), and 12 more for the planted Ci1 fault | 109, and 20 minutes of wall time for the fault | 10.1 |
-| `settle` | 4 | 78 | 21.2 |
-| `offset` | 90, and 90 more for the planted comparator fault | 17 | 0.3 |
-| `clkgen` | 3 | 9 | 2.9 |
-| `dwa_flow` | 1 | 1.8 | 1.8 |
-| `loop1`, `loop2`, `int1_offset`, `dwa_sim` | 37 | 3 | 0.5 |
+| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 288 | 43 |
+| `model` | 13 (4 samples at three corners, and the typical corner) | 175 | 18 |
+| `cmp_hold` | 3 | 39 | 13 |
+| `settle` | 4 | 33 | 8 |
+| `offset` | 90 | 20 | 0.3 |
+| `clkgen` | 3 | 19 | 6 |
+| `loop1`, `loop2`, `int1_offset`, `dwa_sim`, `dwa_flow` | 38 | 7 | 2 |
 
-Each run uses one thread, and the minutes are each run's wall time with up to eight running at once, read from the times of its files. These times are those of the unchopped design. Since then the planted Ci1 fault reruns one `model` run at tt_1v8_27 (own row sndr_typical) instead of twelve, and `settle` lets its tolerances set the time step (10 ns at most), which took one run from 22 to 10 minutes. The settled parameter benches take longer, 10 to 14 CPU minutes a run against 5 to 10, so a nominal `mod` run with its model comparison can take 30 to 45 minutes under load, and row R7 of the design review (15 minutes a `mod` run) is still not met. No whole `.ci/run` of the chopped design has been timed yet.
+The minutes are each run's wall time with up to eight running at once, read from the times of its files, so a run whose last file was written before it stopped counts short (two `model` runs whose quantizer search ran to the bench's time limit). That whole run took 117 minutes of wall time and 617 CPU minutes (user and system time from `/usr/bin/time`) on 8 cores: the modulator's spec group 94 minutes, its planted faults 11, and the first-integrator configuration after them. That is over the 120 minutes that a CI run may take with little margin, and far over the 240 CPU minutes and 45 minutes of the plan. Since that run the parameter bench measures the first integrator first, so that a run stopped by its common-mode check ends after that deck, the own rows with the longest runs are dispatched first, and the first-integrator configuration runs beside the modulator's. Eight runs at once take about three times as long each as one run alone on this machine (a nominal `mod` transient 28 minutes against 8).
 
 ## Running it
 
