@@ -79,7 +79,7 @@ test: venv rtl
 datasheet: venv
 	$(PYTHON) tools/datasheet.py
 
-# Sign off every configuration, layout first; a failed one fails the target after the rest have run
+# Sign off every configuration; a failed one fails the target after the rest have run
 # The smaller configurations run beside the modulator's, and their logs follow its own.
 check: all core test
 	mkdir -p build/signoff

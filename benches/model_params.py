@@ -44,7 +44,12 @@ INPUT_ORDER_V = (0.0, 0.5, -0.5, 0.75, -0.75)
 INPUT_REPEAT = 4
 INPUT_AGREE = 50e-6
 INT1_RELTOL = 1e-3
+# Keep the first-integrator step at 2 ns. With 10 ns the supply coefficient at u = -0.75 V went from
+# -1.2e-4 to -1.9e-3 at tt_1v8_27, while both runs passed their chopper-pair checks.
+INT1_MAXSTEP = "2n"
 INT2_RELTOL = 1e-3
+# With 6 ns int2.gain went from 0.9538 to 0.9517 and its settling error changed sign.
+INT2_MAXSTEP = "2n"
 SLEW_WINDOW = 2e-9
 
 # Common mode at the end of each active phase
@@ -105,6 +110,8 @@ QUANT_WARMUP = 8
 QUANT_RAMP = (-1.05, 1.05, 0.05)
 QUANT_P2 = 0.5
 QUANT_RELTOL = 1e-3
+# With 6 ns the middle comparators no longer resolved at zero input.
+QUANT_MAXSTEP = "2n"
 QUANT_FINE = 1
 QUANT_READ = 1e-9
 QUANT_DRIFT = 4
@@ -775,7 +782,7 @@ def int1_deck(corner, cycles, output, reltol, maxstep):
         "MAXSTEP": maxstep, "OUTPUT": output}), timing
 
 
-def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxstep="2n"):
+def int1_run(folder, corner, cycles, name="int1_steps", reltol=INT1_RELTOL, maxstep=INT1_MAXSTEP):
     """Waveforms, P2A falls, x1 and OTA1's output common mode at each fall, one of each a cycle."""
     text, timing = int1_deck(corner, cycles, f"{name}.txt", reltol, maxstep)
     run(folder, name, text)
@@ -1012,7 +1019,7 @@ def measure_int2(folder, corner, params):
         "HEADER": corner["header"], "NETLIST": corner["netlist"], "ROOT": ROOT,
         "CLOCK": pwl(clock_points(timing, corner["vdd"])), "RESET": pwl(int2_reset_points(timing, corner["vdd"])),
         "X1P": pwl(points["X1P"]), "X1N": pwl(points["X1N"]),
-        "RELTOL": f"{INT2_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n", "OUTPUT": "int2_steps.txt"})
+        "RELTOL": f"{INT2_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": INT2_MAXSTEP, "OUTPUT": "int2_steps.txt"})
     log(f"int2: {len(x1_levels)} cycles of the second integrator, RST_N low for {INT2_RESET}")
     run(folder, "int2_steps", text)
     waves = read_waveforms(folder / "int2_steps.txt", ["v(x2p)", "v(x2n)", "v(p1a)", "v(p2a)"])
@@ -1146,7 +1153,7 @@ def quant_deck(corner, inputs, output, x1=0.0, warmup=QUANT_WARMUP):
         "INP": pwl(staircase([vcm + u / 2 for u in levels], changes)),
         "INN": pwl(staircase([vcm - u / 2 for u in levels], changes)),
         **{name: pwl(points) for name, points in x1_points(timing, vcm, [x1] * len(levels)).items()},
-        "MARKS": strobe_marks(timing), "RELTOL": f"{QUANT_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": "2n",
+        "MARKS": strobe_marks(timing), "RELTOL": f"{QUANT_RELTOL:g}", "STOP": f"{stop:.6e}", "MAXSTEP": QUANT_MAXSTEP,
         "OUTPUT": output})
     return text, len(levels)
 
