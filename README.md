@@ -15,6 +15,24 @@ nemsd is a second-order, 9-level, feedforward switched-capacitor delta-sigma mod
      │   clkgen: P1 P1A P2 P2A P2D STROBE     bias: IBIAS ─► VBP1 VBP2
 ```
 
+## Ports
+
+The levels are those that the project's benches drive. The bias mirrors are sized for 5 µA into IBIAS, and the settling and power rows were judged at that current.
+
+| Port | Direction | Level |
+|---|---|---|
+| VDDA | supply | 1.7 to 1.9 V |
+| VDDD | supply | 1.7 to 1.9 V, for the logic and its buffer cells |
+| VSS | ground | 0 V |
+| VINP, VINN | input | ±1.0 V differential about VCM |
+| VREFP | input | 1.4 V |
+| VREFN | input | 0.4 V |
+| VCM | input | 0.9 V |
+| IBIAS | input | 5 µA into the pin |
+| CLK | input | 2.56 MHz, 50 % duty, 0 to VDDA |
+| RST_N | input | active low, 0 to VDDD |
+| CODE[3:0] | output | 0 to 8, one value a cycle, 0 to VDDD |
+
 ## Results
 
 The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF FAIL on one row that was not yet listed as open (chopper_alternation), which is now in `signoff/pending`. Rows of blocks that did not change since (DWA logic) keep the figures of the `.ci/run` of commit 5be9a15 (run **D**).
@@ -37,7 +55,7 @@ The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), w
 | OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 87.1 | 65.3 and 84.0 | 74.7 and 87.8 | schematic core | E | met |
 | OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.7 and 88.2 | 91.1 and 89.6 | 85.6 and 88.5 | schematic | E | met |
 | Chopper clock, strobe, comparator hold (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | E | met |
-| Comparator offset sigma, 30 samples (`offset`) | ≤ 12 mV | 7.10 (mean +13.8) | 7.59 (mean +11.4) | 6.30 (mean −2.8) | schematic | E | met |
+| Comparator offset sigma at the upper outer threshold (T7 against T0), 30 samples (`offset`) | ≤ 12 mV | 7.10 (mean +13.8) | 7.59 (mean +11.4) | 6.30 (mean −2.8) | schematic | E | met |
 | OTA1 offset sigma, mean of both chopper states, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.225 | | | schematic | E | missed, out of reach |
 | DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | D | met |
 | DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 7.12 ns (slow), 0.36 ns (fast), 0 | | | logic, routed | D | met |
