@@ -56,6 +56,7 @@ cd0 d0 0 5f
 .csparam tstop={tstop}
 .csparam start={start}
 .csparam cycles={cycles}
+.csparam per={per}
 .csparam half={vdd/2}
 .csparam swing={0.2*vdd}
 
@@ -65,23 +66,57 @@ save p2 strobe d7 d6 d5 d4 d3 d2 d1 d0
 tran 0.1n $&tstop 0 0.5n
 
 * window from P2 rise, where the logic captures, to the next strobe
+let points = vector(length(time))
 let changes = 0
 let ones = 0
+let complete = 1
+let least_gap = 1
+let latest_output = -1
 let k = 1
 while k le cycles
   let tcapture = -1
+  let tstrobe = -1
   let tnext = -1
   meas tran tcapture when v(p2)=$&half rise=$&k td=$&start
   if tcapture gt 0
+    let tback = tcapture - per
+    meas tran tstrobe when v(strobe)=$&half rise=1 td=$&tback
     meas tran tnext when v(strobe)=$&half rise=1 td=$&tcapture
   end
-  if tcapture lt 0 | tnext lt tcapture
-    echo cmp_hold: cycle $&k has no capture or no next strobe
+  if tcapture lt 0 | tstrobe lt tcapture - per | tstrobe ge tcapture | tnext lt tcapture
+    echo cmp_hold: cycle $&k has no strobe before its capture, no capture or no next strobe
     let changes = changes + 100
+    let complete = 0
     let k = k + 1
     continue
   end
   let window = (time ge tcapture) & (time lt tnext)
+
+  * time each decision from the strobe to its last crossing before the capture
+  * The last time point on the far side of the captured level and the point after it bracket
+  * that crossing, which is interpolated between them. A measure with td skipped falling
+  * crossings within a picosecond of td.
+  let gap = tcapture - tstrobe
+  let least_gap = least_gap * (least_gap le gap) + gap * (least_gap gt gap)
+  let decided = (time ge tstrobe) & (time lt tcapture)
+  let cycle_output = -1
+  foreach node d7 d6 d5 d4 d3 d2 d1 d0
+    let captured = -10
+    meas tran captured find v($node) at=$&tcapture
+    let other_side = decided * ((v($node) gt half) ne (captured gt half))
+    if vecmax(other_side) gt 0
+      let last = vecmax(points * other_side)
+      let before = v($node)[last]
+      let after = v($node)[last + 1]
+      let tcross = time[last] + (half - before) * (time[last + 1] - time[last]) / (after - before)
+      if tcross - tstrobe gt cycle_output
+        let cycle_output = tcross - tstrobe
+      end
+    end
+  end
+  if cycle_output gt latest_output
+    let latest_output = cycle_output
+  end
 
   * compare each output with its level at capture
   let code = 0
@@ -100,7 +135,13 @@ while k le cycles
   if decision gt half
     let ones = ones + 1
   end
-  echo cmp_hold: cycle $&k, decisions $&code
+  let gap_ns = 1e9 * gap
+  if cycle_output lt 0
+    echo cmp_hold: cycle $&k, decisions $&code, strobe to P2 $&gap_ns ns, no decision changed
+  else
+    let output_ns = 1e9 * cycle_output
+    echo cmp_hold: cycle $&k, decisions $&code, strobe to P2 $&gap_ns ns, last output $&output_ns ns after strobe
+  end
   let k = k + 1
 end
 
@@ -111,6 +152,16 @@ if ones lt 1 | ones gt cycles - 1
 end
 let held_changes = changes
 print held_changes
+
+* capture timing, printed only when every cycle was timed and some decision changed
+if complete eq 0 | latest_output lt 0
+  echo cmp_hold: capture timing not printed, because a cycle could not be timed or no decision changed
+else
+  let strobe_to_p2_ns = 1e9 * least_gap
+  let decision_delay_ns = 1e9 * latest_output
+  print strobe_to_p2_ns
+  print decision_delay_ns
+end
 quit
 .endc
 .end

@@ -3,14 +3,15 @@
 current_design nemsd_dwa
 
 # Times measured on the analog side (ns)
-# Each deck below was run by hand with its P2, STROBE and D0 to D7 waveforms written out.
-# STROBE rise to P2 rise was 12.25 in cmp_hold at ss_1v7_m40, 12.17 in quant_loop at ss_1v7_m40
-# and 11.75 in cmp_hold at the ss_1v7_105 crossing, of which the least is taken. STROBE rise to the
-# last comparator output crossing VDD/2 was at most 1.18, 1.30 and 1.14 in the same runs, over seven
-# decision changes, some with about 1 mV of overdrive. The 3 ns margin covers slower decisions and
-# the wires from the quantizer.
+# The interval from STROBE rise to P2 rise is the clock generator's non-overlap gap, which is
+# shortest with fast silicon and low passives. cmp_hold prints it with the latest comparator output
+# after STROBE, both at VDD/2. Over its runs at the three sign-off corners and the five corners of
+# crossings/nemsd_crossings.toml, the least interval was 6.59 at ff_1v9_m40 and the latest output
+# 1.29 at ss_1v7_m40_low, a decision with at most 1.2 mV of overdrive. The own rows strobe_to_capture
+# and decision_delay hold cmp_hold to both values at the sign-off corners. The 3 ns margin covers
+# slower decisions and the wires from the quantizer.
 set period 390.625
-set strobe_to_p2 11.75
+set strobe_to_p2 6.59
 set comparator_delay 1.30
 set arrival_margin 3.0
 
