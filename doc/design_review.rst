@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1, row K7 from its first runs, and rows N1 to N8 from a reading of the first clean-clone run with the model.
+The plan of nemsd was read against the nemsd specification by reviewers who had no part in it. They worked concrete cases by hand, and no circuit was simulated for the review itself. Each row below is a failing case that held for the plan, with the fix that the design carries and the run that covers it. A second reading of the plan added rows C1 to C4. Rows D1 and D2 were found in the first whole-modulator runs and change the plan, so they carry the same columns. Rows E1 to E6 were found by reading those runs cycle by cycle, and rows E7 to E10 while mending them. Rows P1 to P4 came from a review of the comparator and logic timing that mends E1 and E2. Rows M1 to M9 were found by the first runs of the model's parameter benches and of the logic's flow. Rows K1 to K6 came from the review of the chopped first amplifier, which mends M1, row K7 from its first runs, rows N1 to N8 from a reading of the first clean-clone run with the model, and row T1 from a check of the logic's constraints at the fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ The plan of nemsd was read against the nemsd specification by reviewers who had 
      - High
      - Three layout causes, found by removing parasitic groups from the extracted netlist: current sources in fingers of three widths (the models bin by width), output source drains swinging beside the CMFB sampling capacitor and VBP1, and the CMFB gate beside OUTP only. Every current source and cascode is now drawn in fingers of one width, the CMFB gate runs between the outputs and the source drains between VSS shields. Half of each output's current is now under common-mode control, which halves the shift that the sinks' mismatch gives. The parameter deck settles for eight cycles after the CMFB preset and flips CH 15 ns after the clock rise. In the clean-clone run of commit c69b00e the common mode sat 3 to 5 mV from VCM in ``mod``, but reached 10.2 to 14.7 mV in CH-high cycles of the int1 deck, and up to 34 mV at ss_1v7_m40 with the later CH flip, so the row is still open.
      - ``model`` and ``mod``'s model comparison at every corner and sample; ``loop1`` common-mode margin
+   * - T1
+     - The logic's input delay assumed 11.75 ns from STROBE rise to P2 rise, taken at slow corners only. ff_1v9_m40 gives 6.59 ns.
+     - Medium
+     - Input delay from the least of eight corners.
+     - ``cmp_hold`` own rows strobe_to_capture and decision_delay; ``dwa_flow`` setup slack

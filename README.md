@@ -35,7 +35,7 @@ The levels are those that the project's benches drive. The bias mirrors are size
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF FAIL on one row that was not yet listed as open (chopper_alternation), which is now in `signoff/pending`. Rows of blocks that did not change since (DWA logic) keep the figures of the `.ci/run` of commit 5be9a15 (run **D**).
+The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF FAIL on one row that was not yet listed as open (chopper_alternation), which is now in `signoff/pending`. Rows of blocks that did not change since (DWA logic) keep the figures of the `.ci/run` of commit 5be9a15 (run **D**). The capture timing rows and the DWA slack come from `signoff sim` runs of `cmp_hold` and `dwa_flow` on the benches and constraints of commit 99c6c95 (run **F**).
 
 | Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,12 +55,15 @@ The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), w
 | OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 87.1 | 65.3 and 84.0 | 74.7 and 87.8 | schematic core | E | met |
 | OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.7 and 88.2 | 91.1 and 89.6 | 85.6 and 88.5 | schematic | E | met |
 | Chopper clock, strobe, comparator hold (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | E | met |
+| Least STROBE rise to P2 rise, latest comparator output after STROBE (`cmp_hold`, own rows) | ≥ 6.59 and ≤ 1.30 ns | 8.86 and 0.94 | 12.28 and 1.19 | 6.89 and 0.77 | schematic | F | met |
 | Comparator offset sigma at the upper outer threshold (T7 against T0), 30 samples (`offset`) | ≤ 12 mV | 7.10 (mean +13.8) | 7.59 (mean +11.4) | 6.30 (mean −2.8) | schematic | E | met |
 | OTA1 offset sigma, mean of both chopper states, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.225 | | | schematic | E | missed, out of reach |
 | DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | D | met |
-| DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 7.12 ns (slow), 0.36 ns (fast), 0 | | | logic, routed | D | met |
+| DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 1.94 ns (slow), 0.35 ns (fast), 0 | | | logic, routed | F | met |
 
 The model rows have no figure in most runs, because the parameter bench refuses a run in which OTA1's output common mode leaves VCM by more than 10 mV in a used cycle. The drawn cell first sat 13 to 24 mV high. Fingers of one width for the current sources, a shielded channel for the output source drains, the CMFB gate between the outputs and half of each output's current under common-mode control took it to 3 to 5 mV in `mod` (run E) and in a short deck at three corners, but in the int1 deck of the parameter bench it still reaches 10.2 to 14.7 mV in cycles after a unit flip with CH high, and it depends on when the deck flips CH (review row N8). The one SNDR figure, 80.4 dB in mismatch sample 4 at ff_1v9_105, is set by the first integrator's input curve, which sat 89 µV from a straight line in that sample. Whether that curve is the chopper ripple of the steps or a real nonlinearity has not been found. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
+
+The capture timing rows hold `cmp_hold` to what the logic's timing constraints assume for the comparator decisions. The least STROBE-to-P2 interval of 6.59 ns comes from the `ff_1v9_m40` crossing, where fast silicon and low passives give the shortest non-overlap gap, and the latest output, 1.29 ns at `ss_1v7_m40_low`, is inside the assumed 1.30 ns (`doc/crossings.md`).
 
 The kit flop that makes CH missed its toggle in 13 to 24 of 160 cycles of every nominal `mod` run, which its own bench with 0.5 ns steps does not show (review row K7).
 

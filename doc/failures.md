@@ -58,6 +58,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Icarus warning on constant selects.** Icarus warned of constant selects in `always_*` processes in the SEL logic. Those lines became continuous assignments.
 
+**Decision arrival taken from slow corners.** The input delay of the comparator decisions in the logic's timing constraints assumed 11.75 ns from STROBE rise to P2 rise, the least of three decks run by hand at slow corners. That interval is the clock generator's non-overlap gap, set by its res_high_po and MIM delay elements, so it is shortest with fast silicon and low passives, and `cmp_hold` gave 6.59 ns at the ff_1v9_m40 crossing. The bench now prints the interval and the latest comparator output after STROBE, own rows hold both to the constraint's values at the sign-off corners, and the constraint takes the least interval of the eight corners. The setup slack at the slow corner fell from 7.12 ns to 1.94 ns.
+
 ## Benches
 
 **Settling reference moved by leakage.** At ff_1v9_105 `settle` gave 0.044 to 0.051 %, although x1 at the real clock moved by less than 20 µV over the last 100 ns of P2. The reference run had a tenfold clock period, so at 105 °C OTA1 integrated the leakage of its summing nodes for 2 µs in each P2 and the floating nodes of the idle amplifier leaked for 2 µs in each P1. Its x1 moved by up to 0.6 mV from one cycle to the next. A reference with only P2 stretched tenfold still drifted by 0.4 mV, and a linear correction of that drift did not hold, because the drift was not linear. The reference run now doubles only P2, which the real-clock waveform shows to be settled. Its values agree within 70 µV from cycle to cycle, and the figure is 0.003 % at ff_1v9_105.
