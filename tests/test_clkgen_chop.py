@@ -1,15 +1,13 @@
 """Chopper clock check of the clkgen bench, run on known phase waveforms."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import deck_check
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "clkgen.sp"
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.M)
 
 VDD = 1.8
 PERIOD = 390.625e-9
@@ -28,14 +26,7 @@ CH_DELAY = 5e-9
 
 
 def pwl(edges, high_first):
-    """PWL text of a logic line that starts high or low and changes at each time in edges."""
-    level = VDD if high_first else 0.0
-    points = [(0.0, level)]
-    for time in sorted(edges):
-        points.append((time, level))
-        level = VDD - level
-        points.append((time + EDGE, level))
-    return "pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
+    return deck_check.pwl(edges, VDD, EDGE, high_first)
 
 
 def phases():
@@ -55,43 +46,15 @@ def chop_edges(offset=CH_DELAY):
     return [START + k * PERIOD + offset for k in range(CYCLES + 2)]
 
 
-def control_block():
-    """The .control section of the clkgen bench, as the bench runs it."""
-    text = BENCH.read_text()
-    start = text.index(".control")
-    end = text.index(".endc") + len(".endc")
-    return text[start:end]
-
-
 def run(tmp_path, ch, chb):
     """Run the bench's check on the given CH and CHB sources and return its printed figures."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on the path")
-    lines = ["* clkgen check on known waveforms", f"vdda vdda 0 {VDD}"]
-    for name, wave in phases().items():
-        lines.append(f"v{name} {name} 0 {wave}")
+    sources = {"vdda": f"{VDD}", **phases()}
     if ch is not None:
-        lines.append(f"vch ch 0 {ch}")
+        sources["ch"] = ch
     if chb is not None:
-        lines.append(f"vchb chb 0 {chb}")
-    tstop = START + (CYCLES + 1.6) * PERIOD
-    lines += [f".csparam tstop={tstop:.6e}", f".csparam start={START:.6e}", f".csparam per={PERIOD:.6e}",
-              f".csparam cycles={CYCLES}", control_block(), ".end"]
-    deck = tmp_path / "check.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    print(f"running {deck}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    if FAILURE.search(log):
-        raise RuntimeError("ngspice reported an error:\n" + "\n".join(line for line in log.splitlines() if "rror" in line))
-    figures = {}
-    for name in ("strobe_misses", "chop_misses", "chop_delay_ns"):
-        found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if found is None:
-            raise RuntimeError(f"{name} not printed")
-        figures[name] = float(found.group(1))
-    print(figures)
-    return figures
+        sources["chb"] = chb
+    params = {"tstop": START + (CYCLES + 1.6) * PERIOD, "start": START, "per": PERIOD, "cycles": CYCLES}
+    return deck_check.run(tmp_path, BENCH, sources, params, ("strobe_misses", "chop_misses", "chop_delay_ns"), "clkgen")
 
 
 def test_good_waveform(tmp_path):

@@ -1,15 +1,13 @@
 """Capture timing and hold check of the cmp_hold bench, run on known waveforms."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import deck_check
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "cmp_hold.sp"
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.M)
 FIGURES = ("held_changes", "strobe_to_p2_ns", "decision_delay_ns")
 
 VDD = 1.8
@@ -28,14 +26,7 @@ DELAY = 0.9e-9
 
 
 def pwl(edges, high_first=False):
-    """PWL text of a logic line that starts high or low and changes at each time in edges."""
-    level = VDD if high_first else 0.0
-    points = [(0.0, level)]
-    for time in sorted(edges):
-        points.append((time, level))
-        level = VDD - level
-        points.append((time + EDGE, level))
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    return deck_check.pwl(edges, VDD, EDGE, high_first)
 
 
 def cycle_start(k):
@@ -66,40 +57,11 @@ def waves(gaps=None, delays=None, extra=None, strobe=True, d4_moves=True):
     return sources
 
 
-def control_block():
-    """The .control section of the cmp_hold bench, as the bench runs it."""
-    text = BENCH.read_text()
-    start = text.index(".control")
-    end = text.index(".endc") + len(".endc")
-    return text[start:end]
-
-
 def run(tmp_path, sources):
     """Run the bench's check on the given sources and return its printed figures."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on the path")
-    lines = ["* cmp_hold check on known waveforms"]
-    for name, wave in sources.items():
-        lines.append(f"v{name} {name} 0 {wave}")
-    tstop = START + (CYCLES + 1.6) * PERIOD
-    lines += [f".csparam tstop={tstop:.6e}", f".csparam start={START:.6e}", f".csparam per={PERIOD:.6e}",
-              f".csparam cycles={CYCLES}", f".csparam half={VDD / 2}", f".csparam swing={0.2 * VDD}",
-              control_block(), ".end"]
-    deck = tmp_path / "check.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    print(f"running {deck}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    if FAILURE.search(log):
-        raise RuntimeError("ngspice reported an error:\n" + "\n".join(line for line in log.splitlines() if "rror" in line))
-    figures = {}
-    for name in FIGURES:
-        found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if found is None:
-            raise RuntimeError(f"{name} not printed:\n" + "\n".join(line for line in log.splitlines() if "cmp_hold" in line))
-        figures[name] = float(found.group(1))
-    print(figures)
-    return figures
+    params = {"tstop": START + (CYCLES + 1.6) * PERIOD, "start": START, "per": PERIOD, "cycles": CYCLES,
+              "half": VDD / 2, "swing": 0.2 * VDD}
+    return deck_check.run(tmp_path, BENCH, sources, params, FIGURES, "cmp_hold")
 
 
 def test_known_interval_and_delay(tmp_path):
