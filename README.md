@@ -63,7 +63,7 @@ The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), w
 
 The model rows have no figure in most runs, because the parameter bench refuses a run in which OTA1's output common mode leaves VCM by more than 10 mV in a used cycle. The drawn cell first sat 13 to 24 mV high. Fingers of one width for the current sources, a shielded channel for the output source drains, the CMFB gate between the outputs and half of each output's current under common-mode control took it to 3 to 5 mV in `mod` (run E) and in a short deck at three corners, but in the int1 deck of the parameter bench it still reaches 10.2 to 14.7 mV in cycles after a unit flip with CH high, and it depends on when the deck flips CH (review row N8). The one SNDR figure, 80.4 dB in mismatch sample 4 at ff_1v9_105, is set by the first integrator's input curve, which sat 89 µV from a straight line in that sample. Whether that curve is the chopper ripple of the steps or a real nonlinearity has not been found. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
 
-The capture timing rows hold `cmp_hold` to what the logic's timing constraints assume for the comparator decisions. The least STROBE-to-P2 interval of 6.59 ns comes from the `ff_1v9_m40` crossing, where fast silicon and low passives give the shortest non-overlap gap, and the latest output, 1.29 ns at `ss_1v7_m40_low`, is inside the assumed 1.30 ns (`doc/crossings.md`).
+The two capture timing rows hold `cmp_hold` to the STROBE-to-P2 interval and the comparator delay that the logic's timing constraints assume for the comparator decisions. Both values also cover the runs at the crossings of `doc/crossings.md`.
 
 The kit flop that makes CH missed its toggle in 13 to 24 of 160 cycles of every nominal `mod` run, which its own bench with 0.5 ns steps does not show (review row K7).
 
