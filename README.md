@@ -35,33 +35,33 @@ The levels are those that the project's benches drive. The bias mirrors are size
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit c69b00e (run **E**), with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF FAIL on one row that was not yet listed as open (chopper_alternation), which is now in `signoff/pending`. Rows of blocks that did not change since (DWA logic) keep the figures of the `.ci/run` of commit 5be9a15 (run **D**). The capture timing rows and the DWA slack come from `signoff sim` runs of `cmp_hold` and `dwa_flow` on the benches and constraints of commit 99c6c95 (run **F**).
+The figures come from the clean-clone `.ci/run` of commit f3318fc (run **G**), with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and the first-integrator configuration in SIGNOFF PASS.
 
 | Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at −3 dBFS, 1 kHz (`model`), without mismatch | ≥ 86 dB | no figure | | | model, extracted parameters | E | open |
-| SNDR in mismatch samples (`model`) | ≥ 86 dB | no figure | no figure | sample 4: 80.4, others no figure | model | E | missed, open |
-| Supply rejection, 10 mV at 1 kHz (`model`) | ≥ 60 dB | no figure | no figure | sample 4: 71.5 | model | E | open |
-| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | no figure | no figure | 0.102 | model and extracted | E | open |
-| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.084 | 0.072 | 0.108 | extracted | E | met |
-| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.066 | | | extracted | E | met |
-| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | 0.060 to 0.282 | | | extracted | E | met |
-| Start-up (`mod`) | ≤ 32 cycles | 5 | 4 | 5 | extracted | E | met |
-| Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.270 | | | extracted | E | met |
-| SEL count against CODE, DWA window, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | E | met |
-| Chopper state alternating in every cycle (`mod`, own row) | 0 cycles | 13 | 15 | 24 | extracted | E | missed, open |
-| Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00015 | 0.0222 | 0.0049 | extracted | E | met |
-| Settling at ss, 1.7 V, 105 °C (`settle`, own row) | ≤ 0.05 % | | 0.0115 | | extracted | E | met |
-| OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 87.1 | 65.3 and 84.0 | 74.7 and 87.8 | schematic core | E | met |
-| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.7 and 88.2 | 91.1 and 89.6 | 85.6 and 88.5 | schematic | E | met |
-| Chopper clock, strobe, comparator hold (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | E | met |
-| Least STROBE rise to P2 rise, latest comparator output after STROBE (`cmp_hold`, own rows) | ≥ 6.59 and ≤ 1.30 ns | 8.86 and 0.94 | 12.28 and 1.19 | 6.89 and 0.77 | schematic | F | met |
-| Comparator offset sigma at the upper outer threshold (T7 against T0), 30 samples (`offset`) | ≤ 12 mV | 7.10 (mean +13.8) | 7.59 (mean +11.4) | 6.30 (mean −2.8) | schematic | E | met |
-| OTA1 offset sigma, mean of both chopper states, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.225 | | | schematic | E | missed, out of reach |
-| DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | D | met |
-| DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 1.94 ns (slow), 0.35 ns (fast), 0 | | | logic, routed | F | met |
+| SNDR at −3 dBFS, 1 kHz (`model`), without mismatch | ≥ 86 dB | no figure | | | model, extracted parameters | G | open |
+| SNDR in mismatch samples (`model`) | ≥ 86 dB | no figure | no figure | sample 4: 81.6, others no figure | model | G | missed, open |
+| Supply rejection, 10 mV at 1 kHz (`model`) | ≥ 60 dB | no figure | no figure | sample 4: 69.1 | model | G | open |
+| Model against transistors, −0.7 FS (`mod`) | ≤ 0.2 %FS | no figure | no figure | 0.102 | model and extracted | G | open |
+| DC error at −0.7 FS (`mod`) | ≤ 0.5 %FS | 0.084 | 0.072 | 0.108 | extracted | G | met |
+| DC error at 0 and +0.4 FS (`mod`) | ≤ 0.5 %FS | 0.072 and 0.066 | | | extracted | G | met |
+| DC error at −0.7 FS with mismatch, 4 samples (`mod`, own row) | ≤ 0.5 %FS | 0.060 to 0.282 | | | extracted | G | met |
+| Start-up (`mod`) | ≤ 32 cycles | 5 | 4 | 5 | extracted | G | met |
+| Power at 0 FS (`mod`) | ≤ 0.6 mW | 0.270 | | | extracted | G | met |
+| SEL count against CODE, DWA window, quantizer misses (`mod`, own rows) | 0 cycles | 0 at −0.7, 0 and +0.4 FS | 0 | 0 | extracted | G | met |
+| Chopper state alternating in every cycle (`mod`, own row) | 0 cycles | 13 | 15 | 24 | extracted | G | missed, open |
+| Settling after turn-on (`settle`) | ≤ 0.05 % | 0.00015 | 0.0222 | 0.0049 | extracted | G | met |
+| Settling at ss, 1.7 V, 105 °C (`settle`, own row) | ≤ 0.05 % | | 0.0115 | | extracted | G | met |
+| OTA1 phase margin, differential and common mode, worse chopper state (`loop1`) | ≥ 60 and ≥ 45° | 71.1 and 87.1 | 65.3 and 84.0 | 74.7 and 87.8 | schematic core | G | met |
+| OTA2 phase margin, differential and common mode (`loop2`) | ≥ 60 and ≥ 45° | 87.7 and 88.2 | 91.1 and 89.6 | 85.6 and 88.5 | schematic | G | met |
+| Chopper clock, strobe, comparator hold (`clkgen`, `cmp_hold`, own rows) | 0 | 0 | 0 | 0 | schematic | G | met |
+| Least STROBE rise to P2 rise, latest comparator output after STROBE (`cmp_hold`, own rows) | ≥ 6.59 and ≤ 1.30 ns | 8.86 and 0.94 | 12.28 and 1.19 | 6.89 and 0.77 | schematic | G | met |
+| Comparator offset sigma at the upper outer threshold (T7 against T0), 30 samples (`offset`) | ≤ 12 mV | 7.10 (mean +13.8) | 7.59 (mean +11.4) | 6.30 (mean −2.8) | schematic | G | met |
+| OTA1 offset sigma, mean of both chopper states, 30 samples (`int1_offset`, own row) | ≤ 1.1 mV | 1.225 | | | schematic | G | missed, out of reach |
+| DWA logic against the model, unknown outputs (`dwa_sim`) | 0 | 0 and 0 | | | logic | G | met |
+| DWA setup and hold slack, route violations (`dwa_flow`) | ≥ 0 ns, 0 | 1.94 ns (slow), 0.35 ns (fast), 0 | | | logic, routed | G | met |
 
-The model rows have no figure in most runs, because the parameter bench refuses a run in which OTA1's output common mode leaves VCM by more than 10 mV in a used cycle. The drawn cell first sat 13 to 24 mV high. Fingers of one width for the current sources, a shielded channel for the output source drains, the CMFB gate between the outputs and half of each output's current under common-mode control took it to 3 to 5 mV in `mod` (run E) and in a short deck at three corners, but in the int1 deck of the parameter bench it still reaches 10.2 to 14.7 mV in cycles after a unit flip with CH high, and it depends on when the deck flips CH (review row N8). The one SNDR figure, 80.4 dB in mismatch sample 4 at ff_1v9_105, is set by the first integrator's input curve, which sat 89 µV from a straight line in that sample. Whether that curve is the chopper ripple of the steps or a real nonlinearity has not been found. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
+The model rows have no figure in most runs, because the parameter bench refuses a run in which OTA1's output common mode leaves VCM by more than 10 mV in a used cycle. The drawn cell first sat 13 to 24 mV high. Fingers of one width for the current sources, a shielded channel for the output source drains, the CMFB gate between the outputs and half of each output's current under common-mode control took it to −0.1 to 4.7 mV in the nominal `mod` runs (0.7 to 11.7 mV in the four mismatch samples), but in the int1 deck of the parameter bench it still leaves VCM by up to 22.4 mV at tt_1v8_27, 17.9 mV at ff_1v9_105 and 34.3 mV at ss_1v7_m40, and it depends on when the deck flips CH (review row N8). The one SNDR figure, 81.6 dB in mismatch sample 4 at ff_1v9_105, is set by the first integrator's input curve, which sat 75.6 µV from a straight line in that sample. Whether that curve is the chopper ripple of the steps or a real nonlinearity has not been found. OTA1's offset is still over its own row, because the input pair is not chopped (three attempts in `doc/attempts`).
 
 The two capture timing rows hold `cmp_hold` to the STROBE-to-P2 interval and the comparator delay that the logic's timing constraints assume for the comparator decisions. Both values also cover the runs at the crossings of `doc/crossings.md`.
 
@@ -73,17 +73,17 @@ The picture is written by `make layout-png` (`layout/png.py`).
 
 ### Run times
 
-| Bench | Runs in the `.ci/run` of commit c69b00e | Minutes of one thread | Longest run (minutes) |
+| Bench | Runs in run G | Minutes of one thread | Longest run (minutes) |
 |---|---|---|---|
-| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 288 | 43 |
-| `model` | 13 (4 samples at three corners, and the typical corner) | 175 | 18 |
-| `cmp_hold` | 3 | 39 | 13 |
-| `settle` | 4 | 33 | 8 |
-| `offset` | 90 | 20 | 0.3 |
-| `clkgen` | 3 | 19 | 6 |
-| `loop1`, `loop2`, `int1_offset`, `dwa_sim`, `dwa_flow` | 38 | 7 | 2 |
+| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 139 | 21 |
+| `model` | 13 (4 samples at three corners, and the typical corner) | 55 | 7 |
+| `settle` | 4 | 22 | 6 |
+| `offset` | 90 | 12 | 0.2 |
+| `cmp_hold` | 3 | 11 | 4 |
+| `clkgen` | 3 | 7 | 2.5 |
+| `loop1`, `loop2`, `int1_offset`, `dwa_sim`, `dwa_flow` | 38 | 5 | 2.3 |
 
-The minutes are each run's wall time with up to eight running at once, read from the times of its files, so a run whose last file was written before it stopped counts short (two `model` runs whose quantizer search ran to the bench's time limit). That whole run took 117 minutes of wall time and 617 CPU minutes (user and system time from `/usr/bin/time`) on 8 cores: the modulator's spec group 94 minutes, its planted faults 11, and the first-integrator configuration after them. That is over the 120 minutes that a CI run may take with little margin, and far over the 240 CPU minutes and 45 minutes of the plan. Since that run the parameter bench measures the first integrator first, so that a run stopped by its common-mode check ends after that deck, the own rows with the longest runs are dispatched first, and the first-integrator configuration runs beside the modulator's. Eight runs at once take about three times as long each as one run alone on this machine (a nominal `mod` transient 28 minutes against 8).
+The minutes are each run's wall time with up to eight running at once, read from the times of its files. Run G took 40 minutes of wall time and 267 CPU minutes (user and system time from `/usr/bin/time`) on 8 cores: `make check` 2410 s, of which the modulator's spec group took 1998 s and its planted faults 349 s, with the first-integrator configuration beside them. That is within the 45 minutes of the plan on this machine, but over the 240 CPU minutes that a machine with 2 cores can give in the 120 minutes of a CI run. Twelve of the thirteen `model` runs were stopped by the common-mode check after their first deck, so the run will grow once the model rows give figures.
 
 ## Running it
 

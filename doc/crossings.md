@@ -33,6 +33,6 @@ Every run that gave a value meets the rows of the locked corners. The smallest m
 
 The `clkgen`, `loop1` and `settle` columns come from runs on the cells of commit 36dcc37, with OTA1's mirror chopped at fs/2. `settle` there steps by its tolerances, with a 10 ns maximum step. The `settle` run at `ff_1v9_105_high` gave no value. Its reference run, with P2 twice as long, had CH low at the last P2A fall where the real-clock run had it high, so the chopper flop missed a toggle there and the bench stopped. The chopper flop feeds its own inverted output back to D, and with steps of up to 10 ns both can change within one time step. The clock generator alone, run with the `mod` bench's tolerances (reltol of 1e-3 and a 10 ns maximum step), missed 15 toggles in 101 cycles, against none in `clkgen` with its 0.5 ns maximum step at every corner. Until this is resolved, a chopped run must check CH in every cycle, as `settle` and `clkgen` do.
 
-The `cmp_hold` column comes from runs on the benches of commit 99c6c95. The interval from STROBE rise to P2 rise is the clock generator's non-overlap gap, so it is shortest with fast silicon and low passives (6.59 ns at `ff_1v9_m40`) and longest with slow silicon and high passives. The latest comparator output came 1.29 ns after STROBE at `ss_1v7_m40_low`, in a decision with at most 1.2 mV of overdrive. The logic's timing constraints assume 6.59 ns and 1.30 ns, and at the sign-off corners the own rows strobe_to_capture and decision_delay hold `cmp_hold` to them. The `offset` and `loop2` columns come from earlier runs and were not repeated. The clock generator now also drives CH and CHB and clocks their flop from its delayed P1 phase, which adds a little load to that phase and moved the STROBE rise at `tt_1v8_27` from 0.701 ns to 0.709 ns after P1A fall. OTA1 idles in `loop2`, so its chopper does not enter that loop. The `offset` means are those of this bench, in which one comparator kicks S while the taps are decoupled for eight, and only the sigma is judged.
+The `cmp_hold` column comes from runs on the benches of commit 99c6c95. The interval from STROBE rise to P2 rise is the clock generator's non-overlap gap, so it is shortest with low passives and fast silicon (6.59 ns at `ff_1v9_m40`) and about 12 ns with high passives. The latest comparator output came 1.29 ns after STROBE at `ss_1v7_m40_low`, in a decision with at most 1.2 mV of overdrive. The logic's timing constraints assume 6.59 ns and 1.30 ns, and at the sign-off corners the own rows strobe_to_capture and decision_delay hold `cmp_hold` to them. The `offset` and `loop2` columns come from earlier runs and were not repeated. The clock generator now also drives CH and CHB and clocks their flop from its delayed P1 phase, which adds a little load to that phase and moved the STROBE rise at `tt_1v8_27` from 0.701 ns to 0.709 ns after P1A fall. OTA1 idles in `loop2`, so its chopper does not enter that loop. The `offset` means are those of this bench, in which one comparator kicks S while the taps are decoupled for eight, and only the sigma is judged.
 
 The first integrator was run as a schematic here. Its drawn and extracted netlist, with the chopper, is judged at the locked corners in `signoff/nemsd_int1.toml`.
