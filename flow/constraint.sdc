@@ -8,8 +8,8 @@ current_design nemsd_dwa
 # after STROBE, both at VDD/2. Over its runs at the three sign-off corners and the five corners of
 # crossings/nemsd_crossings.toml, the least interval was 6.59 at ff_1v9_m40 and the latest output
 # 1.29 at ss_1v7_m40_low, a decision with at most 1.2 mV of overdrive. The own rows strobe_to_capture
-# and decision_delay hold cmp_hold to both values at the sign-off corners. The 3 ns margin covers
-# slower decisions and the wires from the quantizer.
+# and decision_delay hold cmp_hold to strobe_to_p2 and comparator_delay below at the sign-off
+# corners. The 3 ns margin covers slower decisions and the wires from the quantizer.
 set period 390.625
 set strobe_to_p2 6.59
 set comparator_delay 1.30
