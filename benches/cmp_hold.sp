@@ -92,18 +92,28 @@ while k le cycles
   end
   let window = (time ge tcapture) & (time lt tnext)
 
-  * time each decision from the strobe to its last crossing before the capture
+  let gap = tcapture - tstrobe
+  if gap lt least_gap
+    let least_gap = gap
+  end
+
+  * check each output against its level at capture, and time its last crossing before it
   * The last time point on the far side of the captured level and the point after it bracket
   * that crossing, which is interpolated between them. A measure with td skipped falling
   * crossings within a picosecond of td.
-  let gap = tcapture - tstrobe
-  let least_gap = least_gap * (least_gap le gap) + gap * (least_gap gt gap)
   let decided = (time ge tstrobe) & (time lt tcapture)
   let cycle_output = -1
+  let code = 0
   foreach node d7 d6 d5 d4 d3 d2 d1 d0
-    let captured = -10
-    meas tran captured find v($node) at=$&tcapture
-    let other_side = decided * ((v($node) gt half) ne (captured gt half))
+    let held = -10
+    meas tran held find v($node) at=$&tcapture
+    let drift = vecmax(abs(v($node) - held)*window)
+    if held lt -1 | drift gt swing
+      echo cmp_hold: cycle $&k, $node moved $&drift V from $&held V after capture
+      let changes = changes + 1
+    end
+    let code = 2*code + (held gt half)
+    let other_side = decided * ((v($node) gt half) ne (held gt half))
     if vecmax(other_side) gt 0
       let last = vecmax(points * other_side)
       let before = v($node)[last]
@@ -116,19 +126,6 @@ while k le cycles
   end
   if cycle_output gt latest_output
     let latest_output = cycle_output
-  end
-
-  * compare each output with its level at capture
-  let code = 0
-  foreach node d7 d6 d5 d4 d3 d2 d1 d0
-    let held = -10
-    meas tran held find v($node) at=$&tcapture
-    let drift = vecmax(abs(v($node) - held)*window)
-    if held lt -1 | drift gt swing
-      echo cmp_hold: cycle $&k, $node moved $&drift V from $&held V after capture
-      let changes = changes + 1
-    end
-    let code = 2*code + (held gt half)
   end
   let decision = 0
   meas tran decision find v(d4) at=$&tcapture

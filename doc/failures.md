@@ -64,6 +64,8 @@ Each note gives what failed, its cause and the fix. Notes are in the order they 
 
 **Settling reference moved by leakage.** At ff_1v9_105 `settle` gave 0.044 to 0.051 %, although x1 at the real clock moved by less than 20 µV over the last 100 ns of P2. The reference run had a tenfold clock period, so at 105 °C OTA1 integrated the leakage of its summing nodes for 2 µs in each P2 and the floating nodes of the idle amplifier leaked for 2 µs in each P1. Its x1 moved by up to 0.6 mV from one cycle to the next. A reference with only P2 stretched tenfold still drifted by 0.4 mV, and a linear correction of that drift did not hold, because the drift was not linear. The reference run now doubles only P2, which the real-clock waveform shows to be settled. Its values agree within 70 µV from cycle to cycle, and the figure is 0.003 % at ff_1v9_105.
 
+**Falling decisions not timed in `cmp_hold`.** The first version of the capture timing measured each comparator output's crossing with a measure started at the last time point before it. ngspice skipped a falling crossing that came within a picosecond of that start and returned the next cycle's crossing, so the known-waveform tests printed no timing. The bench now interpolates the crossing between the two time points that bracket it.
+
 ## Modulator bench
 
 **Typical run over 20 minutes.** The first `mod` run at tt_1v8_27 was stopped after 20 minutes. A 10-cycle run showed about 32 ms of CPU for each time point of the 789-transistor netlist, and about 600 time points a cycle. The shared `reltol=1e-4` tripled the time points, and ngspice cuts `trtol` to 1 when XSPICE devices are present. The bench now sets `reltol=1e-3`, `xtrtol=7` and the KLU solver, and a maximum step of 10 ns, which brought the 10-cycle run from 330 s to 65 s.
