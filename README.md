@@ -35,7 +35,7 @@ The levels are those that the project's benches drive. The bias mirrors are size
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 7f9eaea (run **G**), with the locked limits beside the clone, with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and the first-integrator configuration in SIGNOFF PASS.
+The figures come from the clean-clone `.ci/run` of commit 8187f3d (run **G**), with the locked limits beside the clone, with the chopped first integrator drawn and extracted (capacitance only) in every modulator, settling and parameter bench. Its modulator configuration ended in SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and the first-integrator configuration in SIGNOFF PASS.
 
 | Row | Limit | tt_1v8_27 | ss_1v7_m40 | ff_1v9_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,15 +75,15 @@ The picture is written by `make layout-png` (`layout/png.py`).
 
 | Bench | Runs in run G | Minutes of one thread | Longest run (minutes) |
 |---|---|---|---|
-| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 149 | 25 |
-| `model` | 13 (4 samples at three corners, and the typical corner) | 61 | 8 |
-| `settle` | 4 | 22 | 7 |
-| `offset` | 90 | 14 | 0.2 |
-| `cmp_hold` | 3 | 11 | 4 |
-| `clkgen` | 3 | 7 | 2.2 |
-| `loop1`, `loop2`, `int1_offset`, `dwa_sim`, `dwa_flow` | 38 | 7 | 2.5 |
+| `mod` | 9 (three corners, two more inputs, four mismatch samples) | 194 | 29 |
+| `model` | 13 (4 samples at three corners, and the typical corner) | 63 | 9 |
+| `settle` | 4 | 36 | 11 |
+| `offset` | 90 | 12 | 0.2 |
+| `cmp_hold` | 3 | 12 | 4 |
+| `clkgen` | 3 | 8 | 2.9 |
+| `loop1`, `loop2`, `int1_offset`, `dwa_sim`, `dwa_flow` | 38 | 8 | 2.6 |
 
-The minutes are each run's wall time with up to eight running at once, read from the times of its files. Run G took 43 minutes of wall time and 285 CPU minutes (user and system time from `/usr/bin/time`) on 8 cores: `make check` 2568 s, of which the modulator's spec group took 2154 s and its planted faults 326 s, with the first-integrator configuration beside them. That is within the 45 minutes of the plan on this machine, but over the 240 CPU minutes that a machine with 2 cores can give in the 120 minutes of a CI run. Twelve of the thirteen `model` runs were stopped by the common-mode check after their first deck, so the run will grow once the model rows give figures.
+The minutes are each run's wall time with up to eight running at once, read from the times of its files. Run G took 54 minutes of wall time and 349 CPU minutes (user and system time from `/usr/bin/time`) on 8 cores: `make check` 3243 s, of which the modulator's spec group took 2781 s and its planted faults 369 s, with the first-integrator configuration beside them. The same benches took 43 minutes and 285 CPU minutes in the clean-clone run of commit 7f9eaea on the same machine, so the times vary by about a fifth from run to run. Run G is over the 45 minutes of the plan, and both runs are over the 240 CPU minutes that a machine with 2 cores can give in the 120 minutes of a CI run. Twelve of the thirteen `model` runs were stopped by the common-mode check after their first deck, so the run will grow once the model rows give figures.
 
 ## Running it
 
